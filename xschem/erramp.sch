@@ -81,39 +81,39 @@ C {devices/lab_pin.sym} 310 320 0 1 {name=l42 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 350 350 0 0 {name=l43 sig_type=std_logic lab=nk}
 C {devices/lab_pin.sym} 350 320 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {copy of M5C} 375 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 320 0 0 {name=MK1 l=1.2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 320 0 0 {name=MK1 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 290 0 0 {name=l45 sig_type=std_logic lab=nk}
 C {devices/lab_pin.sym} 640 320 0 1 {name=l46 sig_type=std_logic lab=nk}
 C {devices/lab_pin.sym} 680 350 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {copy of M4, so ncas is two gate voltages up} 705 360 0 0 0.15 0.15 {}
 T {input pair} -120 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 580 0 0 {name=M1 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 580 0 0 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 580 0 1 {name=l50 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l51 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l52 sig_type=std_logic lab=tail}
-T {40 um2, 1 mV of pair offset sigma} 45 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=M2 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four units in a common centroid, 40 um2} 45 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 550 0 0 {name=l53 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 310 580 0 1 {name=l54 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 350 610 0 0 {name=l55 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 350 580 0 0 {name=l56 sig_type=std_logic lab=tail}
 T {matched to M1} 375 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 580 0 0 {name=M3 l=1.2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 580 0 0 {name=M3 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 550 0 0 {name=l57 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 640 580 0 1 {name=l58 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 680 610 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {19 um2 so the mirror adds 2.3 mV of offset sigma} 705 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=M4 l=1.2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {four 10 um fingers, 48 um2 against offset} 705 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=M4 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1010 550 0 0 {name=l61 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 970 580 0 1 {name=l62 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1010 610 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1010 580 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {fb side diode, as M3} 1035 620 0 0 0.15 0.15 {}
 T {output} -120 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=M5 l=1.2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 840 0 0 {name=M5 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l65 sig_type=std_logic lab=p5}
 C {devices/lab_pin.sym} -20 840 0 1 {name=l66 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l67 sig_type=std_logic lab=VSS}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 310 840 0 1 {name=l70 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 350 870 0 0 {name=l71 sig_type=std_logic lab=p5}
 C {devices/lab_pin.sym} 350 840 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {holds the VDS of M5 at that of M4} 375 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 840 0 0 {name=M6 l=1.2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 840 0 0 {name=M6 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 810 0 0 {name=l73 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 640 840 0 1 {name=l74 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 680 870 0 0 {name=l75 sig_type=std_logic lab=VSS}
@@ -155,6 +155,12 @@ C {devices/lab_pin.sym} 1960 840 0 1 {name=l90 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2000 870 0 0 {name=l91 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 2000 840 0 0 {name=l92 sig_type=std_logic lab=VIN}
 T {cascode, keeps VIN off ea_out} 2025 880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2310 840 0 0 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2330 810 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2290 840 0 1 {name=l106 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 2330 870 0 0 {name=l107 sig_type=std_logic lab=ea_out}
+C {devices/lab_pin.sym} 2330 840 0 0 {name=l108 sig_type=std_logic lab=VIN}
+T {clamps ea_out a PMOS threshold above ncas, so MD and MB never see VIN} 2355 880 0 0 0.15 0.15 {}
 T {wire loads} -120 1010 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 0 {name=l93 sig_type=std_logic lab=ea_out}

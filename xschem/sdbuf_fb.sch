@@ -13,36 +13,36 @@ C {devices/iopin.sym} -200 -250 0 0 {name=p5 lab=vout}
 C {devices/ipin.sym} -200 -220 0 0 {name=p6 lab=nbias}
 C {devices/iopin.sym} -200 -190 0 0 {name=p7 lab=boost}
 T {limit bias} -120 -290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=12u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} -20 -200 0 1 {name=l2 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {one nbias unit, 100 nA} 45 -160 0 0 0.15 0.15 {}
+T {one nbias unit, 100 nA, 36 um2 for matching} 45 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 330 -200 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 -230 0 0 {name=l5 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 310 -200 0 1 {name=l6 sig_type=std_logic lab=en_h}
 C {devices/lab_pin.sym} 350 -170 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 350 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {enable, qualified length} 375 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -200 0 0 {name=MPC l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -200 0 0 {name=MPC l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l9 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 640 -200 0 1 {name=l10 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 680 -170 0 0 {name=l11 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=VIN}
-T {short diode so the copies can be small} 705 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 990 -200 0 0 {name=MPC2 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {10 um2 so the limit follows nbias, not mismatch} 705 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 -200 0 0 {name=MPC2 l=5u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1010 -230 0 0 {name=l13 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 970 -200 0 1 {name=l14 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1010 -170 0 0 {name=l15 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1010 -200 0 0 {name=l16 sig_type=std_logic lab=VIN}
-T {100 nA into the limit diode} 1035 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -200 0 0 {name=MLD l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {six MPC units, 600 nA into the limit diode} 1035 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -200 0 0 {name=MLD l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -230 0 0 {name=l17 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l18 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1340 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 -200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {limit diode, same length as MT} 1365 -160 0 0 0.15 0.15 {}
+T {one unit finger of the limit array} 1365 -160 0 0 0.15 0.15 {}
 T {replica driver} -120 -30 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l21 sig_type=std_logic lab=VIN}
@@ -50,39 +50,39 @@ C {devices/lab_pin.sym} -20 60 0 1 {name=l22 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l23 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l24 sig_type=std_logic lab=VIN}
 T {one unit of the pass device} 45 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 60 0 0 {name=MD l=0.6u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 60 0 0 {name=MD l=0.6u w=1.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 30 0 0 {name=l25 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 310 60 0 1 {name=l26 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 350 90 0 0 {name=l27 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 350 60 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {same inversion level as MR} 375 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=MT l=0.6u w=150u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=MT l=0.6u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l29 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 640 60 0 1 {name=l30 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 680 90 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {500 limit diodes, pass current 8 mA at ss_cold} 705 100 0 0 0.15 0.15 {}
+T {100 units, limit near 10 mA at ss_cold} 705 100 0 0 0.15 0.15 {}
 T {boost copy} -120 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MB l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MB l=0.6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} -20 320 0 1 {name=l34 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l35 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {three eighths of MD} 45 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 320 0 0 {name=MTB l=0.6u w=60u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {two fifths of MD, same finger} 45 360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 320 0 0 {name=MTB l=0.6u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 290 0 0 {name=l37 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 310 320 0 1 {name=l38 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 350 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 350 320 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {caps the boost near 20 uA} 375 360 0 0 0.15 0.15 {}
 T {overshoot sink} -120 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MDS l=0.6u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MDS l=0.6u w=3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l41 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} -20 580 0 1 {name=l42 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {twice MD, trips below about 2 nA of driver current} 45 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=MPU l=8u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {twice MD, same finger, trips near 2 nA of driver current} 45 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=MPU l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 550 0 0 {name=l45 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 310 580 0 1 {name=l46 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 350 610 0 0 {name=l47 sig_type=std_logic lab=det}
@@ -94,12 +94,18 @@ C {devices/lab_pin.sym} 640 580 0 1 {name=l50 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 680 610 0 0 {name=l51 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {sink switch} 705 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=MSK l=0.6u w=60u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=MSK l=0.6u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1010 550 0 0 {name=l53 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 970 580 0 1 {name=l54 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1010 610 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1010 580 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {sink current near 20 uA} 1035 620 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 580 0 0 {name=MCL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1340 550 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 580 0 1 {name=l66 sig_type=std_logic lab=vlim}
+C {devices/lab_pin.sym} 1340 610 0 0 {name=l67 sig_type=std_logic lab=det}
+C {devices/lab_pin.sym} 1340 580 0 0 {name=l68 sig_type=std_logic lab=VIN}
+T {clamps det near 2 V so MSW never holds VIN} 1365 620 0 0 0.15 0.15 {}
 T {wire loads} -120 750 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l57 sig_type=std_logic lab=pgate}
