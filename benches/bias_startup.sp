@@ -1,5 +1,5 @@
 * carrierrail bias start-up from a VIN ramp
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include ../build/netlist/ibias.spice
 .include ../build/netlist/lshv.spice
 .param vdd=3.3

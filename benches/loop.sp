@@ -1,6 +1,6 @@
 * carrierrail loop gain by double injection at five loads
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include cells.inc
 
 .param vdd=3.3 vddc=1.2 iload=1u

@@ -1,8 +1,7 @@
 * pgcomp thresholds and current
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include ../build/netlist/divider.spice
 .include ../build/netlist/pgcomp.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/netlist/ibias.spice
 
 .option method=gear reltol=1e-4

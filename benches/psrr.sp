@@ -1,6 +1,6 @@
 * carrierrail supply rejection at 1 mA
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include cells.inc
 .include ../spice/ldo_core.spice
 

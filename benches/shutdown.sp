@@ -1,6 +1,6 @@
 * carrierrail shutdown current, before and after a wake-up
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include cells.inc
 .include ../spice/carrierrail.spice
 

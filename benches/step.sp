@@ -1,6 +1,6 @@
 * carrierrail load step from 1 uA to 1 mA in 100 ns
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include cells.inc
 .include ../spice/carrierrail.spice
 

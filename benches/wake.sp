@@ -1,6 +1,6 @@
 * carrierrail wake-up at 1 mA, with a re-wake
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include cells.inc
 .include ../spice/carrierrail.spice
 

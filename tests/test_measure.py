@@ -111,8 +111,8 @@ def test_margin_refuses_loops_it_cannot_judge():
         loop.phase_margin(frequency, np.full(61, np.nan + 0j))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for this case")
 def test_double_injection_in_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed, so the double-injection case cannot run"
     deck = (tmp_path / "loop.sp")
     deck.write_text((__import__("pathlib").Path(__file__).parent / "cases" / "tian_known_loop.sp").read_text())
     subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, check=True, capture_output=True)
