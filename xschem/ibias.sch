@@ -11,13 +11,13 @@ C {devices/ipin.sym} 280 -260 0 0 {name=p202 lab=en_h}
 C {devices/opin.sym} 400 -260 0 0 {name=p203 lab=nbias}
 C {devices/opin.sym} 520 -260 0 0 {name=p204 lab=pbias}
 C {devices/opin.sym} 640 -260 0 0 {name=p205 lab=ibias_pg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 0 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 0 0 0 {name=M3 l=12u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -30 0 1 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 80 30 0 1 {name=l3 lab=pbias}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l4 lab=VIN}
 T {pbias unit, every PMOS mirror repeats it} 170 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M4 l=12u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=VIN}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=nbias}
@@ -29,13 +29,13 @@ C {devices/lab_pin.sym} 920 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 960 30 0 1 {name=l11 lab=ibias_pg}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l12 lab=VIN}
 T {double length, about 50 nA} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 260 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 260 0 0 {name=M1 l=12u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 230 0 1 {name=l13 lab=nbias}
 C {devices/lab_pin.sym} 40 260 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 80 290 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 80 260 0 1 {name=l16 lab=VSS}
 T {nbias unit, every NMOS mirror repeats it} 170 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 260 0 0 {name=M2 l=4u w=1u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 260 0 0 {name=M2 l=12u w=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 230 0 1 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 480 260 0 0 {name=l18 lab=nbias}
 C {devices/lab_pin.sym} 520 290 0 1 {name=l19 lab=src}
