@@ -25,19 +25,19 @@ C {devices/lab_pin.sym} 310 -200 0 1 {name=l6 sig_type=std_logic lab=en_h}
 C {devices/lab_pin.sym} 350 -170 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 350 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {enable, qualified length} 375 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -200 0 0 {name=MPC l=5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -200 0 0 {name=MPC l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -230 0 0 {name=l9 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 640 -200 0 1 {name=l10 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 680 -170 0 0 {name=l11 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=VIN}
-T {10 um2 so the limit follows nbias, not mismatch} 705 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 990 -200 0 0 {name=MPC2 l=5u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long, 40 um2, so the limit follows nbias and not VIN or mismatch} 705 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 -200 0 0 {name=MPC2 l=10u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1010 -230 0 0 {name=l13 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 970 -200 0 1 {name=l14 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1010 -170 0 0 {name=l15 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1010 -200 0 0 {name=l16 sig_type=std_logic lab=VIN}
 T {six MPC units, 600 nA into the limit diode} 1035 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -200 0 0 {name=MLD l=0.6u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -200 0 0 {name=MLD l=1.2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -230 0 0 {name=l17 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1300 -200 0 1 {name=l18 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1340 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 310 60 0 1 {name=l26 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 350 90 0 0 {name=l27 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 350 60 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {same inversion level as MR} 375 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=MT l=0.6u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=MT l=1.2u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l29 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 640 60 0 1 {name=l30 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 680 90 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {100 units, limit near 10 mA at ss_cold} 705 100 0 0 0.15 0.15 {}
+T {100 units, 1.2 um long against DIBL, limit 8 mA to 20 mA} 705 100 0 0 0.15 0.15 {}
 T {boost copy} -120 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MB l=0.6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=boost}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} -20 320 0 1 {name=l34 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l35 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {two fifths of MD, same finger} 45 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 320 0 0 {name=MTB l=0.6u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 330 320 0 0 {name=MTB l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 290 0 0 {name=l37 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 310 320 0 1 {name=l38 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 350 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 640 580 0 1 {name=l50 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 680 610 0 0 {name=l51 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 680 580 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {sink switch} 705 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=MSK l=0.6u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=MSK l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1010 550 0 0 {name=l53 sig_type=std_logic lab=ss}
 C {devices/lab_pin.sym} 970 580 0 1 {name=l54 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1010 610 0 0 {name=l55 sig_type=std_logic lab=VSS}
