@@ -38,7 +38,7 @@ xi vin vref_src vin tile iac=1
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 1u 2m 20u
+optran 0 0 0 250n 2m 20u
 ac dec 20 0.01 100meg
 wrdata loop1.data v(xv.fbx) v(xv.fby) v.xi.vz#branch
 alterparam iload=10u

@@ -28,7 +28,7 @@ bload vout 0 i=1m*min(1, max(v(vout), 0)/0.05)
 * 20 us, long enough to charge the load: Newton's method alone can land on a
 * state that a VIN ramp never reaches.
 .control
-optran 0 0 0 1u 2m 20u
+optran 0 0 0 250n 2m 20u
 op
 if abs(v(vout) - 1.2) > 0.1
   echo Error: VOUT is not regulated at the operating point

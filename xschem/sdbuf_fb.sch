@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} -20 580 0 1 {name=l42 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 580 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {twice MD, same finger, trips near 2 nA of driver current} 45 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=MPU l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=MPU l=32u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 350 550 0 0 {name=l45 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 310 580 0 1 {name=l46 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 350 610 0 0 {name=l47 sig_type=std_logic lab=det}
