@@ -106,20 +106,3 @@ C {devices/lab_pin.sym} 1300 580 0 1 {name=l66 sig_type=std_logic lab=vlim}
 C {devices/lab_pin.sym} 1340 610 0 0 {name=l67 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1340 580 0 0 {name=l68 sig_type=std_logic lab=VIN}
 T {clamps det near 2 V so MSW never holds VIN} 1365 620 0 0 0.15 0.15 {}
-T {wire loads} -120 750 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 810 0 0 {name=l57 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {pgate route to the pass device} 45 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 330 840 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 330 810 0 0 {name=l59 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 330 870 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {limit bias line} 375 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 660 840 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 660 810 0 0 {name=l61 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 660 870 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {detector node} 705 880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 990 840 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 990 810 0 0 {name=l63 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 990 870 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {boost route back to erramp} 1035 880 0 0 0.15 0.15 {}
