@@ -51,7 +51,9 @@ set track_width 0.3
 set track_pitch 0.6
 set ring_to_track 0.6
 set stub_width 0.2
-set strap_width 0.16
+set via_size 0.2
+set via_reach 0.15
+set dummy_strap_width 0.16
 set ring_half 0.08
 set ring_strap_width 0.3
 set pad_length 0.64
@@ -88,6 +90,11 @@ set signal_ports {en_h ea_out pgate vout nbias boost}
 
 namespace path {::tcl::mathop ::tcl::mathfunc}
 
+# Split a total width into equal fingers
+proc finger_width {total fingers} {
+    return [expr {double($total) / $fingers}]
+}
+
 # Round to the 5 nm grid
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -101,8 +108,10 @@ proc paint_box {layer x1 y1 x2 y2} {
 
 # Place a minimum via1 centred on a point
 proc via {x y} {
-    box values [grid [- $x 0.1]]um [grid [- $y 0.1]]um \
-        [grid [+ $x 0.1]]um [grid [+ $y 0.1]]um
+    global via_size
+    set half [/ $via_size 2.0]
+    box values [grid [- $x $half]]um [grid [- $y $half]]um \
+        [grid [+ $x $half]]um [grid [+ $y $half]]um
     units internal
     sg13g2::via1_draw
     units microns
@@ -181,14 +190,14 @@ set cells {}
 for {set row 0} {$row < $limit_rows} {incr row} {
     lappend cells [list limit$row limit$row nmos $limit_unit_w $limit_unit_l [lindex $limit_plan $row]]
 }
-lappend cells [list mn1 lower nmos [/ $mn1_w $mn1_fingers] $mn1_l [lrepeat $mn1_fingers MN1]]
-lappend cells [list men lower nmos [/ $men_w $men_fingers] $men_l [lrepeat $men_fingers MEN]]
-lappend cells [list msw lower nmos [/ $msw_w $msw_fingers] $msw_l [lrepeat $msw_fingers MSW]]
+lappend cells [list mn1 lower nmos [finger_width $mn1_w $mn1_fingers] $mn1_l [lrepeat $mn1_fingers MN1]]
+lappend cells [list men lower nmos [finger_width $men_w $men_fingers] $men_l [lrepeat $men_fingers MEN]]
+lappend cells [list msw lower nmos [finger_width $msw_w $msw_fingers] $msw_l [lrepeat $msw_fingers MSW]]
 lappend cells [list drive lower nmos $drive_finger_w $drive_l $drive_fingers]
 lappend cells [list replica upper pmos $mr_w $mr_l $replica_fingers]
 lappend cells [list mirror upper pmos $mirror_unit_w $mirror_unit_l [lindex $mirror_plan 0]]
-lappend cells [list mpu upper pmos [/ $mpu_w $mpu_fingers] $mpu_l [lrepeat $mpu_fingers MPU]]
-lappend cells [list mcl upper pmos [/ $mcl_w $mcl_fingers] $mcl_l [lrepeat $mcl_fingers MCL]]
+lappend cells [list mpu upper pmos [finger_width $mpu_w $mpu_fingers] $mpu_l [lrepeat $mpu_fingers MPU]]
+lappend cells [list mcl upper pmos [finger_width $mcl_w $mcl_fingers] $mcl_l [lrepeat $mcl_fingers MCL]]
 
 # Generate each cell in a parking place and read its ring and terminals
 set info [dict create]
@@ -384,7 +393,7 @@ foreach cell $cells {
                 [+ $x [/ $pad_length 2]] [+ $pad [/ $pad_width 2]]
         }
         if {$gate eq [ring_net $type]} {
-            paint_box m1 [- $x [/ $strap_width 2]] $far_pad [+ $x [/ $strap_width 2]] $far_ring
+            paint_box m1 [- $x [/ $dummy_strap_width 2]] $far_pad [+ $x [/ $dummy_strap_width 2]] $far_ring
         } else {
             via $x $near_pad
             lappend links [list $band $gate $x $near_pad]
@@ -401,9 +410,9 @@ foreach cell $cells {
 set track_span [dict create]
 foreach link $links {
     lassign $link band net x y
-    set ty [dict get $track_y $band $net]
-    paint_box m2 [- $x [/ $stub_width 2]] $y [+ $x [/ $stub_width 2]] $ty
-    via $x $ty
+    set level [dict get $track_y $band $net]
+    paint_box m2 [- $x [/ $stub_width 2]] $y [+ $x [/ $stub_width 2]] $level
+    via $x $level
     if {[dict exists $track_span $band $net]} {
         lassign [dict get $track_span $band $net] low high
         dict set track_span $band $net [list [min $low $x] [max $high $x]]
@@ -453,23 +462,23 @@ foreach net $signal_ports {
 
 # Draw the tracks, the trunks and their vias
 dict for {band nets} $track_y {
-    dict for {net ty} $nets {
+    dict for {net level} $nets {
         lassign [dict get $track_span $band $net] low high
-        set low [- $low 0.15]
-        set high [+ $high 0.15]
+        set low [- $low $via_reach]
+        set high [+ $high $via_reach]
         if {[dict exists $trunk_x $net]} {
-            set tx [dict get $trunk_x $net]
-            set high [max $high [+ $tx 0.15]]
-            via $tx $ty
+            set trunk [dict get $trunk_x $net]
+            set high [max $high [+ $trunk $via_reach]]
+            via $trunk $level
         }
         if {[dict exists $port_band $net] && [dict get $port_band $net] eq $band} {
             set high $right_edge
         }
         if {$net eq "VSS"} {set low 0}
-        paint_box m1 $low [- $ty [/ $track_width 2]] $high [+ $ty [/ $track_width 2]]
+        paint_box m1 $low [- $level [/ $track_width 2]] $high [+ $level [/ $track_width 2]]
     }
 }
-dict for {net tx} $trunk_x {
+dict for {net trunk} $trunk_x {
     set low 1e9
     set high -1e9
     dict for {band nets} $track_y {
@@ -478,7 +487,8 @@ dict for {net tx} $trunk_x {
             set high [max $high [dict get $nets $net]]
         }
     }
-    paint_box m2 [- $tx [/ $trunk_width 2]] [- $low 0.15] [+ $tx [/ $trunk_width 2]] [+ $high 0.15]
+    paint_box m2 [- $trunk [/ $trunk_width 2]] [- $low $via_reach] \
+        [+ $trunk [/ $trunk_width 2]] [+ $high $via_reach]
 }
 puts "sdbuf_fb: [dict size $trunk_x] trunks drawn"
 
@@ -531,11 +541,12 @@ proc port_label {name x1 y1 x2 y2} {
     port make
     select clear
 }
-port_label VSS 0 0 $right_edge $rail_width
 port_label VIN 0 $rail_bottom $right_edge $block_top
-dict for {net band} $port_band {
-    set ty [dict get $track_y $band $net]
-    port_label $net [- $right_edge $track_width] [- $ty [/ $track_width 2]] $right_edge [+ $ty [/ $track_width 2]]
+port_label VSS 0 0 $right_edge $rail_width
+foreach net $signal_ports {
+    set level [dict get $track_y [dict get $port_band $net] $net]
+    port_label $net [- $right_edge $track_width] [- $level [/ $track_width 2]] \
+        $right_edge [+ $level [/ $track_width 2]]
 }
 puts "sdbuf_fb: block [grid $right_edge] um by [grid $block_top] um"
 
