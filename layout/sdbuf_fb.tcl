@@ -207,21 +207,20 @@ foreach cell $cells {
     set nf [llength $fingers]
     puts "sdbuf_fb: generating $name ($type, w $width, l $length, $nf fingers)"
 
-    # Park each cell apart, since Magic refuses a copy placed on itself
+    # Park each cell apart, since Magic refuses a copy placed on itself.
     box values 0 ${parking}um 0 ${parking}um
 
-    # Give narrow fingers two contact columns, as one leaves too little Metal1 (M1.d)
+    # Give narrow fingers two contact columns, as one leaves too little Metal1 (M1.d).
     set columns [expr {$width < $narrow_finger ? 2 : 1}]
     magic::gencell sg13g2::sg13_hv_$type $name w $width l $length nf $nf \
         guard 1 conn_gates 0 viagate 0 doverlap 0 ccols $columns
     select cell $name
     set bbox [box values]
-    lset bbox 1 [- [lindex $bbox 1] $parking]
-    lset bbox 3 [- [lindex $bbox 3] $parking]
     set cell_parking $parking
-    set parking [+ $parking [lindex $bbox 3] $cell_gap]
-    set def [instance list celldef]
-    load $def
+    set parking [+ [lindex $bbox 3] $cell_gap]
+
+    # Read the ring and the terminal labels inside the generated cell
+    load [instance list celldef]
     box values 0 0 0 0
     set ring [property FIXED_BBOX]
     set terminals [dict create]
@@ -234,15 +233,15 @@ foreach cell $cells {
     }
     load sdbuf_fb
     box values 0 0 0 0
-    # Offsets from the ring's lower-left corner, where gencell put it
-    set offset_x [- 0 [lindex $ring 0]]
-    set offset_y [- 0 [lindex $ring 1]]
+
+    # Keep the bounding box relative to the ring corner, where gencell put it
     dict set info $name [dict create band $band type $type fingers $fingers \
         ring_width [- [lindex $ring 2] [lindex $ring 0]] \
         ring_height [- [lindex $ring 3] [lindex $ring 1]] \
-        bbox_left [lindex $bbox 0] bbox_bottom [lindex $bbox 1] \
-        bbox_right [lindex $bbox 2] bbox_top [lindex $bbox 3] \
-        offset_x $offset_x offset_y $offset_y parking $cell_parking terminals $terminals]
+        bbox_left [lindex $bbox 0] bbox_right [lindex $bbox 2] \
+        bbox_top [- [lindex $bbox 3] $cell_parking] \
+        offset_x [- [lindex $ring 0]] offset_y [- [lindex $ring 1]] \
+        parking $cell_parking terminals $terminals]
 }
 
 # Find the nets that each band's channel carries
@@ -387,7 +386,7 @@ foreach cell $cells {
             set near_pad $bottom_pad
             set far_pad $top_pad
         }
-        # Lengthen both gate pads, which alone fall short of the Metal1 area (M1.d)
+        # Lengthen both gate pads, which alone fall short of the Metal1 area (M1.d).
         foreach pad [list $near_pad $far_pad] {
             paint_box m1 [- $x [/ $pad_length 2]] [- $pad [/ $pad_width 2]] \
                 [+ $x [/ $pad_length 2]] [+ $pad [/ $pad_width 2]]
