@@ -1,6 +1,6 @@
 * sdbuf_fb driver current cap, drawn block alone
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include ../build/netlist/sdbuf_fb.spice
 
 .param vdd=3.3

@@ -2,7 +2,7 @@
 
 # Current limit array, one unit finger for every device
 set limit_unit_w 4.0
-set limit_unit_l 0.6
+set limit_unit_l 1.2
 set mt_units 100
 set mtb_units 33
 set msk_units 33
@@ -17,8 +17,8 @@ set mb_fingers 2
 set mds_fingers 10
 
 # Limit bias mirror
-set mirror_unit_w 2.0
-set mirror_unit_l 5.0
+set mirror_unit_w 4.0
+set mirror_unit_l 10.0
 set mpc_units 1
 set mpc2_units 6
 
@@ -37,7 +37,7 @@ set msw_w 2.0
 set msw_l 0.6
 set msw_fingers 1
 set mpu_w 0.3
-set mpu_l 16.0
+set mpu_l 32.0
 set mpu_fingers 1
 set mcl_w 0.5
 set mcl_l 0.5
