@@ -161,28 +161,3 @@ C {devices/lab_pin.sym} 2290 840 0 1 {name=l106 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 2330 870 0 0 {name=l107 sig_type=std_logic lab=ea_out}
 C {devices/lab_pin.sym} 2330 840 0 0 {name=l108 sig_type=std_logic lab=VIN}
 T {clamps ea_out a PMOS threshold above ncas, so MD and MB never see VIN} 2355 880 0 0 0.15 0.15 {}
-T {wire loads} -120 1010 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l93 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {ea_out route to the driver} 45 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 330 1100 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 330 1070 0 0 {name=l95 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} 330 1130 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {boost route} 375 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 660 1100 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 660 1070 0 0 {name=l97 sig_type=std_logic lab=pm}
-C {devices/lab_pin.sym} 660 1130 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {mirror gate line} 705 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 990 1100 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 990 1070 0 0 {name=l99 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 990 1130 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {cascode bias line} 1035 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1320 1100 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1070 0 0 {name=l101 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1320 1130 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {tail node} 1365 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 1100 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1650 1070 0 0 {name=l103 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 1650 1130 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {cascode bias line} 1695 1140 0 0 0.15 0.15 {}

@@ -1,0 +1,479 @@
+# erramp layout
+
+# Device sizes, w per finger in um
+set size(M1)  {w 5.0  l 2.0 nf 1 units 4}
+set size(M2)  {w 5.0  l 2.0 nf 1 units 4}
+set size(M3)  {w 10.0 l 1.2 nf 1 units 4}
+set size(M4)  {w 10.0 l 1.2 nf 1 units 4}
+set size(M5)  {w 10.0 l 1.2 nf 1 units 4}
+set size(M6)  {w 10.0 l 1.2 nf 1 units 4}
+set size(M5C) {w 4.0  l 1.0 nf 1 units 1}
+set size(M7)  {w 8.0  l 2.0 nf 1 units 1}
+set size(M7C) {w 8.0  l 1.0 nf 1 units 1}
+set size(M8)  {w 8.0  l 2.0 nf 1 units 1}
+set size(M8C) {w 8.0  l 1.0 nf 1 units 1}
+set size(MN0) {w 1.0  l 4.0 nf 1 units 1}
+set size(MPB) {w 4.0  l 2.0 nf 1 units 1}
+set size(MPT) {w 4.0  l 2.0 nf 1 units 2}
+set size(MPK) {w 4.0  l 2.0 nf 1 units 1}
+set size(MK1) {w 10.0 l 1.2 nf 4 units 1}
+set size(MK2) {w 4.0  l 1.0 nf 1 units 1}
+set size(M10) {w 4.0  l 1.2 nf 1 units 1}
+set size(M9)  {w 0.5  l 8.0 nf 1 units 1}
+set size(MEP) {w 0.3  l 0.5 nf 1 units 1}
+set size(MEN) {w 0.3  l 0.6 nf 1 units 1}
+set size(MPE) {w 0.3  l 0.5 nf 1 units 1}
+set size(MNE) {w 0.3  l 0.6 nf 1 units 1}
+set size(MCL) {w 2.0  l 0.5 nf 1 units 1}
+
+# Device terminals, drain gate source
+set pins(M1)  {d1 vref tail}
+set pins(M2)  {d2 fb tail}
+set pins(M3)  {d1 d1 VSS}
+set pins(M4)  {d2 d2 VSS}
+set pins(M5)  {p5 d2 VSS}
+set pins(M6)  {ea_out d1 VSS}
+set pins(M5C) {pm ncas p5}
+set pins(M7)  {p7 pm VIN}
+set pins(M7C) {pm vcp p7}
+set pins(M8)  {p8 pm VIN}
+set pins(M8C) {ea_out vcp p8}
+set pins(MN0) {boost nbias VSS}
+set pins(MPB) {boost boost VIN}
+set pins(MPT) {tail boost VIN}
+set pins(MPK) {ncas boost VIN}
+set pins(MK1) {nk nk VSS}
+set pins(MK2) {ncas ncas nk}
+set pins(M10) {vcp nk VSS}
+set pins(M9)  {vcp vcp VIN}
+set pins(MEP) {en_hb en_h VIN}
+set pins(MEN) {en_hb en_h VSS}
+set pins(MPE) {boost en_h VIN}
+set pins(MNE) {ea_out en_hb VSS}
+set pins(MCL) {ea_out ncas VSS}
+
+# Wiring pitches in um
+set grid 0.005
+set track_width 0.3
+set track_pitch 0.7
+set stub_width 0.2
+set line_width 0.3
+set line_pitch 0.7
+set rail_width 2.0
+set edge_margin 0.6
+set ring_to_track 0.55
+set group_gap 1.2
+set row_gap 0.4
+set oxide_reach 0.45
+
+# Unit spacing and ring clearance by device type
+set unit_gap(n) 0.55
+set unit_gap(p) -0.6
+set ring_clear(n) 0.6
+set ring_clear(p) 0.2
+
+# Generator geometry of the kit
+set contact_size [dict get $sg13g2::ruleset contact_size]
+set diff_surround [dict get $sg13g2::ruleset diff_surround]
+set gate_to_polycont [dict get $sg13g2::ruleset gate_to_polycont]
+set contact_diff [expr {$contact_size + 2 * $diff_surround}]
+set metal1_area 0.1
+
+# The generator's source and drain via leaves a Metal1 pad of this size on a narrow device
+set via_metal(width) 0.3
+set via_metal(height) 0.21
+
+# The HV PMOS generator paints its own n-well 0.62 um around the diffusion
+set well_surround(n) 0.0
+set well_surround(p) 0.62
+
+set ports {VIN VSS en_h vref fb nbias boost ea_out}
+
+# Row builders
+proc units_of {dev} {
+    global size
+    return [dict get $size($dev) units]
+}
+
+proc in_sequence {devs} {
+    set slots {}
+    foreach dev $devs {
+        for {set i 0} {$i < [units_of $dev]} {incr i} {lappend slots $dev}
+    }
+    return $slots
+}
+
+# Interleave the devices unit by unit, reversing every other pass
+proc interleaved {devs} {
+    set most 0
+    foreach dev $devs {
+        if {[units_of $dev] > $most} {set most [units_of $dev]}
+    }
+    set slots {}
+    for {set pass 0} {$pass < $most} {incr pass} {
+        set order $devs
+        if {$pass % 2} {set order [lreverse $devs]}
+        foreach dev $order {
+            if {[units_of $dev] > $pass} {lappend slots $dev}
+        }
+    }
+    return $slots
+}
+
+# Place half of each device's units in a row, ABBA in row 0 and BAAB in row 1
+proc centroid_row {a b row} {
+    set half [expr {[units_of $a] / 2}]
+    set slots {}
+    for {set i 0} {$i < $half} {incr i} {
+        if {($i + $row) % 2} {
+            lappend slots $b $a
+        } else {
+            lappend slots $a $b
+        }
+    }
+    return $slots
+}
+
+# Device groups from VSS upward
+# Each row lists its slots, the side its wires leave by, and the nets sent the other way
+if {[units_of M1] % 2 || [units_of M1] != [units_of M2]} {
+    error "M1 and M2 need the same even unit count"
+}
+set groups {}
+lappend groups [dict create name mirror type n body VSS rows [list \
+    [dict create slots [concat dummy:M3 [interleaved {M3 M4 M5 M6}] dummy:M3] face north other VSS]]]
+lappend groups [dict create name bias_n type n body VSS rows [list \
+    [dict create slots [in_sequence {MEN MNE MN0 M10 MK1 MK2 M5C}] face north other VSS]]]
+lappend groups [dict create name pair type p body tail rows [list \
+    [dict create slots [concat dummy:M1 [centroid_row M1 M2 0] dummy:M1] face south other {}] \
+    [dict create slots [concat dummy:M1 [centroid_row M1 M2 1] dummy:M1] face north other {}]]]
+lappend groups [dict create name mirror_p type p body VIN rows [list \
+    [dict create slots [in_sequence {M7C M7 M8 M8C}] face south other VIN]]]
+lappend groups [dict create name bias_p type p body VIN rows [list \
+    [dict create slots [in_sequence {MPE MEP MCL M9 MPK MPT MPB}] face south other VIN]]]
+
+# Helpers
+proc on_grid {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    paint $layer
+}
+
+# Draw a via1 whose metal ends extend north and south
+proc via {x y} {
+    paint_box m1 [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
+    paint_box m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc slot_device {slot} {
+    if {[string match dummy:* $slot]} {return [string range $slot 6 end]}
+    return $slot
+}
+
+proc slot_nets {slot body} {
+    global pins
+    if {[string match dummy:* $slot]} {return [list $body $body $body]}
+    return $pins($slot)
+}
+
+# Start the cell
+puts "erramp: drawing devices"
+units microns
+cellname rename (UNNAMED) erramp
+load erramp
+box values 0 0 0 0
+
+# Assign each row's nets to its north and south tracks, nearest first
+set points [dict create]
+set group_index 0
+foreach group $groups {
+    set rows [dict get $group rows]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        set tracks [dict create north {} south {}]
+        foreach slot [dict get $row slots] {
+            foreach net [slot_nets $slot [dict get $group body]] {
+                set side [dict get $row face]
+                if {$net in [dict get $row other]} {
+                    set side [expr {$side eq "north" ? "south" : "north"}]
+                }
+                if {$net ni [dict get $tracks $side]} {
+                    dict lappend tracks $side $net
+                    dict lappend points $net track
+                }
+            }
+        }
+        dict set row tracks $tracks
+        lset rows $r $row
+    }
+    dict set group rows $rows
+    dict lappend points [dict get $group body] ring
+    lset groups $group_index $group
+    incr group_index
+}
+dict lappend points VSS rail
+dict lappend points VIN rail
+
+# Give a channel line to every net joined in more than one place
+set line_x [dict create]
+set line_count 0
+foreach net [dict keys $points] {
+    if {[llength [dict get $points $net]] > 1} {
+        dict set line_x $net [expr {$edge_margin + $line_count * $line_pitch}]
+        incr line_count
+    }
+}
+set group_x [expr {$edge_margin + $line_count * $line_pitch + $edge_margin}]
+
+# Place every unit of every row apart from the others and read its size
+set count 0
+set scratch_y -1000
+set group_index 0
+foreach group $groups {
+    set type [dict get $group type]
+    set rows [dict get $group rows]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        set cells {}
+        set x [expr {$group_x + $ring_clear($type)}]
+        set height 0
+        foreach slot [dict get $row slots] {
+            set dev [slot_device $slot]
+            set name "[dict get $group name]_${count}_[string map {: _} $slot]"
+            incr count
+            box values [on_grid $x] $scratch_y [on_grid $x] $scratch_y
+            magic::gencell sg13g2::sg13_hv_${type}mos $name \
+                w [dict get $size($dev) w] l [dict get $size($dev) l] nf [dict get $size($dev) nf] \
+                guard 0 conn_gates 1 viagate 0 topc 1 botc 1
+            select cell $name
+            set bbox [box values]
+            set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+            set cell_height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+            lappend cells [dict create name $name slot $slot x $x width $width height $cell_height]
+            if {$cell_height > $height} {set height $cell_height}
+            set x [expr {$x + $width + $unit_gap($type)}]
+        }
+        dict set row cells $cells
+        dict set row height $height
+        set scratch_y [expr {$scratch_y - 100}]
+        dict set row right [expr {$x - $unit_gap($type)}]
+        lset rows $r $row
+    }
+    dict set group rows $rows
+    lset groups $group_index $group
+    incr group_index
+}
+
+# Stack the groups with their tracks, rings and wires
+puts "erramp: placing groups and wiring"
+set oxide_hints {}
+set track_ends [dict create]
+set ring_ties {}
+set y [expr {$rail_width + $group_gap}]
+set right_edge 0
+set group_index 0
+foreach group $groups {
+    set type [dict get $group type]
+    set rows [dict get $group rows]
+    set first [lindex $rows 0]
+    set last [lindex $rows end]
+
+    # Lay the south tracks of the first row, farthest first
+    set south [dict get [dict get $first tracks] south]
+    set south_y [dict create]
+    set count [llength $south]
+    for {set i 0} {$i < $count} {incr i} {
+        dict set south_y [lindex $south $i] [expr {$y + ($count - 1 - $i) * $track_pitch + $track_width / 2.0}]
+    }
+    if {$count > 0} {
+        set ring_bottom [expr {$y + ($count - 1) * $track_pitch + $track_width / 2.0 + $ring_to_track}]
+    } else {
+        set ring_bottom [expr {$y + $ring_to_track}]
+    }
+
+    # Move each row's units to their places, centred on the row
+    set row_y [expr {$ring_bottom + $ring_clear($type)}]
+    set ring_right 0
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        set centre [expr {$row_y + [dict get $row height] / 2.0}]
+        dict set row centre $centre
+        foreach cell [dict get $row cells] {
+            set x [dict get $cell x]
+            set bottom [expr {$centre - [dict get $cell height] / 2.0}]
+            select cell [dict get $cell name]
+            move to [on_grid $x] [on_grid $bottom]
+        }
+        set row_y [expr {$row_y + [dict get $row height] + $row_gap}]
+        if {[dict get $row right] > $ring_right} {set ring_right [dict get $row right]}
+        lset rows $r $row
+    }
+    set ring_top [expr {$row_y - $row_gap + $ring_clear($type)}]
+    set ring_right [expr {$ring_right + $ring_clear($type)}]
+
+    # Draw the guard ring on its centre line
+    box values [on_grid $group_x] [on_grid $ring_bottom] [on_grid $ring_right] [on_grid $ring_top]
+    if {$type eq "p"} {
+        sg13g2::hvnwell_draw
+    } else {
+        sg13g2::hvsubconn_guard_draw
+    }
+    lappend ring_ties [list [dict get $group body] [expr {($ring_bottom + $ring_top) / 2.0}]]
+
+    # Cover the whole ring with thick oxide, because a lone ring side gives a strip under its minimum width
+    foreach value [list [expr {$group_x - $oxide_reach}] [expr {$ring_bottom - $oxide_reach}] \
+            [expr {$ring_right + $oxide_reach}] [expr {$ring_top + $oxide_reach}]] {
+        lappend oxide_hints [on_grid $value]
+    }
+    set outer [expr {$type eq "p" ? 0.77 : 0.15}]
+    if {$ring_right + $outer > $right_edge} {set right_edge [expr {$ring_right + $outer}]}
+
+    # Lay the north tracks of the last row, nearest first
+    set north [dict get [dict get $last tracks] north]
+    set north_y [dict create]
+    for {set i 0} {$i < [llength $north]} {incr i} {
+        dict set north_y [lindex $north $i] [expr {$ring_top + $ring_to_track + $i * $track_pitch}]
+    }
+
+    # Run a stub from every terminal to its track
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        set centre [dict get $row centre]
+        foreach cell [dict get $row cells] {
+            set slot [dict get $cell slot]
+            set dev [slot_device $slot]
+            set nf [dict get $size($dev) nf]
+            set w [dict get $size($dev) w]
+            set nets [slot_nets $slot [dict get $group body]]
+            set pitch [expr {([dict get $cell width] - $contact_diff - 2 * $well_surround($type)) / $nf}]
+            set middle [expr {[dict get $cell x] + [dict get $cell width] / 2.0}]
+            set terminals {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [lindex $nets [expr {$k % 2 ? 2 : 0}]]
+                lappend terminals [list [expr {$middle + ($k - $nf / 2.0) * $pitch}] $net 0]
+            }
+
+            # Widen the end contacts' Metal1 outward where a narrow device leaves it under the minimum area
+            set column [expr {max($w - 2 * $diff_surround, $via_metal(height))}]
+            if {$column * $via_metal(width) < $metal1_area} {
+                set reach [expr {$metal1_area / $via_metal(height) - $via_metal(width) / 2.0}]
+                set half [expr {$via_metal(height) / 2.0}]
+                set x_west [lindex $terminals 0 0]
+                set x_east [lindex $terminals end 0]
+                paint_box m1 [expr {$x_west - $reach}] [expr {$centre - $half}] $x_west [expr {$centre + $half}]
+                paint_box m1 $x_east [expr {$centre - $half}] [expr {$x_east + $reach}] [expr {$centre + $half}]
+            }
+
+            lappend terminals [list [expr {$middle + (0.5 - $nf / 2.0) * $pitch}] [lindex $nets 1] 1]
+            foreach terminal $terminals {
+                lassign $terminal x net is_gate
+                if {[dict exists $north_y $net] && $r == [llength $rows] - 1 && \
+                        $net in [dict get [dict get $row tracks] north]} {
+                    set track [dict get $north_y $net]
+                    set start [expr {$centre + ($is_gate ? $w / 2.0 + $gate_to_polycont : 0)}]
+                } else {
+                    set track [dict get $south_y $net]
+                    set start [expr {$centre - ($is_gate ? $w / 2.0 + $gate_to_polycont : 0)}]
+                }
+                if {$is_gate} {via $x $start}
+                paint_box m2 [expr {$x - $stub_width / 2.0}] [expr {min($start, $track)}] \
+                    [expr {$x + $stub_width / 2.0}] [expr {max($start, $track)}]
+                via $x $track
+                set key [list $net $track]
+                if {![dict exists $track_ends $key] || [dict get $track_ends $key] < $x} {
+                    dict set track_ends $key $x
+                }
+            }
+        }
+    }
+    if {[llength $north] > 0} {
+        set y [expr {[dict get $north_y [lindex $north end]] + $track_width / 2.0 + $group_gap}]
+    } else {
+        set y [expr {$ring_top + $ring_to_track + $group_gap}]
+    }
+    incr group_index
+}
+
+# Block outline
+set right_edge [expr {$right_edge + $edge_margin}]
+foreach key [dict keys $track_ends] {
+    set end [expr {[dict get $track_ends $key] + 0.4}]
+    if {$end + $edge_margin > $right_edge} {set right_edge [expr {$end + $edge_margin}]}
+}
+set right_edge [on_grid $right_edge]
+set top [on_grid [expr {$y + $rail_width}]]
+set vin_y [expr {$top - $rail_width / 2.0}]
+set vss_y [expr {$rail_width / 2.0}]
+
+# Draw the rails
+paint_box m1 0 0 $right_edge $rail_width
+paint_box m1 0 [expr {$top - $rail_width}] $right_edge $top
+
+set line_points [dict create]
+
+# Draw the tracks, reaching left to their channel line or to the block edge for a port
+set labelled {}
+foreach key [lsort -index 1 -real [dict keys $track_ends]] {
+    lassign $key net track
+    set left [expr {[dict exists $line_x $net] ? [dict get $line_x $net] - 0.2 : $group_x}]
+    if {$net in $ports && $net ni $labelled && $net ni {VIN VSS}} {
+        set left 0
+        lappend labelled $net
+        paint_box m1 0 [expr {$track - $track_width / 2.0}] $track_width [expr {$track + $track_width / 2.0}]
+        label $net c m1
+        select area label
+        port make
+    }
+    paint_box m1 $left [expr {$track - $track_width / 2.0}] [expr {[dict get $track_ends $key] + 0.4}] \
+        [expr {$track + $track_width / 2.0}]
+    if {[dict exists $line_x $net]} {
+        via [dict get $line_x $net] $track
+        dict lappend line_points $net $track
+    }
+}
+
+# Tie each ring to its net's channel line
+foreach tie $ring_ties {
+    lassign $tie net tie_y
+    set x [dict get $line_x $net]
+    paint_box m1 [expr {$x - 0.2}] [expr {$tie_y - $track_width / 2.0}] [expr {$group_x + 0.08}] \
+        [expr {$tie_y + $track_width / 2.0}]
+    via $x $tie_y
+    dict lappend line_points $net $tie_y
+}
+
+# Join the rails to their channel lines
+foreach {net rail_y} [list VSS $vss_y VIN $vin_y] {
+    via [dict get $line_x $net] $rail_y
+    dict lappend line_points $net $rail_y
+}
+
+# Draw the channel lines
+foreach net [dict keys $line_points] {
+    set x [dict get $line_x $net]
+    set ys [lsort -real [dict get $line_points $net]]
+    paint_box m2 [expr {$x - $line_width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$x + $line_width / 2.0}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# Label the rails
+foreach {net y1 y2} [list VSS 0 $rail_width VIN [expr {$top - $rail_width}] $top] {
+    box values 0 [on_grid $y1] $right_edge [on_grid $y2]
+    label $net c m1
+    select area label
+    port make
+}
+
+# Write the cell
+# Mask hints are read in the current units, and this Magic writes them to the GDS but not back to the .mag
+property MASKHINTS_THKOX $oxide_hints
+puts "erramp: block is [format %.2f $right_edge] um by [format %.2f $top] um"
+select top cell
+writeall force
+gds write ../gds/erramp.gds
+quit -noprompt
