@@ -7,9 +7,10 @@ CONFIG := signoff/carrierrail.toml
 LAYOUT_CELLS := erramp sdbuf_fb
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists rtl layout sim check test sequencer tools clean
+.PHONY: all deps netlists rtl layout layout-png sim check test sequencer tools clean
 
 all: netlists rtl layout
 
@@ -34,6 +35,12 @@ build/gds/%.gds: layout/%.tcl | tools
 	@mkdir -p build/gds build/mag
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@" >&2; exit 1; }
+
+# Draw a PNG of each built layout into doc/ for the documents
+layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds doc/layout_png.py
+	$(KLAYOUT_PYTHON) doc/layout_png.py $*
 
 rtl: build/wake_seq.vvp
 

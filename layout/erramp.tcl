@@ -55,16 +55,18 @@ set pins(MCL) {ea_out ncas VSS}
 # Wiring pitches in um
 set grid 0.005
 set track_width 0.3
-set track_pitch 0.7
+set track_pitch 0.5
 set stub_width 0.2
 set line_width 0.3
-set line_pitch 0.7
+set line_pitch 0.55
 set rail_width 2.0
 set edge_margin 0.6
 set ring_to_track 0.55
-set group_gap 1.2
+set group_gap 0.8
 set row_gap 0.4
 set oxide_reach 0.45
+set track_overhang 0.4
+set line_overhang 0.2
 
 # Unit spacing and ring clearance by device type
 set unit_gap(n) 0.55
@@ -86,6 +88,11 @@ set via_metal(height) 0.21
 # The HV PMOS generator paints its own n-well 0.62 um around the diffusion
 set well_surround(n) 0.0
 set well_surround(p) 0.62
+
+# The kit's ring procedures draw Metal1 0.08 um and diffusion or n-well this far out from the centre line
+set ring_metal 0.08
+set ring_outer(n) 0.15
+set ring_outer(p) 0.77
 
 set ports {VIN VSS en_h vref fb nbias boost ea_out}
 
@@ -186,7 +193,6 @@ puts "erramp: drawing devices"
 units microns
 cellname rename (UNNAMED) erramp
 load erramp
-box values 0 0 0 0
 
 # Assign each row's nets to its north and south tracks, nearest first
 set points [dict create]
@@ -210,6 +216,14 @@ foreach group $groups {
         }
         dict set row tracks $tracks
         lset rows $r $row
+
+        # Keep a two-row group's wires on its outer sides, since a stub can't cross the other row
+        if {[llength $rows] > 1} {
+            set inner [expr {$r == 0 ? "north" : "south"}]
+            if {[llength [dict get $tracks $inner]] > 0} {
+                error "[dict get $group name] row $r sends wires $inner, between its rows"
+            }
+        }
     }
     dict set group rows $rows
     dict lappend points [dict get $group body] ring
@@ -231,6 +245,7 @@ foreach net [dict keys $points] {
 set group_x [expr {$edge_margin + $line_count * $line_pitch + $edge_margin}]
 
 # Place every unit of every row apart from the others and read its size
+# Each unit starts at its own spot, because Magic won't place an exact copy of a cell on top of another
 set count 0
 set scratch_y -1000
 set group_index 0
@@ -330,8 +345,9 @@ foreach group $groups {
             [expr {$ring_right + $oxide_reach}] [expr {$ring_top + $oxide_reach}]] {
         lappend oxide_hints [on_grid $value]
     }
-    set outer [expr {$type eq "p" ? 0.77 : 0.15}]
-    if {$ring_right + $outer > $right_edge} {set right_edge [expr {$ring_right + $outer}]}
+    if {$ring_right + $ring_outer($type) > $right_edge} {
+        set right_edge [expr {$ring_right + $ring_outer($type)}]
+    }
 
     # Lay the north tracks of the last row, nearest first
     set north [dict get [dict get $last tracks] north]
@@ -358,22 +374,29 @@ foreach group $groups {
                 lappend terminals [list [expr {$middle + ($k - $nf / 2.0) * $pitch}] $net 0]
             }
 
-            # Widen the end contacts' Metal1 outward where a narrow device leaves it under the minimum area
+            # Widen each contact's Metal1 where a narrow device leaves it under the minimum area
+            # The two contacts beside the gate via widen away from it, to keep clear of its Metal1
             set column [expr {max($w - 2 * $diff_surround, $via_metal(height))}]
             if {$column * $via_metal(width) < $metal1_area} {
-                set reach [expr {$metal1_area / $via_metal(height) - $via_metal(width) / 2.0}]
-                set half [expr {$via_metal(height) / 2.0}]
-                set x_west [lindex $terminals 0 0]
-                set x_east [lindex $terminals end 0]
-                paint_box m1 [expr {$x_west - $reach}] [expr {$centre - $half}] $x_west [expr {$centre + $half}]
-                paint_box m1 $x_east [expr {$centre - $half}] [expr {$x_east + $reach}] [expr {$centre + $half}]
+                set length [expr {$metal1_area / $via_metal(height)}]
+                set half_width [expr {$via_metal(width) / 2.0}]
+                set half_height [expr {$via_metal(height) / 2.0}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    set x [lindex $terminals $k 0]
+                    switch $k {
+                        0 {set west [expr {$x + $half_width - $length}]}
+                        1 {set west [expr {$x - $half_width}]}
+                        default {set west [expr {$x - $length / 2.0}]}
+                    }
+                    paint_box m1 $west [expr {$centre - $half_height}] [expr {$west + $length}] \
+                        [expr {$centre + $half_height}]
+                }
             }
 
             lappend terminals [list [expr {$middle + (0.5 - $nf / 2.0) * $pitch}] [lindex $nets 1] 1]
             foreach terminal $terminals {
                 lassign $terminal x net is_gate
-                if {[dict exists $north_y $net] && $r == [llength $rows] - 1 && \
-                        $net in [dict get [dict get $row tracks] north]} {
+                if {$net in [dict get $row tracks north]} {
                     set track [dict get $north_y $net]
                     set start [expr {$centre + ($is_gate ? $w / 2.0 + $gate_to_polycont : 0)}]
                 } else {
@@ -402,7 +425,7 @@ foreach group $groups {
 # Block outline
 set right_edge [expr {$right_edge + $edge_margin}]
 foreach key [dict keys $track_ends] {
-    set end [expr {[dict get $track_ends $key] + 0.4}]
+    set end [expr {[dict get $track_ends $key] + $track_overhang}]
     if {$end + $edge_margin > $right_edge} {set right_edge [expr {$end + $edge_margin}]}
 }
 set right_edge [on_grid $right_edge]
@@ -411,16 +434,15 @@ set vin_y [expr {$top - $rail_width / 2.0}]
 set vss_y [expr {$rail_width / 2.0}]
 
 # Draw the rails
+set line_points [dict create]
 paint_box m1 0 0 $right_edge $rail_width
 paint_box m1 0 [expr {$top - $rail_width}] $right_edge $top
-
-set line_points [dict create]
 
 # Draw the tracks, reaching left to their channel line or to the block edge for a port
 set labelled {}
 foreach key [lsort -index 1 -real [dict keys $track_ends]] {
     lassign $key net track
-    set left [expr {[dict exists $line_x $net] ? [dict get $line_x $net] - 0.2 : $group_x}]
+    set left [expr {[dict exists $line_x $net] ? [dict get $line_x $net] - $line_overhang : $group_x}]
     if {$net in $ports && $net ni $labelled && $net ni {VIN VSS}} {
         set left 0
         lappend labelled $net
@@ -429,7 +451,7 @@ foreach key [lsort -index 1 -real [dict keys $track_ends]] {
         select area label
         port make
     }
-    paint_box m1 $left [expr {$track - $track_width / 2.0}] [expr {[dict get $track_ends $key] + 0.4}] \
+    paint_box m1 $left [expr {$track - $track_width / 2.0}] [expr {[dict get $track_ends $key] + $track_overhang}] \
         [expr {$track + $track_width / 2.0}]
     if {[dict exists $line_x $net]} {
         via [dict get $line_x $net] $track
@@ -441,7 +463,7 @@ foreach key [lsort -index 1 -real [dict keys $track_ends]] {
 foreach tie $ring_ties {
     lassign $tie net tie_y
     set x [dict get $line_x $net]
-    paint_box m1 [expr {$x - 0.2}] [expr {$tie_y - $track_width / 2.0}] [expr {$group_x + 0.08}] \
+    paint_box m1 [expr {$x - $line_overhang}] [expr {$tie_y - $track_width / 2.0}] [expr {$group_x + $ring_metal}] \
         [expr {$tie_y + $track_width / 2.0}]
     via $x $tie_y
     dict lappend line_points $net $tie_y
@@ -457,8 +479,8 @@ foreach {net rail_y} [list VSS $vss_y VIN $vin_y] {
 foreach net [dict keys $line_points] {
     set x [dict get $line_x $net]
     set ys [lsort -real [dict get $line_points $net]]
-    paint_box m2 [expr {$x - $line_width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
-        [expr {$x + $line_width / 2.0}] [expr {[lindex $ys end] + 0.2}]
+    paint_box m2 [expr {$x - $line_width / 2.0}] [expr {[lindex $ys 0] - $line_overhang}] \
+        [expr {$x + $line_width / 2.0}] [expr {[lindex $ys end] + $line_overhang}]
 }
 
 # Label the rails
