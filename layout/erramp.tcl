@@ -63,6 +63,7 @@ set rail_width 2.0
 set edge_margin 0.6
 set ring_to_track 0.55
 set group_gap 0.8
+set group_space 1.5
 set row_gap 0.4
 set oxide_reach 0.45
 set track_overhang 0.4
@@ -141,23 +142,25 @@ proc centroid_row {a b row} {
     return $slots
 }
 
-# Device groups from VSS upward
+# Device groups
 # Each row lists its slots, the side its wires leave by, and the nets sent the other way
 if {[units_of M1] % 2 || [units_of M1] != [units_of M2]} {
     error "M1 and M2 need the same even unit count"
 }
-set groups {}
-lappend groups [dict create name mirror type n body VSS rows [list \
+set group(mirror) [dict create type n body VSS rows [list \
     [dict create slots [concat dummy:M3 [interleaved {M3 M4 M5 M6}] dummy:M3] face north other VSS]]]
-lappend groups [dict create name bias_n type n body VSS rows [list \
+set group(bias_n) [dict create type n body VSS rows [list \
     [dict create slots [in_sequence {MEN MNE MN0 M10 MK1 MK2 M5C}] face north other VSS]]]
-lappend groups [dict create name pair type p body tail rows [list \
+set group(pair) [dict create type p body tail rows [list \
     [dict create slots [concat dummy:M1 [centroid_row M1 M2 0] dummy:M1] face south other {}] \
     [dict create slots [concat dummy:M1 [centroid_row M1 M2 1] dummy:M1] face north other {}]]]
-lappend groups [dict create name mirror_p type p body VIN rows [list \
+set group(mirror_p) [dict create type p body VIN rows [list \
     [dict create slots [in_sequence {M7C M7 M8 M8C}] face south other VIN]]]
-lappend groups [dict create name bias_p type p body VIN rows [list \
+set group(bias_p) [dict create type p body VIN rows [list \
     [dict create slots [in_sequence {MPE MEP MCL M9 MPK MPT MPB}] face south other VIN]]]
+
+# Tiers of groups side by side, from VSS upward
+set tiers {{mirror} {bias_n pair} {mirror_p bias_p}}
 
 # Helpers
 proc on_grid {value} {
@@ -177,6 +180,17 @@ proc via {x y} {
     paint_box via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Draw a Metal2 stub from a terminal to its track
+proc stub {x start track} {
+    global stub_width track_ends
+    paint_box m2 [expr {$x - $stub_width / 2.0}] [expr {min($start, $track)}] \
+        [expr {$x + $stub_width / 2.0}] [expr {max($start, $track)}]
+    via $x $track
+    if {![dict exists $track_ends $track] || [dict get $track_ends $track] < $x} {
+        dict set track_ends $track $x
+    }
+}
+
 proc slot_device {slot} {
     if {[string match dummy:* $slot]} {return [string range $slot 6 end]}
     return $slot
@@ -188,47 +202,62 @@ proc slot_nets {slot body} {
     return $pins($slot)
 }
 
+proc opposite {side} {
+    return [expr {$side eq "north" ? "south" : "north"}]
+}
+
 # Start the cell
 puts "erramp: drawing devices"
 units microns
 cellname rename (UNNAMED) erramp
 load erramp
 
-# Assign each row's nets to its north and south tracks, nearest first
+# Give each tier one track a net on each side, nearest its rings first
 set points [dict create]
-set group_index 0
-foreach group $groups {
-    set rows [dict get $group rows]
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set row [lindex $rows $r]
-        set tracks [dict create north {} south {}]
-        foreach slot [dict get $row slots] {
-            foreach net [slot_nets $slot [dict get $group body]] {
-                set side [dict get $row face]
-                if {$net in [dict get $row other]} {
-                    set side [expr {$side eq "north" ? "south" : "north"}]
-                }
-                if {$net ni [dict get $tracks $side]} {
-                    dict lappend tracks $side $net
-                    dict lappend points $net track
+set tier_tracks {}
+foreach tier $tiers {
+    set tracks [dict create north {} south {}]
+    foreach name $tier {
+        set rows [dict get $group($name) rows]
+        set body [dict get $group($name) body]
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            set row [lindex $rows $r]
+            set sides [dict create north {} south {}]
+            foreach slot [dict get $row slots] {
+                foreach net [slot_nets $slot $body] {
+                    set side [dict get $row face]
+                    if {$net in [dict get $row other]} {set side [opposite $side]}
+                    if {$net ni [dict get $sides $side]} {dict lappend sides $side $net}
                 }
             }
-        }
-        dict set row tracks $tracks
-        lset rows $r $row
 
-        # Keep a two-row group's wires on its outer sides, since a stub can't cross the other row
-        if {[llength $rows] > 1} {
-            set inner [expr {$r == 0 ? "north" : "south"}]
-            if {[llength [dict get $tracks $inner]] > 0} {
-                error "[dict get $group name] row $r sends wires $inner, between its rows"
+            # Keep a two-row group's wires on its outer sides, since a stub can't cross the other row
+            if {[llength $rows] > 1} {
+                set inner [expr {$r == 0 ? "north" : "south"}]
+                if {[llength [dict get $sides $inner]] > 0} {
+                    error "$name row $r sends wires $inner, between its rows"
+                }
             }
+            foreach side {north south} {
+                foreach net [dict get $sides $side] {
+                    if {$net ni [dict get $tracks $side]} {dict lappend tracks $side $net}
+                }
+            }
+            dict set row sides $sides
+            lset rows $r $row
         }
+        dict set group($name) rows $rows
+
+        # Tie the ring on the side that already has its net, or else on the south side
+        set tie_side south
+        if {$body ni [dict get $tracks south] && $body in [dict get $tracks north]} {set tie_side north}
+        if {$body ni [dict get $tracks $tie_side]} {dict lappend tracks $tie_side $body}
+        dict set group($name) tie_side $tie_side
     }
-    dict set group rows $rows
-    dict lappend points [dict get $group body] ring
-    lset groups $group_index $group
-    incr group_index
+    foreach side {north south} {
+        foreach net [dict get $tracks $side] {dict lappend points $net track}
+    }
+    lappend tier_tracks $tracks
 }
 dict lappend points VSS rail
 dict lappend points VIN rail
@@ -242,207 +271,214 @@ foreach net [dict keys $points] {
         incr line_count
     }
 }
-set group_x [expr {$edge_margin + $line_count * $line_pitch + $edge_margin}]
+set channel_right [expr {$edge_margin + $line_count * $line_pitch}]
 
-# Place every unit of every row apart from the others and read its size
-# Each unit starts at its own spot, because Magic won't place an exact copy of a cell on top of another
+# Place every unit of every row and read its size
+# Each row starts far below its place, because Magic won't place an exact copy of a cell on top of another
 set count 0
 set scratch_y -1000
-set group_index 0
-foreach group $groups {
-    set type [dict get $group type]
-    set rows [dict get $group rows]
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set row [lindex $rows $r]
-        set cells {}
-        set x [expr {$group_x + $ring_clear($type)}]
-        set height 0
-        foreach slot [dict get $row slots] {
-            set dev [slot_device $slot]
-            set name "[dict get $group name]_${count}_[string map {: _} $slot]"
-            incr count
-            box values [on_grid $x] $scratch_y [on_grid $x] $scratch_y
-            magic::gencell sg13g2::sg13_hv_${type}mos $name \
-                w [dict get $size($dev) w] l [dict get $size($dev) l] nf [dict get $size($dev) nf] \
-                guard 0 conn_gates 1 viagate 0 topc 1 botc 1
-            select cell $name
-            set bbox [box values]
-            set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-            set cell_height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-            lappend cells [dict create name $name slot $slot x $x width $width height $cell_height]
-            if {$cell_height > $height} {set height $cell_height}
-            set x [expr {$x + $width + $unit_gap($type)}]
+set right_edge 0
+foreach tier $tiers {
+    set x_ring [expr {$channel_right + $edge_margin}]
+    foreach name $tier {
+        set type [dict get $group($name) type]
+        set x_ring [expr {$x_ring + $ring_outer($type)}]
+        dict set group($name) ring_left $x_ring
+        set rows [dict get $group($name) rows]
+        set ring_right 0
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            set row [lindex $rows $r]
+            set cells {}
+            set x [expr {$x_ring + $ring_clear($type)}]
+            set height 0
+            foreach slot [dict get $row slots] {
+                set dev [slot_device $slot]
+                set cell_name "${name}_${count}_[string map {: _} $slot]"
+                incr count
+                box values [on_grid $x] $scratch_y [on_grid $x] $scratch_y
+                magic::gencell sg13g2::sg13_hv_${type}mos $cell_name \
+                    w [dict get $size($dev) w] l [dict get $size($dev) l] nf [dict get $size($dev) nf] \
+                    guard 0 conn_gates 1 viagate 0 topc 1 botc 1
+                select cell $cell_name
+                set bbox [box values]
+                set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+                set cell_height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+                lappend cells [dict create name $cell_name slot $slot x $x width $width height $cell_height]
+                if {$cell_height > $height} {set height $cell_height}
+                set x [expr {$x + $width + $unit_gap($type)}]
+            }
+            dict set row cells $cells
+            dict set row height $height
+            set scratch_y [expr {$scratch_y - 100}]
+            set row_right [expr {$x - $unit_gap($type) + $ring_clear($type)}]
+            if {$row_right > $ring_right} {set ring_right $row_right}
+            lset rows $r $row
         }
-        dict set row cells $cells
-        dict set row height $height
-        set scratch_y [expr {$scratch_y - 100}]
-        dict set row right [expr {$x - $unit_gap($type)}]
-        lset rows $r $row
+        dict set group($name) rows $rows
+        dict set group($name) ring_right $ring_right
+        set x_ring [expr {$ring_right + $ring_outer($type) + $group_space}]
+        if {$ring_right + $ring_outer($type) > $right_edge} {
+            set right_edge [expr {$ring_right + $ring_outer($type)}]
+        }
     }
-    dict set group rows $rows
-    lset groups $group_index $group
-    incr group_index
 }
 
-# Stack the groups with their tracks, rings and wires
+# Stack the tiers with their tracks, rings and wires
 puts "erramp: placing groups and wiring"
 set oxide_hints {}
 set track_ends [dict create]
-set ring_ties {}
+set track_net [dict create]
 set y [expr {$rail_width + $group_gap}]
-set right_edge 0
-set group_index 0
-foreach group $groups {
-    set type [dict get $group type]
-    set rows [dict get $group rows]
-    set first [lindex $rows 0]
-    set last [lindex $rows end]
+foreach tier $tiers tracks $tier_tracks {
 
-    # Lay the south tracks of the first row, farthest first
-    set south [dict get [dict get $first tracks] south]
-    set south_y [dict create]
+    # Lay the south tracks, farthest first
+    set south [dict get $tracks south]
+    set track_y(south) [dict create]
     set count [llength $south]
     for {set i 0} {$i < $count} {incr i} {
-        dict set south_y [lindex $south $i] [expr {$y + ($count - 1 - $i) * $track_pitch + $track_width / 2.0}]
+        set track [expr {$y + ($count - 1 - $i) * $track_pitch + $track_width / 2.0}]
+        dict set track_y(south) [lindex $south $i] $track
+        dict set track_net $track [lindex $south $i]
     }
-    if {$count > 0} {
-        set ring_bottom [expr {$y + ($count - 1) * $track_pitch + $track_width / 2.0 + $ring_to_track}]
-    } else {
-        set ring_bottom [expr {$y + $ring_to_track}]
-    }
+    set ring_bottom [expr {$y + max($count - 1, 0) * $track_pitch + $track_width / 2.0 + $ring_to_track}]
 
     # Move each row's units to their places, centred on the row
-    set row_y [expr {$ring_bottom + $ring_clear($type)}]
-    set ring_right 0
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set row [lindex $rows $r]
-        set centre [expr {$row_y + [dict get $row height] / 2.0}]
-        dict set row centre $centre
-        foreach cell [dict get $row cells] {
-            set x [dict get $cell x]
-            set bottom [expr {$centre - [dict get $cell height] / 2.0}]
-            select cell [dict get $cell name]
-            move to [on_grid $x] [on_grid $bottom]
+    set tier_top $ring_bottom
+    foreach name $tier {
+        set type [dict get $group($name) type]
+        set rows [dict get $group($name) rows]
+        set row_y [expr {$ring_bottom + $ring_clear($type)}]
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            set row [lindex $rows $r]
+            set centre [expr {$row_y + [dict get $row height] / 2.0}]
+            dict set row centre $centre
+            foreach cell [dict get $row cells] {
+                set bottom [expr {$centre - [dict get $cell height] / 2.0}]
+                select cell [dict get $cell name]
+                move to [on_grid [dict get $cell x]] [on_grid $bottom]
+            }
+            set row_y [expr {$row_y + [dict get $row height] + $row_gap}]
+            lset rows $r $row
         }
-        set row_y [expr {$row_y + [dict get $row height] + $row_gap}]
-        if {[dict get $row right] > $ring_right} {set ring_right [dict get $row right]}
-        lset rows $r $row
-    }
-    set ring_top [expr {$row_y - $row_gap + $ring_clear($type)}]
-    set ring_right [expr {$ring_right + $ring_clear($type)}]
-
-    # Draw the guard ring on its centre line
-    box values [on_grid $group_x] [on_grid $ring_bottom] [on_grid $ring_right] [on_grid $ring_top]
-    if {$type eq "p"} {
-        sg13g2::hvnwell_draw
-    } else {
-        sg13g2::hvsubconn_guard_draw
-    }
-    lappend ring_ties [list [dict get $group body] [expr {($ring_bottom + $ring_top) / 2.0}]]
-
-    # Cover the whole ring with thick oxide, because a lone ring side gives a strip under its minimum width
-    foreach value [list [expr {$group_x - $oxide_reach}] [expr {$ring_bottom - $oxide_reach}] \
-            [expr {$ring_right + $oxide_reach}] [expr {$ring_top + $oxide_reach}]] {
-        lappend oxide_hints [on_grid $value]
-    }
-    if {$ring_right + $ring_outer($type) > $right_edge} {
-        set right_edge [expr {$ring_right + $ring_outer($type)}]
+        dict set group($name) rows $rows
+        set ring_top [expr {$row_y - $row_gap + $ring_clear($type)}]
+        dict set group($name) ring_top $ring_top
+        if {$ring_top > $tier_top} {set tier_top $ring_top}
     }
 
-    # Lay the north tracks of the last row, nearest first
-    set north [dict get [dict get $last tracks] north]
-    set north_y [dict create]
+    # Lay the north tracks, nearest first
+    set north [dict get $tracks north]
+    set track_y(north) [dict create]
     for {set i 0} {$i < [llength $north]} {incr i} {
-        dict set north_y [lindex $north $i] [expr {$ring_top + $ring_to_track + $i * $track_pitch}]
+        set track [expr {$tier_top + $ring_to_track + $i * $track_pitch}]
+        dict set track_y(north) [lindex $north $i] $track
+        dict set track_net $track [lindex $north $i]
     }
 
-    # Run a stub from every terminal to its track
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        set row [lindex $rows $r]
-        set centre [dict get $row centre]
-        foreach cell [dict get $row cells] {
-            set slot [dict get $cell slot]
-            set dev [slot_device $slot]
-            set nf [dict get $size($dev) nf]
-            set w [dict get $size($dev) w]
-            set nets [slot_nets $slot [dict get $group body]]
-            set pitch [expr {([dict get $cell width] - $contact_diff - 2 * $well_surround($type)) / $nf}]
-            set middle [expr {[dict get $cell x] + [dict get $cell width] / 2.0}]
-            set terminals {}
-            for {set k 0} {$k <= $nf} {incr k} {
-                set net [lindex $nets [expr {$k % 2 ? 2 : 0}]]
-                lappend terminals [list [expr {$middle + ($k - $nf / 2.0) * $pitch}] $net 0]
-            }
+    foreach name $tier {
+        set type [dict get $group($name) type]
+        set body [dict get $group($name) body]
+        set ring_left [dict get $group($name) ring_left]
+        set ring_right [dict get $group($name) ring_right]
+        set ring_top [dict get $group($name) ring_top]
 
-            # Widen each contact's Metal1 where a narrow device leaves it under the minimum area
-            # The two contacts beside the gate via widen away from it, to keep clear of its Metal1
-            set column [expr {max($w - 2 * $diff_surround, $via_metal(height))}]
-            if {$column * $via_metal(width) < $metal1_area} {
-                set length [expr {$metal1_area / $via_metal(height)}]
-                set half_width [expr {$via_metal(width) / 2.0}]
-                set half_height [expr {$via_metal(height) / 2.0}]
+        # Draw the guard ring on its centre line
+        box values [on_grid $ring_left] [on_grid $ring_bottom] [on_grid $ring_right] [on_grid $ring_top]
+        if {$type eq "p"} {
+            sg13g2::hvnwell_draw
+        } else {
+            sg13g2::hvsubconn_guard_draw
+        }
+
+        # Cover the whole ring with thick oxide, because a lone ring side gives a strip under its minimum width
+        foreach value [list [expr {$ring_left - $oxide_reach}] [expr {$ring_bottom - $oxide_reach}] \
+                [expr {$ring_right + $oxide_reach}] [expr {$ring_top + $oxide_reach}]] {
+            lappend oxide_hints [on_grid $value]
+        }
+
+        # Tie the ring to its net from its west corner
+        set tie_side [dict get $group($name) tie_side]
+        set corner [expr {$tie_side eq "north" ? $ring_top : $ring_bottom}]
+        via $ring_left $corner
+        stub $ring_left $corner [dict get $track_y($tie_side) $body]
+
+        # Run a stub from every terminal to its track
+        foreach row [dict get $group($name) rows] {
+            set centre [dict get $row centre]
+            foreach cell [dict get $row cells] {
+                set slot [dict get $cell slot]
+                set dev [slot_device $slot]
+                set nf [dict get $size($dev) nf]
+                set w [dict get $size($dev) w]
+                set nets [slot_nets $slot $body]
+                set pitch [expr {([dict get $cell width] - $contact_diff - 2 * $well_surround($type)) / $nf}]
+                set middle [expr {[dict get $cell x] + [dict get $cell width] / 2.0}]
+                set terminals {}
                 for {set k 0} {$k <= $nf} {incr k} {
-                    set x [lindex $terminals $k 0]
-                    switch $k {
-                        0 {set west [expr {$x + $half_width - $length}]}
-                        1 {set west [expr {$x - $half_width}]}
-                        default {set west [expr {$x - $length / 2.0}]}
+                    set net [lindex $nets [expr {$k % 2 ? 2 : 0}]]
+                    lappend terminals [list [expr {$middle + ($k - $nf / 2.0) * $pitch}] $net 0]
+                }
+                # Widen each contact's Metal1 where a narrow device leaves it under the minimum area
+                # The two contacts beside the gate via widen away from it, to keep clear of its Metal1
+                set column [expr {max($w - 2 * $diff_surround, $via_metal(height))}]
+                if {$column * $via_metal(width) < $metal1_area} {
+                    set length [expr {$metal1_area / $via_metal(height)}]
+                    set half_width [expr {$via_metal(width) / 2.0}]
+                    set half_height [expr {$via_metal(height) / 2.0}]
+                    for {set k 0} {$k <= $nf} {incr k} {
+                        set x [lindex $terminals $k 0]
+                        switch $k {
+                            0 {set west [expr {$x + $half_width - $length}]}
+                            1 {set west [expr {$x - $half_width}]}
+                            default {set west [expr {$x - $length / 2.0}]}
+                        }
+                        paint_box m1 $west [expr {$centre - $half_height}] [expr {$west + $length}] \
+                            [expr {$centre + $half_height}]
                     }
-                    paint_box m1 $west [expr {$centre - $half_height}] [expr {$west + $length}] \
-                        [expr {$centre + $half_height}]
                 }
-            }
 
-            lappend terminals [list [expr {$middle + (0.5 - $nf / 2.0) * $pitch}] [lindex $nets 1] 1]
-            foreach terminal $terminals {
-                lassign $terminal x net is_gate
-                if {$net in [dict get $row tracks north]} {
-                    set track [dict get $north_y $net]
-                    set start [expr {$centre + ($is_gate ? $w / 2.0 + $gate_to_polycont : 0)}]
-                } else {
-                    set track [dict get $south_y $net]
-                    set start [expr {$centre - ($is_gate ? $w / 2.0 + $gate_to_polycont : 0)}]
-                }
-                if {$is_gate} {via $x $start}
-                paint_box m2 [expr {$x - $stub_width / 2.0}] [expr {min($start, $track)}] \
-                    [expr {$x + $stub_width / 2.0}] [expr {max($start, $track)}]
-                via $x $track
-                set key [list $net $track]
-                if {![dict exists $track_ends $key] || [dict get $track_ends $key] < $x} {
-                    dict set track_ends $key $x
+                lappend terminals [list [expr {$middle + (0.5 - $nf / 2.0) * $pitch}] [lindex $nets 1] 1]
+                foreach terminal $terminals {
+                    lassign $terminal x net is_gate
+                    set side [expr {$net in [dict get $row sides north] ? "north" : "south"}]
+                    set start $centre
+                    if {$is_gate} {
+                        set reach [expr {$w / 2.0 + $gate_to_polycont}]
+                        set start [expr {$side eq "north" ? $centre + $reach : $centre - $reach}]
+                        via $x $start
+                    }
+                    stub $x $start [dict get $track_y($side) $net]
                 }
             }
         }
     }
     if {[llength $north] > 0} {
-        set y [expr {[dict get $north_y [lindex $north end]] + $track_width / 2.0 + $group_gap}]
+        set y [expr {[dict get $track_y(north) [lindex $north end]] + $track_width / 2.0 + $group_gap}]
     } else {
-        set y [expr {$ring_top + $ring_to_track + $group_gap}]
+        set y [expr {$tier_top + $ring_to_track + $group_gap}]
     }
-    incr group_index
 }
 
 # Block outline
 set right_edge [expr {$right_edge + $edge_margin}]
-foreach key [dict keys $track_ends] {
-    set end [expr {[dict get $track_ends $key] + $track_overhang}]
-    if {$end + $edge_margin > $right_edge} {set right_edge [expr {$end + $edge_margin}]}
+dict for {track end} $track_ends {
+    if {$end + $track_overhang + $edge_margin > $right_edge} {
+        set right_edge [expr {$end + $track_overhang + $edge_margin}]
+    }
 }
 set right_edge [on_grid $right_edge]
 set top [on_grid [expr {$y + $rail_width}]]
-set vin_y [expr {$top - $rail_width / 2.0}]
-set vss_y [expr {$rail_width / 2.0}]
 
 # Draw the rails
-set line_points [dict create]
+set line_points [dict create VSS [expr {$rail_width / 2.0}] VIN [expr {$top - $rail_width / 2.0}]]
 paint_box m1 0 0 $right_edge $rail_width
 paint_box m1 0 [expr {$top - $rail_width}] $right_edge $top
 
 # Draw the tracks, reaching left to their channel line or to the block edge for a port
 set labelled {}
-foreach key [lsort -index 1 -real [dict keys $track_ends]] {
-    lassign $key net track
-    set left [expr {[dict exists $line_x $net] ? [dict get $line_x $net] - $line_overhang : $group_x}]
+foreach track [lsort -real [dict keys $track_ends]] {
+    set net [dict get $track_net $track]
+    set left [expr {[dict exists $line_x $net] ? [dict get $line_x $net] - $line_overhang : $channel_right}]
     if {$net in $ports && $net ni $labelled && $net ni {VIN VSS}} {
         set left 0
         lappend labelled $net
@@ -451,34 +487,16 @@ foreach key [lsort -index 1 -real [dict keys $track_ends]] {
         select area label
         port make
     }
-    paint_box m1 $left [expr {$track - $track_width / 2.0}] [expr {[dict get $track_ends $key] + $track_overhang}] \
-        [expr {$track + $track_width / 2.0}]
-    if {[dict exists $line_x $net]} {
-        via [dict get $line_x $net] $track
-        dict lappend line_points $net $track
-    }
+    paint_box m1 $left [expr {$track - $track_width / 2.0}] \
+        [expr {[dict get $track_ends $track] + $track_overhang}] [expr {$track + $track_width / 2.0}]
+    if {[dict exists $line_x $net]} {dict lappend line_points $net $track}
 }
 
-# Tie each ring to its net's channel line
-foreach tie $ring_ties {
-    lassign $tie net tie_y
+# Draw the channel lines with a via at each track and rail
+dict for {net ys} $line_points {
     set x [dict get $line_x $net]
-    paint_box m1 [expr {$x - $line_overhang}] [expr {$tie_y - $track_width / 2.0}] [expr {$group_x + $ring_metal}] \
-        [expr {$tie_y + $track_width / 2.0}]
-    via $x $tie_y
-    dict lappend line_points $net $tie_y
-}
-
-# Join the rails to their channel lines
-foreach {net rail_y} [list VSS $vss_y VIN $vin_y] {
-    via [dict get $line_x $net] $rail_y
-    dict lappend line_points $net $rail_y
-}
-
-# Draw the channel lines
-foreach net [dict keys $line_points] {
-    set x [dict get $line_x $net]
-    set ys [lsort -real [dict get $line_points $net]]
+    set ys [lsort -real $ys]
+    foreach y $ys {via $x $y}
     paint_box m2 [expr {$x - $line_width / 2.0}] [expr {[lindex $ys 0] - $line_overhang}] \
         [expr {$x + $line_width / 2.0}] [expr {[lindex $ys end] + $line_overhang}]
 }
