@@ -52,7 +52,7 @@ set pins(MPE) {boost en_h VIN}
 set pins(MNE) {ea_out en_hb VSS}
 set pins(MCL) {ea_out ncas VSS}
 
-# Wiring pitches in um
+# Wiring and spacing in um
 set grid 0.005
 set track_width 0.3
 set track_pitch 0.5
@@ -70,6 +70,7 @@ set track_overhang 0.4
 set line_overhang 0.2
 
 # Unit spacing and ring clearance by device type
+# PMOS units overlap their own n-wells, which share one net within a group
 set unit_gap(n) 0.55
 set unit_gap(p) -0.6
 set ring_clear(n) 0.6
@@ -80,6 +81,8 @@ set contact_size [dict get $sg13g2::ruleset contact_size]
 set diff_surround [dict get $sg13g2::ruleset diff_surround]
 set gate_to_polycont [dict get $sg13g2::ruleset gate_to_polycont]
 set contact_diff [expr {$contact_size + 2 * $diff_surround}]
+
+# Metal1 area drawn on small contacts, with margin over the 0.09 um2 rule
 set metal1_area 0.1
 
 # The generator's source and drain via leaves a Metal1 pad of this size on a narrow device
@@ -95,34 +98,35 @@ set ring_metal 0.08
 set ring_outer(n) 0.15
 set ring_outer(p) 0.77
 
+# Ports labelled at the block's edge
 set ports {VIN VSS en_h vref fb nbias boost ea_out}
 
 # Row builders
-proc units_of {dev} {
+proc units_of {device} {
     global size
-    return [dict get $size($dev) units]
+    return [dict get $size($device) units]
 }
 
-proc in_sequence {devs} {
+proc in_sequence {devices} {
     set slots {}
-    foreach dev $devs {
-        for {set i 0} {$i < [units_of $dev]} {incr i} {lappend slots $dev}
+    foreach device $devices {
+        for {set i 0} {$i < [units_of $device]} {incr i} {lappend slots $device}
     }
     return $slots
 }
 
 # Interleave the devices unit by unit, reversing every other pass
-proc interleaved {devs} {
+proc interleaved {devices} {
     set most 0
-    foreach dev $devs {
-        if {[units_of $dev] > $most} {set most [units_of $dev]}
+    foreach device $devices {
+        if {[units_of $device] > $most} {set most [units_of $device]}
     }
     set slots {}
     for {set pass 0} {$pass < $most} {incr pass} {
-        set order $devs
-        if {$pass % 2} {set order [lreverse $devs]}
-        foreach dev $order {
-            if {[units_of $dev] > $pass} {lappend slots $dev}
+        set order $devices
+        if {$pass % 2} {set order [lreverse $devices]}
+        foreach device $order {
+            if {[units_of $device] > $pass} {lappend slots $device}
         }
     }
     return $slots
@@ -292,12 +296,12 @@ foreach tier $tiers {
             set x [expr {$x_ring + $ring_clear($type)}]
             set height 0
             foreach slot [dict get $row slots] {
-                set dev [slot_device $slot]
+                set device [slot_device $slot]
                 set cell_name "${name}_${count}_[string map {: _} $slot]"
                 incr count
                 box values [on_grid $x] $scratch_y [on_grid $x] $scratch_y
                 magic::gencell sg13g2::sg13_hv_${type}mos $cell_name \
-                    w [dict get $size($dev) w] l [dict get $size($dev) l] nf [dict get $size($dev) nf] \
+                    w [dict get $size($device) w] l [dict get $size($device) l] nf [dict get $size($device) nf] \
                     guard 0 conn_gates 1 viagate 0 topc 1 botc 1
                 select cell $cell_name
                 set bbox [box values]
@@ -407,9 +411,9 @@ foreach tier $tiers tracks $tier_tracks {
             set centre [dict get $row centre]
             foreach cell [dict get $row cells] {
                 set slot [dict get $cell slot]
-                set dev [slot_device $slot]
-                set nf [dict get $size($dev) nf]
-                set w [dict get $size($dev) w]
+                set device [slot_device $slot]
+                set nf [dict get $size($device) nf]
+                set w [dict get $size($device) w]
                 set nets [slot_nets $slot $body]
                 set pitch [expr {([dict get $cell width] - $contact_diff - 2 * $well_surround($type)) / $nf}]
                 set middle [expr {[dict get $cell x] + [dict get $cell width] / 2.0}]
