@@ -224,6 +224,7 @@ foreach tier $tiers {
     foreach name $tier {
         set rows [dict get $group($name) rows]
         set body [dict get $group($name) body]
+        if {[llength $rows] > 2} {error "$name has more than two rows"}
         for {set r 0} {$r < [llength $rows]} {incr r} {
             set row [lindex $rows $r]
             set sides [dict create north {} south {}]
