@@ -1,6 +1,6 @@
 * erramp systematic offset in a unity-gain loop
 
-.include models_tt.inc
+.include ../build/kit_tt.inc
 .include ../build/netlist/erramp.spice
 
 .param vdd=3.3

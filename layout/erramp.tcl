@@ -12,7 +12,7 @@ set size(M7)  {w 8.0  l 2.0 nf 1 units 1}
 set size(M7C) {w 8.0  l 1.0 nf 1 units 1}
 set size(M8)  {w 8.0  l 2.0 nf 1 units 1}
 set size(M8C) {w 8.0  l 1.0 nf 1 units 1}
-set size(MN0) {w 1.0  l 4.0 nf 1 units 1}
+set size(MN0) {w 2.0  l 4.0 nf 1 units 1}
 set size(MPB) {w 4.0  l 2.0 nf 1 units 1}
 set size(MPT) {w 4.0  l 2.0 nf 1 units 2}
 set size(MPK) {w 4.0  l 2.0 nf 1 units 1}
@@ -55,10 +55,10 @@ set pins(MCL) {ea_out ncas VSS}
 # Wiring and spacing in um
 set grid 0.005
 set track_width 0.3
-set track_pitch 0.5
+set track_pitch 1.0
 set stub_width 0.2
 set line_width 0.3
-set line_pitch 0.55
+set line_pitch 1.2
 set rail_width 2.0
 set edge_margin 0.6
 set ring_to_track 0.55

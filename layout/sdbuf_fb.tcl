@@ -48,7 +48,7 @@ set row_dummies 1
 
 # Wiring and spacing in um
 set track_width 0.3
-set track_pitch 0.6
+set track_pitch 1.2
 set ring_to_track 0.6
 set stub_width 0.2
 set via_size 0.2
@@ -64,7 +64,7 @@ set rail_width 2.0
 set rail_to_ring 0.33
 set spine_width 1.0
 set trunk_width 0.3
-set trunk_pitch 0.6
+set trunk_pitch 1.5
 set trunk_margin 1.0
 set edge_margin 1.0
 

@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 1010 -170 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1010 -200 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {holds ea_out low when disabled} 1035 -160 0 0 0.15 0.15 {}
 T {bias} -120 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN0 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN0 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l17 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} -20 60 0 1 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l19 sig_type=std_logic lab=VSS}
