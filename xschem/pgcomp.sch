@@ -13,6 +13,37 @@ C {devices/ipin.sym} 0 -380 0 0 {name=p5 lab=pg_lo}
 C {devices/ipin.sym} 0 -360 0 0 {name=p6 lab=ibias_pg}
 C {devices/opin.sym} 0 -340 0 0 {name=p7 lab=pg_raw}
 T {bias} 200 -380 0 0 0.30 0.30 {}
+T {bias loss} -400 -380 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPU1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 -330 0 1 {name=p144 lab=VOUT}
+C {devices/lab_pin.sym} -420 -300 0 0 {name=p145 lab=VSS}
+C {devices/lab_pin.sym} -380 -270 0 1 {name=p146 lab=pu1}
+C {devices/lab_pin.sym} -380 -300 0 1 {name=p147 lab=VOUT}
+T {five in series, 10 nA at VOUT 1.1 V} -330 -310 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=MPU2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 -130 0 1 {name=p148 lab=pu1}
+C {devices/lab_pin.sym} -420 -100 0 0 {name=p149 lab=VSS}
+C {devices/lab_pin.sym} -380 -70 0 1 {name=p150 lab=pu2}
+C {devices/lab_pin.sym} -380 -100 0 1 {name=p151 lab=VOUT}
+T {as MPU1} -330 -110 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 100 0 0 {name=MPU3 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 70 0 1 {name=p152 lab=pu2}
+C {devices/lab_pin.sym} -420 100 0 0 {name=p153 lab=VSS}
+C {devices/lab_pin.sym} -380 130 0 1 {name=p154 lab=pu3}
+C {devices/lab_pin.sym} -380 100 0 1 {name=p155 lab=VOUT}
+T {as MPU1} -330 90 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MPU4 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 270 0 1 {name=p156 lab=pu3}
+C {devices/lab_pin.sym} -420 300 0 0 {name=p157 lab=VSS}
+C {devices/lab_pin.sym} -380 330 0 1 {name=p158 lab=pu4}
+C {devices/lab_pin.sym} -380 300 0 1 {name=p159 lab=VOUT}
+T {as MPU1} -330 290 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 500 0 0 {name=MPU5 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -380 470 0 1 {name=p160 lab=pu4}
+C {devices/lab_pin.sym} -420 500 0 0 {name=p161 lab=VSS}
+C {devices/lab_pin.sym} -380 530 0 1 {name=p162 lab=unbiased}
+C {devices/lab_pin.sym} -380 500 0 1 {name=p163 lab=VOUT}
+T {as MPU1} -330 490 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MB l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=p8 lab=ibias_pg}
 C {devices/lab_pin.sym} 180 100 0 0 {name=p9 lab=ibias_pg}
@@ -30,25 +61,7 @@ C {devices/lab_pin.sym} 220 470 0 1 {name=p16 lab=unbiased}
 C {devices/lab_pin.sym} 180 500 0 0 {name=p17 lab=ibias_pg}
 C {devices/lab_pin.sym} 220 530 0 1 {name=p18 lab=VSS}
 C {devices/lab_pin.sym} 220 500 0 1 {name=p19 lab=VSS}
-T {as MB, beats leak pull-up} 270 490 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MLR l=20u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 670 0 1 {name=p20 lab=leak_ref}
-C {devices/lab_pin.sym} 180 700 0 0 {name=p21 lab=VSS}
-C {devices/lab_pin.sym} 220 730 0 1 {name=p22 lab=VSS}
-C {devices/lab_pin.sym} 220 700 0 1 {name=p23 lab=VSS}
-T {8x MB, off-current reference} 270 690 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MLP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=p24 lab=VOUT}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=p25 lab=leak_ref}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=p26 lab=leak_ref}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=p27 lab=VOUT}
-T {small, own leakage below MDET} 270 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=MLU l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -130 0 1 {name=p28 lab=VOUT}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=p29 lab=leak_ref}
-C {devices/lab_pin.sym} 220 -70 0 1 {name=p30 lab=unbiased}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=p31 lab=VOUT}
-T {as MLP} 270 -110 0 0 0.20 0.20 {}
+T {as MB, beats the 10 nA pull-up} 270 490 0 0 0.20 0.20 {}
 T {input stage} 540 -380 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -300 0 0 {name=M3 l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -330 0 1 {name=p32 lab=VOUT}
@@ -74,19 +87,25 @@ C {devices/lab_pin.sym} 860 -100 0 0 {name=p45 lab=tap}
 C {devices/lab_pin.sym} 900 -70 0 1 {name=p46 lab=tail}
 C {devices/lab_pin.sym} 900 -100 0 1 {name=p47 lab=VSS}
 T {as M2} 950 -110 0 0 0.20 0.20 {}
-T {gain stage} 1220 -380 0 0 0.30 0.30 {}
+T {gain stage} 1220 -580 0 0 0.30 0.30 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -500 0 0 {name=MVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -530 0 1 {name=p140 lab=VOUT}
+C {devices/lab_pin.sym} 1200 -500 0 0 {name=p141 lab=vref}
+C {devices/lab_pin.sym} 1240 -470 0 1 {name=p142 lab=headroom}
+C {devices/lab_pin.sym} 1240 -500 0 1 {name=p143 lab=VOUT}
+T {gate on vref, wide, off below VOUT 0.85 V} 1290 -510 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -300 0 0 {name=MEP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -330 0 1 {name=p48 lab=VOUT}
+C {devices/lab_pin.sym} 1240 -330 0 1 {name=p48 lab=headroom}
 C {devices/lab_pin.sym} 1200 -300 0 0 {name=p49 lab=unbiased}
 C {devices/lab_pin.sym} 1240 -270 0 1 {name=p50 lab=enable_p}
 C {devices/lab_pin.sym} 1240 -300 0 1 {name=p51 lab=VOUT}
 T {minimum, cuts M5 path unbiased} 1290 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 0 {name=M5 l=15u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 0 {name=M5 l=4.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -130 0 1 {name=p52 lab=enable_p}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=p53 lab=out1}
 C {devices/lab_pin.sym} 1240 -70 0 1 {name=p54 lab=x2}
 C {devices/lab_pin.sym} 1240 -100 0 1 {name=p55 lab=VOUT}
-T {2x M4 W/L, trips at balance} 1290 -110 0 0 0.20 0.20 {}
+T {2x M4 W/L, small gate keeps out1 fast} 1290 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=MS l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 70 0 1 {name=p56 lab=x2}
 C {devices/lab_pin.sym} 1200 100 0 0 {name=p57 lab=ibias_pg}
@@ -99,12 +118,12 @@ C {devices/lab_pin.sym} 1200 300 0 0 {name=p61 lab=unbiased}
 C {devices/lab_pin.sym} 1240 330 0 1 {name=p62 lab=VSS}
 C {devices/lab_pin.sym} 1240 300 0 1 {name=p63 lab=VSS}
 T {minimum, holds x2 low unbiased} 1290 290 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 500 0 0 {name=MCX l=3u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 500 0 0 {name=MCX l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 470 0 1 {name=p64 lab=VSS}
 C {devices/lab_pin.sym} 1200 500 0 0 {name=p65 lab=x2}
 C {devices/lab_pin.sym} 1240 530 0 1 {name=p66 lab=VSS}
 C {devices/lab_pin.sym} 1240 500 0 1 {name=p67 lab=VSS}
-T {gate cap, swamps trigger kickback} 1290 490 0 0 0.20 0.20 {}
+T {gate cap against kickback, small for speed} 1290 490 0 0 0.20 0.20 {}
 T {output} 1560 -380 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -300 0 0 {name=MTP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -330 0 1 {name=p68 lab=VOUT}
@@ -208,8 +227,8 @@ C {sg13g2_pr/cap_cpara.sym} 2610 -300 0 0 {name=C7 model=cparasitic C=2f spicepr
 C {devices/lab_pin.sym} 2610 -330 0 1 {name=p128 lab=unbiased}
 C {devices/lab_pin.sym} 2610 -270 0 1 {name=p129 lab=VSS}
 T {route est.} 2680 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 2610 -100 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2610 -130 0 1 {name=p130 lab=leak_ref}
+C {sg13g2_pr/cap_cpara.sym} 2610 -100 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 2610 -130 0 1 {name=p130 lab=headroom}
 C {devices/lab_pin.sym} 2610 -70 0 1 {name=p131 lab=VSS}
 T {route est.} 2680 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 100 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
