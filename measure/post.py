@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import loop, waves
 from .waves import MeasureError
 
@@ -83,7 +85,57 @@ def step_figures(folder):
             ("pgood_min_ratio", waves.extreme(time, pgood, step, time[-1], highest=False) / vddc)]
 
 
-FIGURES = {"loop": loop_figures, "wake": wake_figures, "step": step_figures}
+def fault_figures(folder, bench, threshold=1.08):
+    """Delay from VOUT falling through the threshold to PGOOD going low, and the highest PGOOD after it."""
+    table = waves.read_table(folder / f"{bench}.data")
+    vddc = float(table["v(vddc)"][-1])
+    if not vddc > 0:
+        raise MeasureError(f"{bench}.data: VDDC is {vddc:g} V at the end of the run")
+    delay, highest = pgood_under_fault(table["time"], table["v(vout)"], table["v(pgood)"], vddc, threshold)
+    return [("pg_delay_us", 1e6 * delay), ("pg_after_ratio", highest / vddc)]
+
+
+def pgood_under_fault(time, vout, pgood, vddc, threshold=1.08):
+    """PGOOD's delay after VOUT first falls through the threshold, and its highest value after that.
+
+    The fall taken is PGOOD's last fall below a tenth of VDDC that still holds at
+    the crossing, so the delay is negative when PGOOD falls first. The highest
+    PGOOD counts from the end of that edge, wherever VOUT is below the threshold."""
+    time, vout, pgood = (np.asarray(column, float) for column in (time, vout, pgood))
+    low, high = 0.1 * vddc, 0.9 * vddc
+
+    # Find the fault after the wake-up
+    try:
+        good = waves.crossing(time, pgood, high, True, 1)
+    except MeasureError:
+        raise MeasureError("PGOOD never rose to 90% of VDDC") from None
+    try:
+        fault = waves.crossing(time, vout, threshold, False, 1, after=good)
+    except MeasureError:
+        raise MeasureError(f"VOUT never fell through {threshold:g} V after PGOOD rose at {good:g}") from None
+
+    # Take PGOOD's fall that still holds at the crossing
+    last_up = np.nonzero((time <= fault) & (pgood >= low))[0][-1]
+    try:
+        fall = waves.crossing(time, pgood, low, False, 1, after=time[last_up])
+    except MeasureError:
+        raise MeasureError(f"PGOOD never fell below 10% of VDDC after VOUT fell through {threshold:g} V at {fault:g}") from None
+
+    # Skip the rest of the falling edge
+    edge = np.searchsorted(time, fall)
+    while edge + 1 < len(time) and pgood[edge + 1] <= pgood[edge]:
+        edge += 1
+
+    # Judge PGOOD wherever VOUT is below the threshold
+    inside = (time >= max(time[edge], fault)) & (vout < threshold)
+    if not np.any(inside):
+        raise MeasureError(f"VOUT is never below {threshold:g} V after PGOOD's fall at {fall:g}")
+    return fall - fault, pgood[inside].max()
+
+
+FIGURES = {"loop": loop_figures, "wake": wake_figures, "step": step_figures,
+           "vindip": lambda folder: fault_figures(folder, "vindip"),
+           "overload": lambda folder: fault_figures(folder, "overload")}
 
 
 def main(argv=None):
@@ -94,8 +146,11 @@ def main(argv=None):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = FIGURES[argv[0]](folder)
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         print(f"error: {argv[0]} figures: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"error: {argv[0]} figures: no column {error} in the table", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")

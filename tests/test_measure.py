@@ -187,3 +187,99 @@ def test_step_undershoot_drift_and_pgood(tmp_path):
 def test_post_reports_a_missing_table(tmp_path, capsys):
     assert post.main(["step", str(tmp_path)]) == 1
     assert "no such table" in capsys.readouterr().err
+
+
+# Power good under faults
+
+def fault_table(path, bench="vindip", cross=250e-6, fall=253e-6, bumps=(), recover=None, vddc=1.2):
+    time = np.linspace(0, 400e-6, 40001)
+    rate = 10e3
+    start = cross - 0.12 / rate
+    vout = np.interp(time, [0, 20e-6, 60e-6, start, start + 1.2 / rate], [0, 0, 1.2, 1.2, 0])
+    if recover is not None:
+        vout = np.where(time > recover, np.interp(time, [recover, recover + 20e-6], [1.07, 1.2]), vout)
+    pgood = np.interp(time, [0, 100e-6, 100.01e-6, fall, fall + 10e-9], [0, 0, vddc, vddc, 0])
+    for begin, end, level in bumps:
+        pgood = np.where((time >= begin) & (time < end), level * vddc, pgood)
+    write_table(path / f"{bench}.data", {"time": time, "v(vout)": vout, "v(pgood)": pgood,
+                                         "v(vddc)": np.full_like(time, vddc)})
+
+
+def test_fault_delay_and_highest_pgood(tmp_path):
+    fault_table(tmp_path, bumps=[(300e-6, 310e-6, 0.3)])
+    figures = dict(post.fault_figures(tmp_path, "vindip"))
+    assert figures["pg_delay_us"] == pytest.approx(3.009, abs=0.002)
+    assert figures["pg_after_ratio"] == pytest.approx(0.3)
+
+
+def test_fault_delay_is_negative_when_pgood_falls_first(tmp_path):
+    fault_table(tmp_path, bench="overload", fall=230e-6)
+    figures = dict(post.fault_figures(tmp_path, "overload"))
+    assert figures["pg_delay_us"] == pytest.approx(-19.991, abs=0.002)
+    assert figures["pg_after_ratio"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fault_delay_ignores_a_fall_that_recovered_before_the_crossing(tmp_path):
+    fault_table(tmp_path, fall=254e-6, bumps=[(150e-6, 160e-6, 0.0)])
+    assert dict(post.fault_figures(tmp_path, "vindip"))["pg_delay_us"] == pytest.approx(4.009, abs=0.002)
+
+
+@pytest.mark.parametrize("levels", [(0.2, 0.5), (0.5, 0.2)])
+def test_fault_takes_the_highest_pgood_in_either_order(tmp_path, levels):
+    fault_table(tmp_path, bumps=[(280e-6, 290e-6, levels[0]), (320e-6, 330e-6, levels[1])])
+    assert dict(post.fault_figures(tmp_path, "vindip"))["pg_after_ratio"] == pytest.approx(0.5)
+
+
+def test_fault_ignores_pgood_once_vout_recovers(tmp_path):
+    fault_table(tmp_path, bumps=[(280e-6, 290e-6, 0.2), (360e-6, 400e-6, 1.0)], recover=340e-6)
+    assert dict(post.fault_figures(tmp_path, "vindip"))["pg_after_ratio"] == pytest.approx(0.2)
+
+
+def test_fault_skips_the_tail_of_the_falling_edge(tmp_path):
+    fault_table(tmp_path)
+    table = waves.read_table(tmp_path / "vindip.data")
+    slow = np.interp(table["time"], [253e-6, 253.5e-6], [1.2, 0.0])
+    write_table(tmp_path / "vindip.data", {**table, "v(pgood)": np.where(table["time"] >= 253e-6, slow, table["v(pgood)"])})
+    figures = dict(post.fault_figures(tmp_path, "vindip"))
+    assert figures["pg_delay_us"] == pytest.approx(3.45, abs=0.002)
+    assert figures["pg_after_ratio"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_fault_ignores_noise_on_vout_at_the_crossing(tmp_path):
+    fault_table(tmp_path, fall=253e-6, bumps=[(300e-6, 310e-6, 0.4)])
+    table = waves.read_table(tmp_path / "vindip.data")
+    vout = table["v(vout)"] + 0.002 * np.sin(2 * np.pi * table["time"] / 0.2e-6)
+    write_table(tmp_path / "vindip.data", {**table, "v(vout)": vout})
+    assert dict(post.fault_figures(tmp_path, "vindip"))["pg_after_ratio"] == pytest.approx(0.4)
+
+
+def test_fault_reads_the_ratio_against_vddc(tmp_path):
+    fault_table(tmp_path, bumps=[(300e-6, 310e-6, 0.3)], vddc=1.08)
+    assert dict(post.fault_figures(tmp_path, "vindip"))["pg_after_ratio"] == pytest.approx(0.3)
+
+
+def test_fault_fails_when_nothing_can_be_measured(tmp_path):
+    fault_table(tmp_path, cross=450e-6, fall=460e-6)
+    with pytest.raises(MeasureError, match="VOUT never fell"):
+        post.fault_figures(tmp_path, "vindip")
+    fault_table(tmp_path, fall=500e-6)
+    with pytest.raises(MeasureError, match="PGOOD never fell"):
+        post.fault_figures(tmp_path, "vindip")
+    fault_table(tmp_path, fall=500e-6, bumps=[(0, 1, 0.5)])
+    with pytest.raises(MeasureError, match="PGOOD never rose"):
+        post.fault_figures(tmp_path, "vindip")
+    fault_table(tmp_path, fall=300e-6, recover=299e-6)
+    with pytest.raises(MeasureError, match="never below"):
+        post.fault_figures(tmp_path, "vindip")
+
+
+def test_post_prints_fault_figures_and_reports_bad_tables(tmp_path, capsys):
+    fault_table(tmp_path, bench="overload")
+    assert post.main(["overload", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "pg_delay_us = 3.009" in printed and "pg_after_ratio = 0" in printed
+    assert post.main(["vindip", str(tmp_path)]) == 1
+    assert "no such table" in capsys.readouterr().err
+    (tmp_path / "vindip.data").write_text("time v(vout) v(vddc)\n0 1.2 1.2\n1e-6 1.2 1.2\n2e-6 1.0 1.2\n")
+    assert post.main(["vindip", str(tmp_path)]) == 1
+    assert "no column 'v(pgood)'" in capsys.readouterr().err

@@ -1,0 +1,44 @@
+* carrierrail power good with the load resistance falling from 200 ohm to 2 ohm
+
+.include models_tt.inc
+.include cells.inc
+.include ../spice/carrierrail.spice
+
+.param vdd=3.3 vddc=1.2
+.param tload=160u tramp=200u
+
+* Supplies: VIN ramps from 0 V, VDDC is up first
+vin vin 0 pwl(0 0 20u {vdd})
+vddc vddc 0 {vddc}
+vref vref_src 0 0.6
+rref vref_src vref 10k
+
+* Control pins through 1 kohm with 5 ns edges
+vclk clk_src 0 pulse(0 {vddc} 0 5n 5n 245n 500n)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddc})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 25u 0 25.005u {vddc})
+ren en_src en 1k
+cpg pgood 0 5f
+
+* Load: 470 nF with 0.1 ohm ESR and a resistance whose natural log is v(lnr).
+* It wakes at 1.2 kohm (1 mA) and reaches 200 ohm in 20 us. It then falls
+* exponentially to 2 ohm, so VOUT falls by the same fraction every microsecond
+* once the current limit holds it, and the collapse below 0.6 V stays slow.
+xdut vin 0 vddc vout vref en rst_n clk pgood carrierrail
+cload vout esr 470n
+resr esr 0 0.1
+vlnr lnr 0 pwl(0 {ln(1200)} {tload} {ln(1200)} {tload+20u} {ln(200)} {tload+20u+tramp} {ln(2)})
+bload vout 0 i=v(vout)*exp(-v(lnr))
+
+.save v(vddc) v(vout) v(pgood)
+.tran 50n {tload+20u+tramp}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata overload.data v(vout) v(pgood) v(vddc)
+.endc
+.end

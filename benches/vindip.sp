@@ -1,0 +1,40 @@
+* carrierrail power good with VIN falling to 0.6 V at 1 mA
+
+.include models_tt.inc
+.include cells.inc
+.include ../spice/carrierrail.spice
+
+.param vdd=3.3 vddc=1.2 iload=1m
+.param tdip=170u
+
+* Supplies: VIN ramps from 0 V, then falls to 0.6 V in 1 us with EN high
+vin vin 0 pwl(0 0 20u {vdd} {tdip} {vdd} {tdip+1u} 0.6)
+vddc vddc 0 {vddc}
+vref vref_src 0 0.6
+rref vref_src vref 10k
+
+* Control pins through 1 kohm with 5 ns edges
+vclk clk_src 0 pulse(0 {vddc} 0 5n 5n 245n 500n)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddc})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 25u 0 25.005u {vddc})
+ren en_src en 1k
+cpg pgood 0 5f
+
+* Load: 470 nF with 0.1 ohm ESR, 1 mA that folds back below 50 mV
+xdut vin 0 vddc vout vref en rst_n clk pgood carrierrail
+cload vout esr 470n
+resr esr 0 0.1
+bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
+
+.save v(vddc) v(vout) v(pgood)
+.tran 50n 330u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata vindip.data v(vout) v(pgood) v(vddc)
+.endc
+.end
