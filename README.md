@@ -71,7 +71,7 @@ Figures of `signoff run signoff/carrierrail.toml` at commit 8910114, on the sche
 
 Sign-off limits are the specification's. Rows shown as not measured belong to parts that are not built yet and stand in `signoff/pending`. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on the power-good thresholds, on the error amplifier leaving its rail during wake-up, and on VOUT having settled before the load step.
 
-The whole-circuit transients at tt take 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us) on one core.
+The whole-circuit transients at tt take 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us) on one core. The VIN-dip (330 us) and overload (380 us) runs took 69 s and 82 s on a shared machine, where the wake run took 68 s.
 
 ## Build and test
 
@@ -96,7 +96,7 @@ Run the tests and the whole sign-off, as CI does:
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
-| pgcomp | VOUT | LV comparator biased by a current from ibias; its output selects its own tap; output forced low without bias |
+| pgcomp | VOUT | LV comparator biased by a current from ibias; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
 | lshv | VDDC, VIN | static level shifter that holds its output low without VDDC |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time and load-step figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.

@@ -34,9 +34,19 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **pg_raw chattered at the crossing.** The second stage's switching kicked the high-impedance node back through the trip point. A Schmitt trigger and a 3/3 gate capacitor fixed it.
 
+**PGOOD stayed high for 78 us after VIN fell to 0.6 V.** With ibias stopped, the bias-loss node rose only on the leakage reference's few picoamps, so pg_raw followed VOUT down to 0.65 V (vindip at tt on the old cell: 78.5 us). Five 100 um LV PMOS in series with their gates on VSS now pull that node up with 9 nA to 12 nA near 1.1 V at every corner, which MDET's 32 nA to 58 nA overcomes while the bias is there. pg_raw falls about 2 us after the bias stops, and PGOOD falls 1.0 us (tt) and 1.5 us (ss_cold) before VOUT reaches 1.08 V.
+
+**At ff_hot, 0.6 V on VIN still leaves 12 nA of bias.** ibias keeps running there, MDET matches the pull-up and pgcomp stays biased at a fifth of its current. It then falls on its threshold, and x2's discharge by MS into MCX set the delay (3.7 us with MCX at 9 um2). MCX is now 4 um2, for 1.7 us. At 2.25 um2 the VIN-dip run at ss_cold stopped with "timestep too small" as the trigger flipped during the wake-up, while 3 um2 and larger ran.
+
+**PGOOD fell 5.7 us after VOUT passed 1.08 V in the overload.** out1 had to swing about 0.3 V onto M5's 15 um2 gate with the small current of a slowly growing overdrive, which took 4.1 us at 10 mV/us on the comparator alone. M5 keeps twice M4's W/L at 1.35 um2, which brings that under 1 us at every corner, and the overload delay is now 1.7 us to 2.3 us with the synchroniser. The thresholds moved by under 1 mV, and pg_raw still has exactly two edges per ramp in all 30 mismatch samples.
+
+**pgcomp read good below about 0.6 V.** MVS, a 4 um PMOS with its gate on vref, now feeds the second stage. It passes MS's current only while VOUT exceeds vref by a PMOS threshold, so below 0.85 V at tt (0.98 V at ss_cold, 0.71 V at ff_hot) MS holds x2 low, or MEN does without bias. It draws no current of its own. The overload bench did not show the re-rise on the old cell, so there it only checks that PGOOD stays low.
+
 **Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
 
 ## Benches
+
+**The highest PGOOD after a fall read 9% of VDDC on the old cell.** The first sample after the 10% crossing was still on the falling edge. The measurement now starts where that edge ends.
 
 **The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK now enters the sequencer model directly with its 5 fF pin load. The 330 us wake run takes about 63 s at each corner.
 
