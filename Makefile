@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists rtl layout layout-png sim check test sequencer tools clean
+.PHONY: all deps netlists rtl layout layout-png sim check test sequencer crossings tools clean
 
 all: netlists rtl layout build/kit_tt.inc
 
@@ -77,8 +77,18 @@ sim: all deps
 test: all deps
 	$(PYTHON) -m pytest -q tests
 
+# Sign off every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test
-	signoff run $(CONFIG) -j $(JOBS)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_3v6,ss_hot_1v8,ff_hot_1v8,ss_fast_passives,ff_slow_passives
+crossings: all
+	signoff sim crossings/carrierrail.toml bias_startup pgcomp accuracy loop climit shutdown wake --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

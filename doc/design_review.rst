@@ -106,3 +106,50 @@ built yet and the item stands in ``signoff/pending``.
        two-flop EN synchroniser. CLK must run during wake-up and whenever
        PGOOD is relied on.
      - sequencer bench (EN falling with CLK stopped)
+   * - D1
+     - The current limit hung on three 0.3 um devices and on the reference's
+       own spread. Into a 10 ohm short it ran from 8.6 mA to 26.5 mA over 30
+       samples at tt, and 8.1 mA nominal at ss_cold.
+     - serious
+     - The limit diode MLD is one unit finger of the array that MT, MTB and
+       MSK repeat, at 1.2 um against DIBL. MPC and MPC2 are 40 um2 units, MN1
+       36 um2, and the beta multiplier's devices 36 um2 each.
+     - climit (``current_limit`` at every corner, ``current_limit_mismatch``
+       over 30 samples at tt)
+   * - D2
+     - At VIN 3.6 V about ten HV gates hold 3.6 V against the kit's 3.3 V,
+       among them MD and MDS while ea_out sits at 3.55 V.
+     - serious
+     - ea_out is clamped a PMOS threshold above ncas (MCL) and the sink
+       detector a PMOS threshold above vlim. The enable swings in ibias, lshv
+       and passdev are open.
+     - the largest gate-source voltage of the wake and shutdown runs; open,
+       listed in ``signoff/pending``
+   * - D3
+     - VIN falls to 0.6 V with EN high. pgcomp's bias-loss node charges by
+       leakage only, and PGOOD stays high for 78 us to 143 us after VOUT
+       passes 1.08 V.
+     - serious
+     - A designed pull-up of 9 nA to 12 nA on the bias-loss node.
+     - vindip (``vindip_pgood_delay``, ``vindip_pgood_low``) at every corner
+   * - D4
+     - pgcomp reads good below about 0.6 V of VOUT, where its input pair has
+       no headroom, so PGOOD can rise again in a slow overload.
+     - moderate
+     - MVS starves the second stage below about 0.85 V of VOUT, so pg_raw is
+       held low there.
+     - overload (``overload_pgood_delay``, ``overload_pgood_low``) at every
+       corner
+   * - D5
+     - The wake bench stopped with "timestep too small" after EN fell at
+       ss, 85 C, 1.8 V and at ss, -20 C, 3.6 V.
+     - moderate
+     - The crossings are kept in ``crossings/carrierrail.toml`` and run by
+       ``make crossings``; each failure is mended or listed.
+     - the crossing runs under ``runs/``
+   * - D6
+     - The feed-forward capacitor makes the PGOOD taps follow a fast dip one
+       to one, so about 50 mV of fast undershoot would drop PGOOD.
+     - moderate
+     - None; the budget is restated. The undershoot is under 7 mV.
+     - step (``pgood_held``) on the extracted core

@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=p13 lab=ibias_pg}
 C {devices/lab_pin.sym} 220 330 0 1 {name=p14 lab=VSS}
 C {devices/lab_pin.sym} 220 300 0 1 {name=p15 lab=VSS}
 T {as MB, 50 nA tail} 270 290 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MDET l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MDET l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 470 0 1 {name=p16 lab=unbiased}
 C {devices/lab_pin.sym} 180 500 0 0 {name=p17 lab=ibias_pg}
 C {devices/lab_pin.sym} 220 530 0 1 {name=p18 lab=VSS}
 C {devices/lab_pin.sym} 220 500 0 1 {name=p19 lab=VSS}
-T {as MB, beats the 10 nA pull-up} 270 490 0 0 0.20 0.20 {}
+T {two thirds of MB, loses to the pull-up below a third of the bias} 270 490 0 0 0.20 0.20 {}
 T {input stage} 540 -380 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -300 0 0 {name=M3 l=30u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -330 0 1 {name=p32 lab=VOUT}
@@ -219,10 +219,10 @@ C {sg13g2_pr/cap_cpara.sym} 2410 500 0 0 {name=C5 model=cparasitic C=20f spicepr
 C {devices/lab_pin.sym} 2410 470 0 1 {name=p124 lab=tap}
 C {devices/lab_pin.sym} 2410 530 0 1 {name=p125 lab=VSS}
 T {tap route between the divider and the switches, 20 fF} 2480 490 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 2410 700 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2410 700 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2410 670 0 1 {name=p126 lab=x2}
 C {devices/lab_pin.sym} 2410 730 0 1 {name=p127 lab=VSS}
-T {route est.} 2480 690 0 0 0.20 0.20 {}
+T {trigger route, sets how fast it regenerates} 2480 690 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 -300 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 -330 0 1 {name=p128 lab=unbiased}
 C {devices/lab_pin.sym} 2610 -270 0 1 {name=p129 lab=VSS}
@@ -231,19 +231,19 @@ C {sg13g2_pr/cap_cpara.sym} 2610 -100 0 0 {name=C8 model=cparasitic C=1f spicepr
 C {devices/lab_pin.sym} 2610 -130 0 1 {name=p130 lab=headroom}
 C {devices/lab_pin.sym} 2610 -70 0 1 {name=p131 lab=VSS}
 T {route est.} 2680 -110 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 2610 100 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2610 100 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 70 0 1 {name=p132 lab=pg_raw_n}
 C {devices/lab_pin.sym} 2610 130 0 1 {name=p133 lab=VSS}
-T {route est.} 2680 90 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 2610 300 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+T {trigger route, sets how fast it regenerates} 2680 90 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2610 300 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 270 0 1 {name=p134 lab=pg_raw}
 C {devices/lab_pin.sym} 2610 330 0 1 {name=p135 lab=VSS}
-T {route est.} 2680 290 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 2610 500 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+T {trigger route, sets how fast it regenerates} 2680 290 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2610 500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 470 0 1 {name=p136 lab=trig_p}
 C {devices/lab_pin.sym} 2610 530 0 1 {name=p137 lab=VSS}
-T {route est.} 2680 490 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 2610 700 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+T {trigger route, sets how fast it regenerates} 2680 490 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cpara.sym} 2610 700 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 670 0 1 {name=p138 lab=trig_n}
 C {devices/lab_pin.sym} 2610 730 0 1 {name=p139 lab=VSS}
-T {route est.} 2680 690 0 0 0.20 0.20 {}
+T {trigger route, sets how fast it regenerates} 2680 690 0 0 0.20 0.20 {}

@@ -18,6 +18,32 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Mismatch sigma of 20.8 mV at VOUT.** The mirror devices were 2 um2 each. The NMOS mirrors are now 19 um2, the input pair 40 um2 and the PMOS mirror 16 um2, for 9 to 11 mV of sigma at VOUT.
 
+**Current limit of 8.6 mA to 26.5 mA over mismatch, and 2.6 times from ss_cold to ff_hot.** The limit diode and its PMOS mirror were 0.3 um devices. Three attempts, each run with the climit bench on the schematic:
+
+| Attempt | Change | ss_cold | ff_hot | Ratio |
+|---|---|---|---|---|
+| 1 | MLD one 4 um finger of the MT array (0.6 um long), MPC and MPC2 at 10 um2, 600 nA into MLD | 9.35 mA | 24.2 mA | 2.59 |
+| 2 | beta multiplier devices 3 um by 12 um against VIN and mismatch | 8.30 mA | 20.6 mA | 2.48 |
+| 3 | the whole limit array at 1.2 um | 8.81 mA | 17.7 mA | 2.01 |
+
+ff_hot at 1.8 V gave 15.8 mA against 24.2 mA at 3.6 V, so the supply and not the temperature made most of the spread. Lengthening MPC and MPC2 from 5 um to 10 um moved it by under 1%. The cause was DIBL in MT, whose drain follows ea_out (0.35 V at ss_cold, over 1 V at ff_hot) while MLD's sits at its own gate. At 1.2 um the limit is 8.8 mA, 13.6 mA and 17.7 mA at the three corners, and 11.3 mA to 15.6 mA over 30 samples at tt.
+
+**The overshoot sink stayed on at light load.** With MPC's W/L lowered, MPU's pull-up rose to 4.7 nA, which MDS could not hold down at the 8 nA of driver current that 1 uA of load needs, so det sat at 0.61 V and MSW drew 486 nA at tt. MPU is now 32 um long (2.3 nA), and the sink draws under 1 pA at tt and 11 pA at ff_hot.
+
+**VOUT sigma of 10.6 mV.** A run with one device group's mismatch at a time (24 samples, tt, 1 mA) put 6.1 mV on M3 and M4, 6.1 mV on M5 and M6, 1.8 mV on the input pair, 2.1 mV on the PMOS mirror and 0.9 mV on the divider. Three attempts, each with 24 samples at tt and the loop bench at ff_hot on the schematic:
+
+| Attempt | Change | Sigma at 1 mA | Phase margin at ff_hot |
+|---|---|---|---|
+| 1 | M3 to M6 from 16 um to 40 um, 1.2 um long | 8.5 mV | 48 degrees |
+| 2 | as 1, with the input pair at 32 um and M7, M8 at 16 um by 4 um | 6.8 mV | 38 degrees |
+| 3 | as 1, with M3 to M6 at 2.4 um | not run | 23 degrees |
+
+The NMOS mirrors run in weak inversion, so their offset goes with the square root of their area, and their length sets erramp's gain. Longer devices raise the gain and lower erramp's pole together, which is what the phase margin cannot afford. Attempt 1 is kept. The sigma row stays open with its figure.
+
+**Phase margin of 38.7 degrees at ff_hot, 100 uA, on the extracted core.** ea_out carried 110 fF of wiring (52 fF in erramp, 58 fF in sdbuf_fb, 16 fF of it to pgate) against the 10 fF estimate, so erramp's pole fell towards the crossover where the boost is still small. The signal tracks of both layouts went to twice their pitch (41.3 degrees), and erramp's base bias doubled to 200 nA (49.1 degrees at ff_hot, 54.2 at tt). Ground current at tt rose from 2.02 uA to 2.54 uA.
+
+**The AC operating point failed at tt after the reference was lengthened.** The 2 ms source ramp of `optran` stopped with "timestep too small" at tt with a 1 us step and at ff_hot with 500 ns in the supply-rejection bench. A 250 ns step runs at the three corners in both benches.
+
 ## Bias and start-up
 
 **iref low at the first try.** The reference NMOS runs in moderate inversion, so the weak-inversion formula underestimated the voltage across the rppd resistor. The resistor was tuned by simulation to 325 um for 100 nA at tt.
@@ -55,3 +81,15 @@ Each entry is a failure met while building the first cut, with its cause and the
 **An ideal load current pulled VOUT below 0 V** before the loop started, which left some operating points with no solution. Every load folds back below 50 mV.
 
 **Intermittent "timestep too small" at node vref** in about one mismatch sample in thirty (pgcomp and accuracy benches), at the moment pgcomp's trigger flipped and switched its input tap. Gear order, tolerances and step limits only moved which samples failed. The tap node's wire load went from 3 fF to 20 fF, which is closer to the route from the divider, and every sample at the three corners has run since.
+
+## Layout
+
+**"Can't place a cell on an exact copy of itself."** The kit's generator reuses one cell for identical parameters, so two identical units cannot be generated at the same spot. Both scripts generate each unit at a parking place of its own and then move it into position.
+
+**M1.d, Metal1 under 0.09 um2.** The contacts on 0.3 um fingers leave 0.063 um2 of Metal1 and unconnected gate pads 0.0896 um2. The sdbuf_fb script gives narrow fingers two contact columns and lengthens every gate pad to 0.64 um; the erramp script widens the contact pads sideways, because widening them upward hit the gate pad (M1.b).
+
+**M1.e beside wide rails.** A rail flush with a guard ring made that ring edge wide metal, 0.21 um from a long gate pad. The rails now sit 0.25 um clear of the rings, tied to them by straps at the ring vias.
+
+**TGO.f around a lone guard-ring side.** Magic's thick-oxide layer there came out 0.84 um wide against 0.86 um. The erramp script puts a thick-oxide mask hint over each ring. It reaches the GDS, which signoff checks, but Magic does not keep it in the .mag.
+
+**The input pair's dummies** are tied to tail, not VIN, because a VIN-tied p+ inside the tail well would be forward-biased.
