@@ -43,6 +43,8 @@ let vout_v = vout_light
 print vout_v
 let vout_v = vout_heavy
 print vout_v
+let vout_1ma_v = vout_heavy
+print vout_1ma_v
 print iref_na
 .endc
 .end

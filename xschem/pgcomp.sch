@@ -246,4 +246,8 @@ T {trigger route, sets how fast it regenerates} 2680 490 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 700 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 670 0 1 {name=p138 lab=trig_n}
 C {devices/lab_pin.sym} 2610 730 0 1 {name=p139 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2810 100 0 0 {name=C13 model=cparasitic C=50f spiceprefix=X}
+C {devices/lab_pin.sym} 2810 70 0 1 {name=p200 lab=vref}
+C {devices/lab_pin.sym} 2810 130 0 1 {name=p201 lab=VSS}
+T {vref route across the macro, takes the trigger's kick} 2880 90 0 0 0.20 0.20 {}
 T {trigger route, sets how fast it regenerates} 2680 690 0 0 0.20 0.20 {}
