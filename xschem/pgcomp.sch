@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 1200 -300 0 0 {name=p49 lab=unbiased}
 C {devices/lab_pin.sym} 1240 -270 0 1 {name=p50 lab=enable_p}
 C {devices/lab_pin.sym} 1240 -300 0 1 {name=p51 lab=VOUT}
 T {minimum, cuts M5 path unbiased} 1290 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 0 {name=M5 l=4.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 0 {name=M5 l=7.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -130 0 1 {name=p52 lab=enable_p}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=p53 lab=out1}
 C {devices/lab_pin.sym} 1240 -70 0 1 {name=p54 lab=x2}
 C {devices/lab_pin.sym} 1240 -100 0 1 {name=p55 lab=VOUT}
-T {2x M4 W/L, small gate keeps out1 fast} 1290 -110 0 0 0.20 0.20 {}
+T {2x M4 W/L, gate small for speed, not so small that the trigger regenerates in picoseconds} 1290 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=MS l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 70 0 1 {name=p56 lab=x2}
 C {devices/lab_pin.sym} 1200 100 0 0 {name=p57 lab=ibias_pg}
