@@ -29,6 +29,18 @@ resr esr 0 0.1
 bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 
 .save v(vddc) v(vout) v(pgood) v(en) v(xdut.xcore.ea_out)
+
+* Gate stress nodes, written by python3 -m measure.stress
+.save v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias_h)
++ v(xdut.en_loop) v(xdut.en_loop_h) v(xdut.nbias) v(xdut.xcore.boost) v(xdut.xcore.ea_out) v(xdut.xcore.fb)
++ v(xdut.xcore.ibias_pg) v(xdut.xcore.pbias) v(xdut.xcore.pgate) v(xdut.xcore.xamp.d1) v(xdut.xcore.xamp.d2) v(xdut.xcore.xamp.en_hb)
++ v(xdut.xcore.xamp.ncas) v(xdut.xcore.xamp.nk) v(xdut.xcore.xamp.p5) v(xdut.xcore.xamp.p7) v(xdut.xcore.xamp.p8) v(xdut.xcore.xamp.pm)
++ v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.en_b) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.pu1)
++ v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc) v(xdut.xcore.xbuf.sb)
++ v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m) v(xdut.xlsbias.hold_s)
++ v(xdut.xlsbias.in_b) v(xdut.xlsbias.set) v(xdut.xlsbias.set_b) v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m) v(xdut.xlsloop.hold_s)
++ v(xdut.xlsloop.in_b) v(xdut.xlsloop.set) v(xdut.xlsloop.set_b)
+* End of gate stress nodes
 .tran 50n 330u
 
 .control
@@ -38,5 +50,16 @@ run
 meas tran vout_v avg v(vout) from=225u to=235u
 let ea_out = v(xdut.xcore.ea_out)
 wrdata wake.data v(en) v(pgood) v(vout) ea_out v(vddc)
+* Gate stress table, written by python3 -m measure.stress
+wrdata stress.data v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias_h)
++ v(xdut.en_loop) v(xdut.en_loop_h) v(xdut.nbias) v(xdut.xcore.boost) v(xdut.xcore.ea_out) v(xdut.xcore.fb)
++ v(xdut.xcore.ibias_pg) v(xdut.xcore.pbias) v(xdut.xcore.pgate) v(xdut.xcore.xamp.d1) v(xdut.xcore.xamp.d2) v(xdut.xcore.xamp.en_hb)
++ v(xdut.xcore.xamp.ncas) v(xdut.xcore.xamp.nk) v(xdut.xcore.xamp.p5) v(xdut.xcore.xamp.p7) v(xdut.xcore.xamp.p8) v(xdut.xcore.xamp.pm)
++ v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.en_b) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.pu1)
++ v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc) v(xdut.xcore.xbuf.sb)
++ v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m) v(xdut.xlsbias.hold_s)
++ v(xdut.xlsbias.in_b) v(xdut.xlsbias.set) v(xdut.xlsbias.set_b) v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m) v(xdut.xlsloop.hold_s)
++ v(xdut.xlsloop.in_b) v(xdut.xlsloop.set) v(xdut.xlsloop.set_b)
+* End of gate stress table
 .endc
 .end

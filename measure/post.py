@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import loop, waves
+from . import loop, stress, waves
 from .waves import MeasureError
 
 
@@ -83,7 +83,12 @@ def step_figures(folder):
             ("pgood_min_ratio", waves.extreme(time, pgood, step, time[-1], highest=False) / vddc)]
 
 
-FIGURES = {"loop": loop_figures, "wake": wake_figures, "step": step_figures}
+def wake_bench_figures(folder):
+    """Wake-up figures and the gate stress over the same run."""
+    return wake_figures(folder) + stress.figures(folder)
+
+
+FIGURES = {"loop": loop_figures, "wake": wake_bench_figures, "step": step_figures, "shutdown": stress.figures}
 
 
 def main(argv=None):

@@ -85,6 +85,10 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
+The wake and shutdown benches save the voltage of every HV device terminal for the gate-stress rows. When a cell gains, loses or renames such a node, rewrite their node lists (the tests fail until you do):
+
+    python3 -m measure.stress benches/wake.sp benches/shutdown.sp
+
 `make` alone netlists the seven leaf cells into `build/netlist/` and compiles the sequencer for Icarus. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
 ## Design
@@ -103,4 +107,4 @@ The leaf cells are xschem schematics in `xschem/`, with the reason for each size
 
 ## Not done yet
 
-`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs and the gate-stress figure at the corners, and the datasheet. CI prints the list on every run.
+`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs, the gate clamps that would bring the gate-stress rows inside 3.3 V, and the datasheet. CI prints the list on every run.
