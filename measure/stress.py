@@ -38,6 +38,7 @@ class Stress:
     device: Device
     time: float
     source: str
+    side: str = "source"
 
 
 def _logical_lines(path):
@@ -172,10 +173,11 @@ def _voltage(table, node, length):
     raise KeyError(node)
 
 
-def gate_stress(found, table):
+def gate_stress(found, table, physical=False):
     """Largest |V(gate) - V(source)| of each device over the run, worst first.
 
-    The source is whichever channel terminal gives the larger magnitude, because a switch's source and drain swap."""
+    The source is whichever channel terminal gives the larger magnitude, because a switch's source and drain swap.
+    With physical set, the source is the lower channel terminal of an NMOS and the higher of a PMOS at each instant."""
     if "time" not in table:
         raise MeasureError("the table has no time column")
     time = np.asarray(table["time"], float)
@@ -186,31 +188,48 @@ def gate_stress(found, table):
     results = []
     for device in found:
         gate = _voltage(table, device.gate, len(time))
+        drain, source = (_voltage(table, node, len(time)) for node in (device.drain, device.source))
+        if not all(np.all(np.isfinite(value)) for value in (gate, drain, source)):
+            raise MeasureError(f"{device.name}: non-finite voltage on one of {device.gate}, {device.drain}, {device.source}")
+        if physical:
+            lower = device.model == "sg13_hv_nmos"
+            chosen = np.minimum(drain, source) if lower else np.maximum(drain, source)
+            across = np.abs(gate - chosen)
+            index = int(np.argmax(across))
+            node = device.drain if chosen[index] == drain[index] else device.source
+            results.append(Stress(float(across[index]), device, float(time[index]), node))
+            continue
         worst = None
-        for node in (device.drain, device.source):
-            across = np.abs(gate - _voltage(table, node, len(time)))
-            if not np.all(np.isfinite(across)):
-                raise MeasureError(f"{device.name}: non-finite voltage on {device.gate} or {node}")
+        for node, near, far in ((device.drain, drain, source), (device.source, source, drain)):
+            across = np.abs(gate - near)
             index = int(np.argmax(across))
             if worst is None or across[index] > worst.volts:
-                worst = Stress(float(across[index]), device, float(time[index]), node)
+                worst = Stress(float(across[index]), device, float(time[index]), node, _side(device, near[index], far[index]))
         results.append(worst)
     return sorted(results, key=lambda stress: stress.volts, reverse=True)
+
+
+def _side(device, chosen, other):
+    """Whether the chosen terminal is the physical source (lower for NMOS, higher for PMOS) or the drain."""
+    is_source = chosen <= other if device.model == "sg13_hv_nmos" else chosen >= other
+    return "source" if is_source else "drain"
 
 
 def describe(stress):
     """One line naming the device, its nodes and when it was worst."""
     device = stress.device
     return (f"{device.name} ({device.model}) holds {stress.volts:.4f} V at {1e6 * stress.time:.3f} us, "
-            f"gate {device.gate}, source {stress.source}")
+            f"gate {device.gate}, {stress.source} on its {stress.side} side")
 
 
 def figures(folder, table_name="stress.data", limit=3.3):
     """max_vgs_v of a signoff run folder, with the worst device and every device over the limit on stderr."""
     folder = Path(folder)
     found = devices(folder / "run.sp")
-    results = gate_stress(found, waves.read_table(folder / table_name))
+    table = waves.read_table(folder / table_name)
+    results = gate_stress(found, table)
     print(f"gate stress worst device: {describe(results[0])}", file=sys.stderr)
+    print(f"gate stress worst to the physical source: {describe(gate_stress(found, table, physical=True)[0])}", file=sys.stderr)
     for stress in results[1:]:
         if stress.volts <= limit:
             break

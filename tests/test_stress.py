@@ -117,6 +117,20 @@ def test_source_is_the_channel_terminal_farther_from_the_gate(tmp_path, swap):
     assert result.time == pytest.approx(1e-6)
 
 
+def test_physical_source_leaves_out_the_drain(tmp_path):
+    print("off NMOS and PMOS with 3.6 V from gate to drain")
+    time = np.linspace(0, 1e-6, 11)
+    table = stress_table(tmp_path / "s.data", time, vin=3.6, low=0.0, g=0.0, h=3.6)
+    devices = [stress.Device("xn", "sg13_hv_nmos", "vin", "low", "low", "low"),
+               stress.Device("xp", "sg13_hv_pmos", "low", "h", "vin", "vin"),
+               stress.Device("xs", "sg13_hv_pmos", "low", "g", "vin", "vin")]
+    default = {result.device.name: result for result in stress.gate_stress(devices, table)}
+    physical = {result.device.name: result.volts for result in stress.gate_stress(devices, table, physical=True)}
+    assert {name: result.volts for name, result in default.items()} == pytest.approx({"xn": 3.6, "xp": 3.6, "xs": 3.6})
+    assert (default["xn"].side, default["xp"].side, default["xs"].side) == ("drain", "drain", "source")
+    assert physical == pytest.approx({"xn": 0.0, "xp": 0.0, "xs": 3.6})
+
+
 @pytest.mark.parametrize("early, late", [(3.4, 2.9), (2.9, 3.4)])
 def test_worst_over_time_in_either_order(tmp_path, early, late):
     time = np.linspace(0, 2e-6, 2001)
