@@ -69,12 +69,10 @@ C {devices/lab_pin.sym} 1360 520 0 0 {name=l36 lab=en_h}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l38 lab=VSS}
 T {enable inverter, qualified l} 1490 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 780 0 0 {name=M10 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 780 0 0 {name=C6 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 750 0 1 {name=l39 lab=VIN}
-C {devices/lab_pin.sym} 40 780 0 0 {name=l40 lab=kick}
-C {devices/lab_pin.sym} 80 810 0 1 {name=l41 lab=VIN}
-C {devices/lab_pin.sym} 80 780 0 1 {name=l42 lab=VIN}
-T {gate cap about 80 fF, kick follows a VIN ramp} 170 760 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 80 810 0 1 {name=l40 lab=kick}
+T {MIM, about 75 fF, kick follows a VIN ramp; a MOS gate here would hold all of VIN} 170 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 780 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l43 lab=VIN}
 C {devices/lab_pin.sym} 480 780 0 0 {name=l44 lab=en_h}
@@ -107,16 +105,16 @@ C {devices/lab_pin.sym} 80 900 0 1 {name=l72 lab=VIN}
 T {diode, keeps the pull-up at a few nA} 170 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=M16 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l73 lab=pu1}
-C {devices/lab_pin.sym} 480 900 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l74 lab=pu2}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l75 lab=pu2}
 C {devices/lab_pin.sym} 520 900 0 1 {name=l76 lab=VIN}
-T {long pull-up, qualified l} 610 880 0 0 0.2 0.2 {}
+T {long diode, no gate-source stress and no floating stack node} 610 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 900 0 0 {name=M17 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 870 0 1 {name=l77 lab=pu2}
-C {devices/lab_pin.sym} 920 900 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 920 900 0 0 {name=l78 lab=kick}
 C {devices/lab_pin.sym} 960 930 0 1 {name=l79 lab=kick}
 C {devices/lab_pin.sym} 960 900 0 1 {name=l80 lab=VIN}
-T {holds kick up while Iref is zero, so the zero state is no DC solution} 1050 880 0 0 0.2 0.2 {}
+T {long diode, holds kick up while Iref is zero, so the zero state is no DC solution} 1050 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 1040 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 60 1010 0 1 {name=l59 lab=nbias}
 C {devices/lab_pin.sym} 60 1070 0 1 {name=l60 lab=VSS}
