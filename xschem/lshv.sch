@@ -78,22 +78,20 @@ C {devices/lab_pin.sym} 960 520 0 1 {name=l44 lab=VIN}
 T {diode, trims pull-up at high VIN} 1050 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 520 0 0 {name=M12 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1400 490 0 1 {name=l45 lab=hold_s}
-C {devices/lab_pin.sym} 1360 520 0 0 {name=l46 lab=VDDC}
+C {devices/lab_pin.sym} 1360 520 0 0 {name=l46 lab=hold_m}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l47 lab=hold_m}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l48 lab=VIN}
-T {long, pull-up 6 nA at ff_hot} 1490 500 0 0 0.2 0.2 {}
+T {long diode, a gate on VDDC would hold all of VIN without VDDC} 1490 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 520 0 0 {name=M13 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 490 0 1 {name=l49 lab=hold_m}
-C {devices/lab_pin.sym} 1800 520 0 0 {name=l50 lab=VDDC}
+C {devices/lab_pin.sym} 1800 520 0 0 {name=l50 lab=hold}
 C {devices/lab_pin.sym} 1840 550 0 1 {name=l51 lab=hold}
 C {devices/lab_pin.sym} 1840 520 0 1 {name=l52 lab=VIN}
-T {long, pull-up 6 nA at ff_hot} 1930 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 520 0 0 {name=M14 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long diode, pull-up a few nA, hold stops a few drops below VIN} 1930 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2280 520 0 0 {name=C4 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 490 0 1 {name=l53 lab=VIN}
-C {devices/lab_pin.sym} 2240 520 0 0 {name=l54 lab=hold}
-C {devices/lab_pin.sym} 2280 550 0 1 {name=l55 lab=VIN}
-C {devices/lab_pin.sym} 2280 520 0 1 {name=l56 lab=VIN}
-T {gate cap, hold follows a VIN ramp} 2370 500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2280 550 0 1 {name=l54 lab=hold}
+T {MIM, about 10 fF, hold follows a VIN ramp; a MOS gate here would hold all of VIN} 2370 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 780 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 60 750 0 1 {name=l57 lab=set}
 C {devices/lab_pin.sym} 60 810 0 1 {name=l58 lab=VSS}
