@@ -13,11 +13,11 @@ VDDC vddc 0 {vddc}
 * drive the enable through the level shifter before VIN arrives
 VEN en_src 0 pwl(0 0 1u 0 1.001u {vddc})
 REN en_src en_bias 1k
-XLS vddc vin 0 en_bias en_bias_h lshv
+XLS vddc vin 0 en_bias en_bias_h en_bias_p lshv
 
 * feed the bias cell through an ammeter
 VCELL vin vin_cell 0
-XI vin_cell 0 en_bias_h nbias pbias ibias_pg ibias
+XI vin_cell 0 en_bias en_bias_p nbias pbias ibias_pg ibias
 
 * load the bias lines like the other blocks
 XNLOAD vin nbias 0 0 sg13_hv_nmos w=1u l=4u m=10

@@ -17,7 +17,7 @@ vref vref_src 0 0.6
 * 50 mV so that the operating point has no solution with VOUT below 0 V.
 .subckt tile vin vref_src en_h vac=0 iac=0
 rref vref_src vref 10k
-xbias vin 0 en_h nbias pbias ibias_pg ibias
+xbias vin 0 en_h en_h nbias pbias ibias_pg ibias
 xpgload ibias_pg ibias_pg 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xamp vin 0 en_h vref fby nbias boost ea_out erramp
 xbuf vin 0 en_h ea_out pgate vout nbias boost sdbuf_fb

@@ -22,7 +22,7 @@ vvddc vddc 0 {vddc}
 vout vout 0 pwl(0 1.0 1m 1.0 {t_up} 1.25 {t_back} 1.2 {t_hold} 1.2 {t_down} 1.0)
 vref vref_src 0 0.6
 rref vref_src vref 10k
-xbias vin 0 vin nbias pbias ibias_pg ibias
+xbias vin 0 vin vin nbias pbias ibias_pg ibias
 
 * divider and comparator as in the core
 vmeas vout vout_pg 0

@@ -1,14 +1,14 @@
 * carrierrail analog core
 
-.subckt ldo_core VIN VSS VOUT vref en_bias_h en_loop_h pg_raw nbias
+.subckt ldo_core VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_h pg_raw nbias
 
 * Reference and bias
-xbias VIN VSS en_bias_h nbias pbias ibias_pg ibias
+xbias VIN VSS en_bias en_bias_p nbias pbias ibias_pg ibias
 
 * Loop
 xamp VIN VSS en_loop_h vref fb nbias boost ea_out erramp
-xbuf VIN VSS en_loop_h ea_out pgate VOUT nbias boost sdbuf_fb
-xpass VIN VOUT pgate en_loop_h passdev
+xbuf VIN VSS en_loop ea_out pgate VOUT nbias boost sdbuf_fb
+xpass VIN VOUT pgate en_loop_p passdev
 
 * Sense and power good, fed from VOUT
 xdiv VOUT VSS fb pg_hi pg_lo divider

@@ -7,7 +7,8 @@ E {}
 T {Beta-multiplier bias} 0 -320 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 40 -260 0 0 {name=p200 lab=VIN}
 C {devices/iopin.sym} 160 -260 0 0 {name=p201 lab=VSS}
-C {devices/ipin.sym} 280 -260 0 0 {name=p202 lab=en_h}
+C {devices/ipin.sym} 280 -260 0 0 {name=p202 lab=en_n}
+C {devices/ipin.sym} 340 -260 0 0 {name=p206 lab=en_p}
 C {devices/opin.sym} 400 -260 0 0 {name=p203 lab=nbias}
 C {devices/opin.sym} 520 -260 0 0 {name=p204 lab=pbias}
 C {devices/opin.sym} 640 -260 0 0 {name=p205 lab=ibias_pg}
@@ -47,38 +48,20 @@ C {devices/lab_pin.sym} 940 290 0 1 {name=l22 lab=VSS}
 T {0.67 Mohm folded, Iref 100 nA at tt} 1050 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 520 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 490 0 1 {name=l23 lab=VIN}
-C {devices/lab_pin.sym} 40 520 0 0 {name=l24 lab=en_h}
+C {devices/lab_pin.sym} 40 520 0 0 {name=l24 lab=en_p}
 C {devices/lab_pin.sym} 80 550 0 1 {name=l25 lab=pbias}
 C {devices/lab_pin.sym} 80 520 0 1 {name=l26 lab=VIN}
-T {pbias to VIN when off, qualified l} 170 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=M7 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 490 0 1 {name=l27 lab=nbias}
-C {devices/lab_pin.sym} 480 520 0 0 {name=l28 lab=en_b}
-C {devices/lab_pin.sym} 520 550 0 1 {name=l29 lab=VSS}
-C {devices/lab_pin.sym} 520 520 0 1 {name=l30 lab=VSS}
-T {nbias to VSS when off, qualified l} 610 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 520 0 0 {name=M8 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 490 0 1 {name=l31 lab=VIN}
-C {devices/lab_pin.sym} 920 520 0 0 {name=l32 lab=en_h}
-C {devices/lab_pin.sym} 960 550 0 1 {name=l33 lab=en_b}
-C {devices/lab_pin.sym} 960 520 0 1 {name=l34 lab=VIN}
-T {enable inverter, qualified l} 1050 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 520 0 0 {name=M9 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 490 0 1 {name=l35 lab=en_b}
-C {devices/lab_pin.sym} 1360 520 0 0 {name=l36 lab=en_h}
-C {devices/lab_pin.sym} 1400 550 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 1400 520 0 1 {name=l38 lab=VSS}
-T {enable inverter, qualified l} 1490 500 0 0 0.2 0.2 {}
+T {pbias to VIN when off, gate on the PMOS-side enable, qualified l} 170 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 80 780 0 0 {name=C6 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 80 750 0 1 {name=l39 lab=VIN}
 C {devices/lab_pin.sym} 80 810 0 1 {name=l40 lab=kick}
 T {MIM, about 75 fF, kick follows a VIN ramp; a MOS gate here would hold all of VIN} 170 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 780 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 750 0 1 {name=l43 lab=VIN}
-C {devices/lab_pin.sym} 480 780 0 0 {name=l44 lab=en_h}
+C {devices/lab_pin.sym} 480 780 0 0 {name=l44 lab=en_p}
 C {devices/lab_pin.sym} 520 810 0 1 {name=l45 lab=kick}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l46 lab=VIN}
-T {presets kick while off, qualified l} 610 760 0 0 0.2 0.2 {}
+T {presets kick while off, gate on the PMOS-side enable, qualified l} 610 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 780 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 750 0 1 {name=l47 lab=kick}
 C {devices/lab_pin.sym} 920 780 0 0 {name=l48 lab=nbias}
@@ -93,10 +76,10 @@ C {devices/lab_pin.sym} 1400 780 0 1 {name=l54 lab=VSS}
 T {start injection, qualified l} 1490 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 780 0 0 {name=M14 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 750 0 1 {name=l55 lab=inject}
-C {devices/lab_pin.sym} 1800 780 0 0 {name=l56 lab=en_h}
-C {devices/lab_pin.sym} 1840 810 0 1 {name=l57 lab=nbias}
+C {devices/lab_pin.sym} 1800 780 0 0 {name=l56 lab=en_n}
+C {devices/lab_pin.sym} 1840 810 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 1840 780 0 1 {name=l58 lab=VSS}
-T {no injection while off, qualified l} 1930 760 0 0 0.2 0.2 {}
+T {no injection while off; its gate is at VDDC level, so it sinks to VSS, where nbias cannot starve it} 1930 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 900 0 0 {name=M15 l=20u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 870 0 1 {name=l69 lab=VIN}
 C {devices/lab_pin.sym} 40 900 0 0 {name=l70 lab=pu1}
@@ -131,7 +114,3 @@ C {sg13g2_pr/cap_cpara.sym} 1380 1040 0 0 {name=C4 model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 1380 1010 0 1 {name=l65 lab=src}
 C {devices/lab_pin.sym} 1380 1070 0 1 {name=l66 lab=VSS}
 T {resistor node} 1490 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 1040 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1010 0 1 {name=l67 lab=en_b}
-C {devices/lab_pin.sym} 1820 1070 0 1 {name=l68 lab=VSS}
-T {enable node} 1930 1020 0 0 0.2 0.2 {}

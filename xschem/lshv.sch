@@ -10,6 +10,7 @@ C {devices/iopin.sym} 160 -260 0 0 {name=p201 lab=VIN}
 C {devices/iopin.sym} 280 -260 0 0 {name=p202 lab=VSS}
 C {devices/ipin.sym} 400 -260 0 0 {name=p203 lab=in}
 C {devices/opin.sym} 520 -260 0 0 {name=p204 lab=out}
+C {devices/opin.sym} 640 -260 0 0 {name=p205 lab=out_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -30 0 1 {name=l1 lab=VDDC}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l2 lab=in}
@@ -81,13 +82,13 @@ C {devices/lab_pin.sym} 1400 490 0 1 {name=l45 lab=hold_s}
 C {devices/lab_pin.sym} 1360 520 0 0 {name=l46 lab=hold_m}
 C {devices/lab_pin.sym} 1400 550 0 1 {name=l47 lab=hold_m}
 C {devices/lab_pin.sym} 1400 520 0 1 {name=l48 lab=VIN}
-T {long diode, a gate on VDDC would hold all of VIN without VDDC} 1490 500 0 0 0.2 0.2 {}
+T {long diode, gives hold_m a gate to hold it, and a drop that keeps M13 under 3.3 V} 1490 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 520 0 0 {name=M13 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1840 490 0 1 {name=l49 lab=hold_m}
-C {devices/lab_pin.sym} 1800 520 0 0 {name=l50 lab=hold}
+C {devices/lab_pin.sym} 1800 520 0 0 {name=l50 lab=VDDC}
 C {devices/lab_pin.sym} 1840 550 0 1 {name=l51 lab=hold}
 C {devices/lab_pin.sym} 1840 520 0 1 {name=l52 lab=VIN}
-T {long diode, pull-up a few nA, hold stops a few drops below VIN} 1930 500 0 0 0.2 0.2 {}
+T {long, VDDC-gated, pull-up a few nA, hold stops two drops below VIN} 1930 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2280 520 0 0 {name=C4 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 490 0 1 {name=l53 lab=VIN}
 C {devices/lab_pin.sym} 2280 550 0 1 {name=l54 lab=hold}
@@ -104,3 +105,118 @@ C {sg13g2_pr/cap_cpara.sym} 940 780 0 0 {name=C3 model=cparasitic C=2f spicepref
 C {devices/lab_pin.sym} 940 750 0 1 {name=l61 lab=hold}
 C {devices/lab_pin.sym} 940 810 0 1 {name=l62 lab=VSS}
 T {hold node} 1050 760 0 0 0.2 0.2 {}
+T {PMOS-side output, low level clamped near VIN minus four diodes} 0 960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 1040 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1010 0 1 {name=l100 lab=VIN}
+C {devices/lab_pin.sym} 40 1040 0 0 {name=l101 lab=v1}
+C {devices/lab_pin.sym} 80 1070 0 1 {name=l102 lab=v1}
+C {devices/lab_pin.sym} 80 1040 0 1 {name=l103 lab=VIN}
+T {diode in its own well, so no body effect stretches the stack} 170 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1040 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1010 0 1 {name=l104 lab=v1}
+C {devices/lab_pin.sym} 480 1040 0 0 {name=l105 lab=v2}
+C {devices/lab_pin.sym} 520 1070 0 1 {name=l106 lab=v2}
+C {devices/lab_pin.sym} 520 1040 0 1 {name=l107 lab=v1}
+T {diode} 610 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1040 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1010 0 1 {name=l108 lab=v2}
+C {devices/lab_pin.sym} 920 1040 0 0 {name=l109 lab=v3}
+C {devices/lab_pin.sym} 960 1070 0 1 {name=l110 lab=v3}
+C {devices/lab_pin.sym} 960 1040 0 1 {name=l111 lab=v2}
+T {diode} 1050 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1040 0 0 {name=M18 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1010 0 1 {name=l112 lab=v3}
+C {devices/lab_pin.sym} 1360 1040 0 0 {name=l113 lab=vlo}
+C {devices/lab_pin.sym} 1400 1070 0 1 {name=l114 lab=vlo}
+C {devices/lab_pin.sym} 1400 1040 0 1 {name=l115 lab=v3}
+T {diode, vlo stays four drops below VIN, or at VSS at low VIN} 1490 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1840 1040 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1010 0 1 {name=l116 lab=vlo}
+C {devices/lab_pin.sym} 1840 1070 0 1 {name=l117 lab=VSS}
+T {MIM, about 200 fF, holds vlo through switching and VDDC edges} 1930 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1300 0 0 {name=M19 l=100u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1270 0 1 {name=l118 lab=vlo}
+C {devices/lab_pin.sym} 40 1300 0 0 {name=l119 lab=VDDC}
+C {devices/lab_pin.sym} 80 1330 0 1 {name=l120 lab=vd1}
+C {devices/lab_pin.sym} 80 1300 0 1 {name=l121 lab=VSS}
+T {long, sinks tens of nA through the stack} 170 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1300 0 0 {name=M20 l=100u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1270 0 1 {name=l122 lab=vd1}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l123 lab=VDDC}
+C {devices/lab_pin.sym} 520 1330 0 1 {name=l124 lab=vd2}
+C {devices/lab_pin.sym} 520 1300 0 1 {name=l125 lab=VSS}
+T {long} 610 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1300 0 0 {name=M21 l=100u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1270 0 1 {name=l126 lab=vd2}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l127 lab=VDDC}
+C {devices/lab_pin.sym} 960 1330 0 1 {name=l128 lab=VSS}
+C {devices/lab_pin.sym} 960 1300 0 1 {name=l129 lab=VSS}
+T {long} 1050 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1300 0 0 {name=M22 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1270 0 1 {name=l300 lab=vlo}
+C {devices/lab_pin.sym} 1360 1300 0 0 {name=l301 lab=VSS}
+C {devices/lab_pin.sym} 1400 1330 0 1 {name=l302 lab=VSS}
+C {devices/lab_pin.sym} 1400 1300 0 1 {name=l303 lab=VIN}
+T {long, keeps vlo near a threshold without VDDC} 1490 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 1560 0 0 {name=M25 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1530 0 1 {name=l142 lab=VIN}
+C {devices/lab_pin.sym} 40 1560 0 0 {name=l143 lab=q_b}
+C {devices/lab_pin.sym} 80 1590 0 1 {name=l144 lab=out_p}
+C {devices/lab_pin.sym} 80 1560 0 1 {name=l145 lab=VIN}
+T {weak latch load, as M5} 170 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1560 0 0 {name=M26 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l146 lab=VIN}
+C {devices/lab_pin.sym} 480 1560 0 0 {name=l147 lab=out_p}
+C {devices/lab_pin.sym} 520 1590 0 1 {name=l148 lab=q_b}
+C {devices/lab_pin.sym} 520 1560 0 1 {name=l149 lab=VIN}
+T {weak latch load, as M6} 610 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1560 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1530 0 1 {name=l150 lab=out_p}
+C {devices/lab_pin.sym} 920 1560 0 0 {name=l151 lab=vlo}
+C {devices/lab_pin.sym} 960 1590 0 1 {name=l152 lab=r}
+C {devices/lab_pin.sym} 960 1560 0 1 {name=l153 lab=VIN}
+T {cascode on vlo, out_p stops a threshold above vlo, qualified l} 1050 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1560 0 0 {name=M28 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1530 0 1 {name=l154 lab=q_b}
+C {devices/lab_pin.sym} 1360 1560 0 0 {name=l155 lab=vlo}
+C {devices/lab_pin.sym} 1400 1590 0 1 {name=l156 lab=r_b}
+C {devices/lab_pin.sym} 1400 1560 0 1 {name=l157 lab=VIN}
+T {cascode on vlo, qualified l} 1490 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1820 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 1790 0 1 {name=l158 lab=r}
+C {devices/lab_pin.sym} 40 1820 0 0 {name=l159 lab=in_b}
+C {devices/lab_pin.sym} 80 1850 0 1 {name=l160 lab=VSS}
+C {devices/lab_pin.sym} 80 1820 0 1 {name=l161 lab=VSS}
+T {Vgs at most VDDC, so short; beats M25} 170 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1820 0 0 {name=M30 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1790 0 1 {name=l162 lab=r_b}
+C {devices/lab_pin.sym} 480 1820 0 0 {name=l163 lab=in}
+C {devices/lab_pin.sym} 520 1850 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 520 1820 0 1 {name=l165 lab=VSS}
+T {Vgs at most VDDC, so short; beats M26} 610 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 1820 0 0 {name=M31 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 1790 0 1 {name=l166 lab=r}
+C {devices/lab_pin.sym} 920 1820 0 0 {name=l167 lab=hold}
+C {devices/lab_pin.sym} 960 1850 0 1 {name=l168 lab=VSS}
+C {devices/lab_pin.sym} 960 1820 0 1 {name=l169 lab=VSS}
+T {holds out_p low without VDDC, qualified l} 1050 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1820 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1790 0 1 {name=l190 lab=out_p}
+C {devices/lab_pin.sym} 1400 1850 0 1 {name=l191 lab=VSS}
+T {out_p route} 1490 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1840 1820 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1790 0 1 {name=l192 lab=q_b}
+C {devices/lab_pin.sym} 1840 1850 0 1 {name=l193 lab=VSS}
+T {latch node} 1930 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1560 0 0 {name=M32 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 1530 0 1 {name=l400 lab=VIN}
+C {devices/lab_pin.sym} 1800 1560 0 0 {name=l401 lab=v3}
+C {devices/lab_pin.sym} 1840 1590 0 1 {name=l402 lab=out_p}
+C {devices/lab_pin.sym} 1840 1560 0 1 {name=l403 lab=VSS}
+T {keeper, out_p stays a threshold below v3 when the cascode leaks} 1930 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1560 0 0 {name=M33 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1530 0 1 {name=l404 lab=VIN}
+C {devices/lab_pin.sym} 2240 1560 0 0 {name=l405 lab=v3}
+C {devices/lab_pin.sym} 2280 1590 0 1 {name=l406 lab=q_b}
+C {devices/lab_pin.sym} 2280 1560 0 1 {name=l407 lab=VSS}
+T {keeper for q_b} 2370 1540 0 0 0.2 0.2 {}
