@@ -65,8 +65,11 @@ built yet and the item stands in ``signoff/pending``.
        the HV devices.
      - moderate
      - Qualified lengths (HV NMOS 0.6 um, HV PMOS 0.5 um) wherever the
-       gate-source voltage can pass 1.65 V. Clamps follow with the corners.
-     - open: max_vgs at ff_hot
+       gate-source voltage can pass 1.65 V. PMOS switches in ibias and
+       passdev take a PMOS-side enable clamped near VIN minus four diodes,
+       NMOS switches the VDDC-level enables, MOS capacitors are MIM.
+     - wake and shutdown (``gate_stress_wake``, ``gate_stress_shutdown`` at
+       every corner); open while erramp needs the full-swing enable
    * - R7
      - After a wake-up at 1 uA an overshoot drains through about 1.8 uA, so
        the step bench starts from a saturated loop or runs milliseconds.

@@ -95,13 +95,13 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 | Cell | Supply | Function |
 |---|---|---|
-| ibias | VIN | beta multiplier with an rppd resistor, 100 nA at tt; capacitive start-up on the VIN ramp plus a pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp |
+| ibias | VIN | beta multiplier with an rppd resistor, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
 | erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; cascoded PMOS mirror on the VIN side; output held low when disabled |
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail |
-| passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown |
+| passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its output selects its own tap; output forced low without bias |
-| lshv | VDDC, VIN | static level shifter that holds its output low without VDDC |
+| lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a full-swing output for erramp and a PMOS-side output whose low level stays four diode drops below VIN |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time and load-step figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.
 

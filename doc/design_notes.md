@@ -36,6 +36,24 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 **Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
 
+## Gate stress
+
+The wake and shutdown benches save the voltage of every HV device terminal, and `measure/stress.py` prints `max_vgs_v`, the largest voltage from a gate to either channel terminal over the run, with the device it came from. It also names the worst device measured to its physical source (the lower terminal of an NMOS, the higher of a PMOS), because an off device with VIN on its drain and 0 V on its gate counts in the first figure. That figure therefore stays near 3.6 V at ff_hot until every mirror is cascoded.
+
+**14 V to 28 V across the ibias pull-up.** M16 and M17, two 100 um PMOS in series with their gates on VSS, left the node between them held only by their own channels. When M11 preset kick at EN fall, the quasi-static charge partition of the saturated M17 drove that node to -14 V at ff_hot and -28 V at ss_cold in the model. The pull-up is now a chain of diode-connected devices, so every node carries a gate and no gate holds more than its share of VIN. The kick capacitor, a PMOS gate that held all of VIN while kick was low, is now a 7 um MIM.
+
+**lshv's hold stack swung to -4 V during the VIN ramp.** The node between M12 and M13, both gated by VDDC, had the same weakness and put 5.3 V across M12 at ff_hot. M12 is now diode-connected and the hold capacitor is a MIM. M13 stays gated by VDDC, because with a third diode in its place lshv took 16 us instead of 2 us to drop its output after VDDC was lost at ff_hot.
+
+**PMOS switches held all of VIN in shutdown.** ibias M6 and M11 and passdev MSP had their sources at VIN and their gates on the full-swing enable. lshv now also drives out_p from a second latch whose pull-downs reach it through PMOS cascodes on vlo, four diode drops below VIN or VSS at low VIN. The NMOS switches of ibias and sdbuf_fb take the VDDC-level enables, which the sequencer drives and which are low without VDDC. The figure at ff_hot is unchanged by this, since erramp still needs the full-swing enable, but 12 devices hold more than 3.3 V to their physical source instead of 22, and none of them is in ibias or passdev.
+
+**The vlo stack took all of VIN.** With the four PMOS diodes in one well, the body effect of the lower ones left vlo near 0 V at tt and 3.5 V on the cascode gates at ff_hot. Each diode has its body on its own source, and vlo sits at 0.84 V at tt and 1.47 V at ff_hot.
+
+**out_p sank below its clamp.** The cascode stops out_p only while it conducts. In DC its subthreshold current, opposed only by the off latch PMOS, drained out_p to 0.36 V at tt (3.0 V below VIN) and 0.42 V at ff_hot (3.2 V). NMOS keepers from v3 now hold out_p and q_b a threshold below v3, 0.89 V at tt and 1.46 V at ff_hot.
+
+**ibias did not start at ss_cold on the VDDC-level enable.** M14's source was nbias, which sits at 0.45 V while the injection runs, so 1.08 V on its gate left it nearly off and Iref stayed at 0.04 nA. The injection now sinks to VSS, where M14 has all of VDDC. The nbias pull-down and its enable inverter (M7 to M9) are gone, because nbias falls through M1 once M6 has cut the reference.
+
+**What still holds more than 3.3 V.** At ff_hot the worst is lshv's full-swing latch (M5, 4.07 V), whose set node dips 0.47 V below VSS through M6's gate capacitance as set_b falls, and its output stage (M6 to M8, about 3.95 V at the EN edges and 3.6 V in steady state). erramp's enable devices (XMEP, XMPE, XMEN, XMNE) hold 3.6 V. Both go away when erramp takes the PMOS-side and VDDC-level enables in place of en_loop_h, after which lshv's full-swing half can be removed. Off devices with VIN from gate to drain (the bias mirrors, MP before VOUT rises, MD and MB in current limit) need cascodes in every branch.
+
 ## Benches
 
 **The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK now enters the sequencer model directly with its 5 fF pin load. The 330 us wake run takes about 63 s at each corner.
