@@ -23,48 +23,6 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
 T {LV inverter on VDDC} 610 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 0 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 -30 0 1 {name=l9 lab=set_b}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l10 lab=in}
-C {devices/lab_pin.sym} 960 30 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 960 0 0 1 {name=l12 lab=VSS}
-T {Vgs at most VDDC, so short; beats M5} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 0 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 1 {name=l13 lab=set}
-C {devices/lab_pin.sym} 1360 0 0 0 {name=l14 lab=in_b}
-C {devices/lab_pin.sym} 1400 30 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 1400 0 0 1 {name=l16 lab=VSS}
-T {Vgs at most VDDC, so short; beats M6} 1490 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 260 0 0 {name=M5 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 230 0 1 {name=l17 lab=VIN}
-C {devices/lab_pin.sym} 40 260 0 0 {name=l18 lab=set}
-C {devices/lab_pin.sym} 80 290 0 1 {name=l19 lab=set_b}
-C {devices/lab_pin.sym} 80 260 0 1 {name=l20 lab=VIN}
-T {weak latch load, qualified l} 170 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 260 0 0 {name=M6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 230 0 1 {name=l21 lab=VIN}
-C {devices/lab_pin.sym} 480 260 0 0 {name=l22 lab=set_b}
-C {devices/lab_pin.sym} 520 290 0 1 {name=l23 lab=set}
-C {devices/lab_pin.sym} 520 260 0 1 {name=l24 lab=VIN}
-T {weak latch load, qualified l} 610 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 260 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 230 0 1 {name=l25 lab=VIN}
-C {devices/lab_pin.sym} 920 260 0 0 {name=l26 lab=set_b}
-C {devices/lab_pin.sym} 960 290 0 1 {name=l27 lab=out}
-C {devices/lab_pin.sym} 960 260 0 1 {name=l28 lab=VIN}
-T {drives 100 fF in ns, qualified l} 1050 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 260 0 0 {name=M8 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 230 0 1 {name=l29 lab=out}
-C {devices/lab_pin.sym} 1360 260 0 0 {name=l30 lab=set_b}
-C {devices/lab_pin.sym} 1400 290 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 1400 260 0 1 {name=l32 lab=VSS}
-T {drives 100 fF in ns, qualified l} 1490 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 520 0 0 {name=M9 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 490 0 1 {name=l33 lab=set}
-C {devices/lab_pin.sym} 40 520 0 0 {name=l34 lab=hold}
-C {devices/lab_pin.sym} 80 550 0 1 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 80 520 0 1 {name=l36 lab=VSS}
-T {holds out low without VDDC, qualified l} 170 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=M10 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 490 0 1 {name=l37 lab=hold}
 C {devices/lab_pin.sym} 480 520 0 0 {name=l38 lab=VDDC}
@@ -93,14 +51,6 @@ C {sg13g2_pr/cap_cmim.sym} 2280 520 0 0 {name=C4 model=cap_cmim w=2.6e-6 l=2.6e-
 C {devices/lab_pin.sym} 2280 490 0 1 {name=l53 lab=VIN}
 C {devices/lab_pin.sym} 2280 550 0 1 {name=l54 lab=hold}
 T {MIM, about 10 fF, hold follows a VIN ramp; a MOS gate here would hold all of VIN} 2370 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 60 780 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 60 750 0 1 {name=l57 lab=set}
-C {devices/lab_pin.sym} 60 810 0 1 {name=l58 lab=VSS}
-T {latch node} 170 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 780 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 500 750 0 1 {name=l59 lab=set_b}
-C {devices/lab_pin.sym} 500 810 0 1 {name=l60 lab=VSS}
-T {latch node} 610 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 940 780 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 940 750 0 1 {name=l61 lab=hold}
 C {devices/lab_pin.sym} 940 810 0 1 {name=l62 lab=VSS}
@@ -163,13 +113,13 @@ C {devices/lab_pin.sym} 80 1530 0 1 {name=l142 lab=VIN}
 C {devices/lab_pin.sym} 40 1560 0 0 {name=l143 lab=q_b}
 C {devices/lab_pin.sym} 80 1590 0 1 {name=l144 lab=out_p}
 C {devices/lab_pin.sym} 80 1560 0 1 {name=l145 lab=VIN}
-T {weak latch load, as M5} 170 1540 0 0 0.2 0.2 {}
+T {weak latch load, because M29 and M30 pull through cascodes that weaken near VSS at low VIN; qualified l} 170 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1560 0 0 {name=M26 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l146 lab=VIN}
 C {devices/lab_pin.sym} 480 1560 0 0 {name=l147 lab=out_p}
 C {devices/lab_pin.sym} 520 1590 0 1 {name=l148 lab=q_b}
 C {devices/lab_pin.sym} 520 1560 0 1 {name=l149 lab=VIN}
-T {weak latch load, as M6} 610 1540 0 0 0.2 0.2 {}
+T {weak latch load, because M29 and M30 pull through cascodes that weaken near VSS at low VIN; qualified l} 610 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 1560 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 1530 0 1 {name=l150 lab=out_p}
 C {devices/lab_pin.sym} 920 1560 0 0 {name=l151 lab=vlo}
@@ -220,3 +170,34 @@ C {devices/lab_pin.sym} 2240 1560 0 0 {name=l405 lab=v3}
 C {devices/lab_pin.sym} 2280 1590 0 1 {name=l406 lab=q_b}
 C {devices/lab_pin.sym} 2280 1560 0 1 {name=l407 lab=VSS}
 T {keeper for q_b} 2370 1540 0 0 0.2 0.2 {}
+T {Full-swing output for erramp, every gate within a clamp} 0 2080 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 2160 0 0 {name=M34 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 2130 0 1 {name=l500 lab=VIN}
+C {devices/lab_pin.sym} 40 2160 0 0 {name=l501 lab=q_b}
+C {devices/lab_pin.sym} 80 2190 0 1 {name=l502 lab=o1}
+C {devices/lab_pin.sym} 80 2160 0 1 {name=l503 lab=VIN}
+T {wide, because its gate stops a threshold above VSS at low VIN; qualified l} 170 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 2160 0 0 {name=M35 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 2130 0 1 {name=l504 lab=o1}
+C {devices/lab_pin.sym} 480 2160 0 0 {name=l505 lab=vlo}
+C {devices/lab_pin.sym} 520 2190 0 1 {name=l506 lab=out}
+C {devices/lab_pin.sym} 520 2160 0 1 {name=l507 lab=VIN}
+T {cascode on vlo, passes VIN and stops the pull-down at its drain, qualified l} 610 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 2160 0 0 {name=M36 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 2130 0 1 {name=l508 lab=out}
+C {devices/lab_pin.sym} 920 2160 0 0 {name=l509 lab=VDDC}
+C {devices/lab_pin.sym} 960 2190 0 1 {name=l510 lab=o2}
+C {devices/lab_pin.sym} 960 2160 0 1 {name=l511 lab=VSS}
+T {cascode on VDDC, holds M37's drain below VDDC, qualified l} 1050 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2160 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1400 2130 0 1 {name=l512 lab=o2}
+C {devices/lab_pin.sym} 1360 2160 0 0 {name=l513 lab=in_b}
+C {devices/lab_pin.sym} 1400 2190 0 1 {name=l514 lab=VSS}
+C {devices/lab_pin.sym} 1400 2160 0 1 {name=l515 lab=VSS}
+T {Vgs at most VDDC, so short} 1490 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2160 0 0 {name=M38 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 2130 0 1 {name=l516 lab=out}
+C {devices/lab_pin.sym} 1800 2160 0 0 {name=l517 lab=hold}
+C {devices/lab_pin.sym} 1840 2190 0 1 {name=l518 lab=VSS}
+C {devices/lab_pin.sym} 1840 2160 0 1 {name=l519 lab=VSS}
+T {holds out low without VDDC, qualified l} 1930 2140 0 0 0.2 0.2 {}
