@@ -101,7 +101,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its output selects its own tap; output forced low without bias |
-| lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a full-swing output for erramp and a PMOS-side output whose low level stays four diode drops below VIN |
+| lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives a PMOS-side output and, through a cascoded stage, the full-swing output for erramp |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time and load-step figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.
 

@@ -44,7 +44,11 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **lshv's hold stack swung to -4 V during the VIN ramp.** The node between M12 and M13, both gated by VDDC, had the same weakness and put 5.3 V across M12 at ff_hot. M12 is now diode-connected and the hold capacitor is a MIM. M13 stays gated by VDDC, because with a third diode in its place lshv took 16 us instead of 2 us to drop its output after VDDC was lost at ff_hot.
 
-**PMOS switches held all of VIN in shutdown.** ibias M6 and M11 and passdev MSP had their sources at VIN and their gates on the full-swing enable. lshv now also drives out_p from a second latch whose pull-downs reach it through PMOS cascodes on vlo, four diode drops below VIN or VSS at low VIN. The NMOS switches of ibias and sdbuf_fb take the VDDC-level enables, which the sequencer drives and which are low without VDDC. The figure at ff_hot is unchanged by this, since erramp still needs the full-swing enable, but 12 devices hold more than 3.3 V to their physical source instead of 22, and none of them is in ibias or passdev.
+**PMOS switches held all of VIN in shutdown.** ibias M6 and M11 and passdev MSP had their sources at VIN and their gates on the full-swing enable. lshv now drives out_p from a latch whose pull-downs reach it through PMOS cascodes on vlo, which sits four diode drops below VIN, or at VSS at low VIN. The NMOS switches of ibias and sdbuf_fb take the VDDC-level enables, which the sequencer drives and which are low without VDDC. This alone left the figure at ff_hot unchanged, because the full-swing latch that erramp's enable needed was still there.
+
+**The full-swing latch held all of VIN.** Its PMOS held VIN from gate to source in steady state, and its set node dipped 0.47 V below VSS through M6's gate capacitance as set_b fell (4.07 V at ff_hot). The full-swing output for erramp is now built from the clamped latch: a PMOS whose gate is q_b, a PMOS cascode on vlo, an NMOS cascode on VDDC above the in_b pull-down, and the hold pull-down. The unclamped latch is gone, and no device of lshv holds more than 3.3 V to its physical source.
+
+**lshv is slow at ss_cold.** At VIN 1.8 V the cascodes stop q_b and out_p about a threshold above VSS, so the PMOS they drive see only 1 V of gate drive. out_p takes 30 us to rise and en_loop_h 6 us, which leaves the wake-up time at ss_cold at 121.5 us. The output PMOS is 6 um wide for that reason. Wider latch loads stall the latch at ss_cold, because the pull-downs reach them through cascodes that weaken near VSS.
 
 **The vlo stack took all of VIN.** With the four PMOS diodes in one well, the body effect of the lower ones left vlo near 0 V at tt and 3.5 V on the cascode gates at ff_hot. Each diode has its body on its own source, and vlo sits at 0.84 V at tt and 1.47 V at ff_hot.
 
@@ -52,7 +56,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **ibias did not start at ss_cold on the VDDC-level enable.** M14's source was nbias, which sits at 0.45 V while the injection runs, so 1.08 V on its gate left it nearly off and Iref stayed at 0.04 nA. The injection now sinks to VSS, where M14 has all of VDDC. The nbias pull-down and its enable inverter (M7 to M9) are gone, because nbias falls through M1 once M6 has cut the reference.
 
-**What still holds more than 3.3 V.** At ff_hot the worst is lshv's full-swing latch (M5, 4.07 V), whose set node dips 0.47 V below VSS through M6's gate capacitance as set_b falls, and its output stage (M6 to M8, about 3.95 V at the EN edges and 3.6 V in steady state). erramp's enable devices (XMEP, XMPE, XMEN, XMNE) hold 3.6 V. Both go away when erramp takes the PMOS-side and VDDC-level enables in place of en_loop_h, after which lshv's full-swing half can be removed. Off devices with VIN from gate to drain (the bias mirrors, MP before VOUT rises, MD and MB in current limit) need cascodes in every branch.
+**What still holds more than 3.3 V.** To the physical source, only erramp's enable devices (XMEP, XMPE, XMEN, XMNE): 3.70 V at ff_hot, where en_loop_h dips 0.1 V below VSS as it rises, and 3.39 V at tt. They come inside once erramp takes the PMOS-side enable on XMEP and XMPE and a VDDC-level one for the pull-down of ea_out, after which lshv's full-swing output can go. Counting the drain, off devices with VIN from gate to drain also stay over 3.3 V at ff_hot: the bias mirrors, ibias M11 while kick is low, lshv's input and hold pull-downs, MP before VOUT rises, and MD and MB in current limit. Those need a cascode in every branch.
 
 ## Benches
 
