@@ -84,24 +84,12 @@ C {sg13g2_pr/cap_cmim.sym} 1840 1040 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6
 C {devices/lab_pin.sym} 1840 1010 0 1 {name=l116 lab=vlo}
 C {devices/lab_pin.sym} 1840 1070 0 1 {name=l117 lab=VSS}
 T {MIM, about 200 fF, holds vlo through switching and VDDC edges} 1930 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 1300 0 0 {name=M19 l=100u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1300 0 0 {name=M19 l=300u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 1270 0 1 {name=l118 lab=vlo}
 C {devices/lab_pin.sym} 40 1300 0 0 {name=l119 lab=VDDC}
-C {devices/lab_pin.sym} 80 1330 0 1 {name=l120 lab=vd1}
+C {devices/lab_pin.sym} 80 1330 0 1 {name=l120 lab=VSS}
 C {devices/lab_pin.sym} 80 1300 0 1 {name=l121 lab=VSS}
-T {long, sinks tens of nA through the stack} 170 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1300 0 0 {name=M20 l=100u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1270 0 1 {name=l122 lab=vd1}
-C {devices/lab_pin.sym} 480 1300 0 0 {name=l123 lab=VDDC}
-C {devices/lab_pin.sym} 520 1330 0 1 {name=l124 lab=vd2}
-C {devices/lab_pin.sym} 520 1300 0 1 {name=l125 lab=VSS}
-T {long} 610 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1300 0 0 {name=M21 l=100u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 1270 0 1 {name=l126 lab=vd2}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l127 lab=VDDC}
-C {devices/lab_pin.sym} 960 1330 0 1 {name=l128 lab=VSS}
-C {devices/lab_pin.sym} 960 1300 0 1 {name=l129 lab=VSS}
-T {long} 1050 1280 0 0 0.2 0.2 {}
+T {one long device, sinks tens of nA through the stack; a series stack here left its inner nodes to swing past VIN as VDDC rose} 170 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1300 0 0 {name=M22 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1270 0 1 {name=l300 lab=vlo}
 C {devices/lab_pin.sym} 1360 1300 0 0 {name=l301 lab=VSS}

@@ -54,6 +54,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **out_p sank below its clamp.** The cascode stops out_p only while it conducts. In DC its subthreshold current, opposed only by the off latch PMOS, drained out_p to 0.36 V at tt (3.0 V below VIN) and 0.42 V at ff_hot (3.2 V). NMOS keepers from v3 now hold out_p and q_b a threshold below v3, 0.89 V at tt and 1.46 V at ff_hot.
 
+**The vlo sink swung past VIN as VDDC rose.** The sink was first three 100 um NMOS in series on VDDC. In a hand run of the shutdown bench with VDDC held at 0 V for 100 us and then ramped, the nodes between them reached 6.1 V at ff_hot, 5.2 V from gate to drain. One 300 um device has no inner node and sinks the same current.
+
 **ibias did not start at ss_cold on the VDDC-level enable.** M14's source was nbias, which sits at 0.45 V while the injection runs, so 1.08 V on its gate left it nearly off and Iref stayed at 0.04 nA. The injection now sinks to VSS, where M14 has all of VDDC. The nbias pull-down and its enable inverter (M7 to M9) are gone, because nbias falls through M1 once M6 has cut the reference.
 
 **What still holds more than 3.3 V.** To the physical source, only erramp's enable devices (XMEP, XMPE, XMEN, XMNE): 3.70 V at ff_hot, where en_loop_h dips 0.1 V below VSS as it rises, and 3.39 V at tt. They come inside once erramp takes the PMOS-side enable on XMEP and XMPE and a VDDC-level one for the pull-down of ea_out, after which lshv's full-swing output can go. Counting the drain, off devices with VIN from gate to drain also stay over 3.3 V at ff_hot: the bias mirrors, ibias M11 while kick is low, lshv's input and hold pull-downs, MP before VOUT rises, and MD and MB in current limit. Those need a cascode in every branch.
