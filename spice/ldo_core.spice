@@ -1,5 +1,8 @@
 * carrierrail analog core
 
+* en_bias and en_loop are the VDDC-level enables for NMOS switches, the _p
+* enables swing from near VIN minus four diode drops to VIN for PMOS switches,
+* and en_loop_h swings fully, because erramp's enable devices still need it.
 .subckt ldo_core VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_h pg_raw nbias
 
 * Reference and bias

@@ -69,6 +69,8 @@ Figures of `signoff run signoff/carrierrail.toml` at commit 8910114, on the sche
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1336 | V | tt sample 2 | 1.1336 to 1.1407 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0752 | V | tt sample 2 | 1.0752 to 1.0819 | met on the schematic |
 
+The two gate-stress rows, the largest HV gate-source voltage in the wake and shutdown runs with either channel terminal taken as source (at most 3.3 V), came after that commit and are not met yet. `signoff sim` on the schematic gives 3.70 V at ff_hot and 3.39 V at tt, on erramp's enable devices, and 1.86 V at ss_cold. They stand in `signoff/pending`.
+
 Sign-off limits are the specification's. Rows shown as not measured belong to parts that are not built yet and stand in `signoff/pending`. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on the power-good thresholds, on the error amplifier leaving its rail during wake-up, and on VOUT having settled before the load step.
 
 The whole-circuit transients at tt take 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us) on one core.
@@ -107,4 +109,4 @@ The leaf cells are xschem schematics in `xschem/`, with the reason for each size
 
 ## Not done yet
 
-`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs, the gate clamps that would bring the gate-stress rows inside 3.3 V, and the datasheet. CI prints the list on every run.
+`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs, the split enables in erramp and the cascodes that would bring the gate-stress rows inside 3.3 V, and the datasheet. CI prints the list on every run.
