@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, waves
+from . import loop, stress, waves
 from .waves import MeasureError
 
 
@@ -133,7 +133,12 @@ def pgood_under_fault(time, vout, pgood, vddc, threshold=1.08):
     return fall - fault, pgood[inside].max()
 
 
-FIGURES = {"loop": loop_figures, "wake": wake_figures, "step": step_figures,
+def wake_bench_figures(folder):
+    """Wake-up figures and the gate stress over the same run."""
+    return wake_figures(folder) + stress.figures(folder)
+
+
+FIGURES = {"loop": loop_figures, "wake": wake_bench_figures, "step": step_figures, "shutdown": stress.figures,
            "vindip": lambda folder: fault_figures(folder, "vindip"),
            "overload": lambda folder: fault_figures(folder, "overload")}
 

@@ -69,6 +69,8 @@ Figures of `signoff run signoff/carrierrail.toml` at commit 8910114, on the sche
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1336 | V | tt sample 2 | 1.1336 to 1.1407 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0752 | V | tt sample 2 | 1.0752 to 1.0819 | met on the schematic |
 
+The two gate-stress rows, the largest HV gate-source voltage in the wake and shutdown runs with either channel terminal taken as source (at most 3.3 V), came after that commit and are not met yet. `signoff sim` on the schematic gives 3.70 V at ff_hot and 3.39 V at tt, on erramp's enable devices, and 1.86 V at ss_cold. They stand in `signoff/pending`.
+
 Sign-off limits are the specification's. Rows shown as not measured belong to parts that are not built yet and stand in `signoff/pending`. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on the power-good thresholds, on the error amplifier leaving its rail during wake-up, and on VOUT having settled before the load step.
 
 The whole-circuit transients at tt take 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us) on one core. The VIN-dip (330 us) and overload (380 us) runs took 69 s and 82 s on a shared machine, where the wake run took 68 s.
@@ -85,22 +87,26 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
+The wake and shutdown benches save the voltage of every HV device terminal for the gate-stress rows. When a cell gains, loses or renames such a node, rewrite their node lists (the tests fail until you do):
+
+    python3 -m measure.stress benches/wake.sp benches/shutdown.sp
+
 `make` alone netlists the seven leaf cells into `build/netlist/` and compiles the sequencer for Icarus. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
 ## Design
 
 | Cell | Supply | Function |
 |---|---|---|
-| ibias | VIN | beta multiplier with an rppd resistor, 100 nA at tt; capacitive start-up on the VIN ramp plus a pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp |
+| ibias | VIN | beta multiplier with an rppd resistor, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
 | erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; cascoded PMOS mirror on the VIN side; output held low when disabled |
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail |
-| passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown |
+| passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
-| lshv | VDDC, VIN | static level shifter that holds its output low without VDDC |
+| lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives a PMOS-side output and, through a cascoded stage, the full-swing output for erramp |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time and load-step figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.
 
 ## Not done yet
 
-`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs and the gate-stress figure at the corners, and the datasheet. CI prints the list on every run.
+`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs, the split enables in erramp and the cascodes that would bring the gate-stress rows inside 3.3 V, and the datasheet. CI prints the list on every run.

@@ -70,6 +70,30 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
 
+## Gate stress
+
+The wake and shutdown benches save the voltage of every HV device terminal, and `measure/stress.py` prints `max_vgs_v`, the largest voltage from a gate to either channel terminal over the run, with the device it came from. It also names the worst device measured to its physical source (the lower terminal of an NMOS, the higher of a PMOS), because an off device with VIN on its drain and 0 V on its gate counts in the first figure. That figure therefore stays near 3.6 V at ff_hot until every mirror is cascoded.
+
+**14 V to 28 V across the ibias pull-up.** M16 and M17, two 100 um PMOS in series with their gates on VSS, left the node between them held only by their own channels. When M11 preset kick at EN fall, the quasi-static charge partition of the saturated M17 drove that node to -14 V at ff_hot and -28 V at ss_cold in the model. The pull-up is now a chain of diode-connected devices, so every node carries a gate and no gate holds more than its share of VIN. The kick capacitor, a PMOS gate that held all of VIN while kick was low, is now a 7 um MIM.
+
+**lshv's hold stack swung to -4 V during the VIN ramp.** The node between M12 and M13, both gated by VDDC, had the same weakness and put 5.3 V across M12 at ff_hot. M12 is now diode-connected and the hold capacitor is a MIM. M13 stays gated by VDDC, because with a third diode in its place lshv took 16 us instead of 2 us to drop its output after VDDC was lost at ff_hot.
+
+**PMOS switches held all of VIN in shutdown.** ibias M6 and M11 and passdev MSP had their sources at VIN and their gates on the full-swing enable. lshv now drives out_p from a latch whose pull-downs reach it through PMOS cascodes on vlo, which sits four diode drops below VIN, or at VSS at low VIN. The NMOS switches of ibias and sdbuf_fb take the VDDC-level enables, which the sequencer drives and which are low without VDDC. This alone left the figure at ff_hot unchanged, because the full-swing latch that erramp's enable needed was still there.
+
+**The full-swing latch held all of VIN.** Its PMOS held VIN from gate to source in steady state, and its set node dipped 0.47 V below VSS through M6's gate capacitance as set_b fell (4.07 V at ff_hot). The full-swing output for erramp is now built from the clamped latch: a PMOS whose gate is q_b, a PMOS cascode on vlo, an NMOS cascode on VDDC above the in_b pull-down, and the hold pull-down. The unclamped latch is gone, and no device of lshv holds more than 3.3 V to its physical source.
+
+**lshv is slow at ss_cold.** At VIN 1.8 V the cascodes stop q_b and out_p about a threshold above VSS, so the PMOS they drive see only 1 V of gate drive. out_p takes 30 us to rise and en_loop_h 6 us, which leaves the wake-up time at ss_cold at 121.5 us. The output PMOS is 6 um wide for that reason. Wider latch loads stall the latch at ss_cold, because the pull-downs reach them through cascodes that weaken near VSS.
+
+**The vlo stack took all of VIN.** With the four PMOS diodes in one well, the body effect of the lower ones left vlo near 0 V at tt and 3.5 V on the cascode gates at ff_hot. Each diode has its body on its own source, and vlo sits at 0.84 V at tt and 1.47 V at ff_hot.
+
+**out_p sank below its clamp.** The cascode stops out_p only while it conducts. In DC its subthreshold current, opposed only by the off latch PMOS, drained out_p to 0.36 V at tt (3.0 V below VIN) and 0.42 V at ff_hot (3.2 V). NMOS keepers from v3 now hold out_p and q_b a threshold below v3, 0.89 V at tt and 1.46 V at ff_hot.
+
+**The vlo sink swung past VIN as VDDC rose.** The sink was first three 100 um NMOS in series on VDDC. In a hand run of the shutdown bench with VDDC held at 0 V for 100 us and then ramped, the nodes between them reached 6.1 V at ff_hot, 5.2 V from gate to drain. One 300 um device has no inner node and sinks the same current.
+
+**ibias did not start at ss_cold on the VDDC-level enable.** M14's source was nbias, which sits at 0.45 V while the injection runs, so 1.08 V on its gate left it nearly off and Iref stayed at 0.04 nA. The injection now sinks to VSS, where M14 has all of VDDC. The nbias pull-down and its enable inverter (M7 to M9) are gone, because nbias falls through M1 once M6 has cut the reference.
+
+**What still holds more than 3.3 V.** To the physical source, only erramp's enable devices (XMEP, XMPE, XMEN, XMNE): 3.70 V at ff_hot, where en_loop_h dips 0.1 V below VSS as it rises, and 3.39 V at tt. They come inside once erramp takes the PMOS-side enable on XMEP and XMPE and a VDDC-level one for the pull-down of ea_out, after which lshv's full-swing output can go. Counting the drain, off devices with VIN from gate to drain also stay over 3.3 V at ff_hot: the bias mirrors, ibias M11 while kick is low, lshv's input and hold pull-downs, MP before VOUT rises, and MD and MB in current limit. Those need a cascode in every branch.
+
 ## Benches
 
 **The highest PGOOD after a fall read 9% of VDDC on the old cell.** The first sample after the 10% crossing was still on the falling edge. The measurement now starts where that edge ends.
