@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists rtl layout layout-png sim check test sequencer crossings tools clean
+.PHONY: all deps netlists rtl layout layout-png sim check test sequencer crossings corner-mismatch tools clean
 
 all: netlists rtl layout build/kit_tt.inc
 
@@ -89,6 +89,11 @@ check: test
 CROSSINGS := ss_cold_3v6,ss_hot_1v8,ff_hot_1v8,ss_fast_passives,ff_slow_passives
 crossings: all
 	signoff sim crossings/carrierrail.toml bias_startup pgcomp accuracy loop climit shutdown wake --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# Run the mismatch samples at the extreme corners, outside CI
+corner-mismatch: all
+	signoff sim crossings/carrierrail.toml accuracy --corner ss_cold,ff_hot -j $(JOBS) --out build/corner-mismatch/accuracy
+	signoff sim crossings/carrierrail.toml wake --corner ss_cold -j $(JOBS) --out build/corner-mismatch/wake
 
 clean:
 	rm -rf build

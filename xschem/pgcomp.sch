@@ -8,11 +8,10 @@ T {pgcomp} 0 -520 0 0 0.40 0.40 {}
 C {devices/iopin.sym} 0 -460 0 0 {name=p1 lab=VOUT}
 C {devices/iopin.sym} 0 -440 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 0 -420 0 0 {name=p3 lab=vref}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=RF w=0.5u l=100u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -730 0 0 {name=p202 lab=vref}
-C {devices/lab_pin.sym} 200 -670 0 0 {name=p203 lab=vref_pg}
-C {devices/lab_pin.sym} 180 -700 0 0 {name=p204 lab=VSS}
-T {isolates the shared reference from the trigger's kickback, about 200 kohm} 240 -710 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -700 0 0 {name=CREF model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -730 0 0 {name=p205 lab=vref}
+C {devices/lab_pin.sym} 600 -670 0 0 {name=p206 lab=VSS}
+T {decouples the shared vref, 10 ns with the 10 kohm source} 640 -710 0 0 0.20 0.20 {}
 C {devices/ipin.sym} 0 -400 0 0 {name=p4 lab=pg_hi}
 C {devices/ipin.sym} 0 -380 0 0 {name=p5 lab=pg_lo}
 C {devices/ipin.sym} 0 -360 0 0 {name=p6 lab=ibias_pg}
@@ -82,7 +81,7 @@ C {devices/lab_pin.sym} 900 -300 0 1 {name=p39 lab=VOUT}
 T {as M3} 950 -310 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 -100 0 0 {name=M2 l=15u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -130 0 1 {name=p40 lab=mirror}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=p41 lab=vref_pg}
+C {devices/lab_pin.sym} 520 -100 0 0 {name=p41 lab=vref}
 C {devices/lab_pin.sym} 560 -70 0 1 {name=p42 lab=tail}
 C {devices/lab_pin.sym} 560 -100 0 1 {name=p43 lab=VSS}
 T {60 um2, 0.7 mV sigma pair} 610 -110 0 0 0.20 0.20 {}
@@ -95,7 +94,7 @@ T {as M2} 950 -110 0 0 0.20 0.20 {}
 T {gain stage} 1220 -580 0 0 0.30 0.30 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -500 0 0 {name=MVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 -530 0 1 {name=p140 lab=VOUT}
-C {devices/lab_pin.sym} 1200 -500 0 0 {name=p141 lab=vref_pg}
+C {devices/lab_pin.sym} 1200 -500 0 0 {name=p141 lab=vref}
 C {devices/lab_pin.sym} 1240 -470 0 1 {name=p142 lab=headroom}
 C {devices/lab_pin.sym} 1240 -500 0 1 {name=p143 lab=VOUT}
 T {gate on vref, wide, off below VOUT 0.85 V} 1290 -510 0 0 0.20 0.20 {}
@@ -252,7 +251,7 @@ C {sg13g2_pr/cap_cpara.sym} 2610 700 0 0 {name=C12 model=cparasitic C=5f spicepr
 C {devices/lab_pin.sym} 2610 670 0 1 {name=p138 lab=trig_n}
 C {devices/lab_pin.sym} 2610 730 0 1 {name=p139 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2810 100 0 0 {name=C13 model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2810 70 0 1 {name=p200 lab=vref_pg}
+C {devices/lab_pin.sym} 2810 70 0 1 {name=p200 lab=vref}
 C {devices/lab_pin.sym} 2810 130 0 1 {name=p201 lab=VSS}
-T {vref_pg route and filter capacitance} 2880 90 0 0 0.20 0.20 {}
+T {vref route across the macro} 2880 90 0 0 0.20 0.20 {}
 T {trigger route, sets how fast it regenerates} 2680 690 0 0 0.20 0.20 {}

@@ -97,16 +97,35 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 | Cell | Supply | Function |
 |---|---|---|
-| ibias | VIN | beta multiplier with an rppd resistor, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
-| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; cascoded PMOS mirror on the VIN side; output held low when disabled |
-| sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail |
+| ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
+| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; 200 nA base bias plus the boost; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias and held low when disabled |
+| sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
-| pgcomp | VOUT | LV comparator biased by a current from ibias; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
+| pgcomp | VOUT | LV comparator biased by a current from ibias; its reference through a 200 kohm rppd filter; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
 | lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives a PMOS-side output and, through a cascoded stage, the full-swing output for erramp |
 
-The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time and load-step figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.
+The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time, load-step, power-good and gate-stress figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.
+
+## Layout of the core
+
+erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, each of which places the kit's Magic device generators and wires them on Metal1 and Metal2. `make layout` writes `build/mag/` and `build/gds/`. Every size is a variable at the top of its script, and every coordinate follows from those variables and the placed cells, so a resized device needs no other edit. Each block has VIN along its top edge, VSS along its bottom edge and its other ports labelled at one side.
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| erramp | AREA_ERRAMP | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 16 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
+| sdbuf_fb | AREA_SDBUF | MR as one pass unit between two dummies; MD, MB and MDS interleaved from one 0.3 um finger; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
+
+signoff/erramp.toml and signoff/sdbuf_fb.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap). signoff/carrierrail.toml then simulates both blocks from their extracted layouts (capacitance only) in every bench, while the other five cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png` and `doc/sdbuf_fb_layout.png` from the built GDS.
+
+![erramp](doc/erramp_layout.png)
+
+![sdbuf_fb](doc/sdbuf_fb_layout.png)
+
+## Runs outside CI
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are in `runs/`, each naming the commit that made it.
 
 ## Not done yet
 
-`signoff/pending` lists what is still open: the drawn and extracted erramp and sdbuf_fb, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, three of the four planted faults, the power-up order runs, the split enables in erramp and the cascodes that would bring the gate-stress rows inside 3.3 V, and the datasheet. CI prints the list on every run.
+`signoff/pending` lists what is still open: VOUT's sigma over mismatch and the two gate-stress rows, each with its best figure and three or more recorded attempts in `runs/`, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, the circuit and logic faults, the power-up order runs, and the datasheet. CI prints the list on every run.

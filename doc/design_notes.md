@@ -68,6 +68,10 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **pgcomp read good below about 0.6 V.** MVS, a 4 um PMOS with its gate on vref, now feeds the second stage. It passes MS's current only while VOUT exceeds vref by a PMOS threshold, so below 0.85 V at tt (0.98 V at ss_cold, 0.71 V at ff_hot) MS holds x2 low, or MEN does without bias. It draws no current of its own. The overload bench did not show the re-rise on the old cell, so there it only checks that PGOOD stays low.
 
+**PGOOD fell 5.1 us after VOUT passed 1.08 V in the VIN dip at ff_hot.** With the reference devices lengthened, ibias still ran at about a fifth of its current with VIN at 0.6 V, which MDET at twice the pull-up's current did not flag, so the comparator fell on its threshold at a fifth of its bias (4 us from VOUT's crossing to pg_raw). MDET is now 30 um long, so it loses to the pull-up below about a third of the bias, and PGOOD falls 7.7 us before VOUT reaches 1.08 V.
+
+**"Timestep too small" at node vref whenever pgcomp's trigger flipped.** The runs stopped at the flip in two or three of every 30 mismatch samples, and at fixed corners after the wake-up or the re-wake, once M5 had shrunk to 1.35 um2 and MVS put a 0.13 um gate on vref. The flip then regenerated in picoseconds and kicked the shared reference through the input pair and MVS. M5 is now 3.75 um2 (the overload delay is 2.5 us to 2.9 us), and pgcomp takes its reference through a 200 kohm rppd filter, so its kickback no longer reaches erramp's input either. Larger route loads on the trigger's nodes, gmin, tighter abstol and chgtol, and a maximum step only moved which runs failed.
+
 **Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
 
 ## Gate stress
@@ -97,6 +101,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 ## Benches
 
 **The highest PGOOD after a fall read 9% of VDDC on the old cell.** The first sample after the 10% crossing was still on the falling edge. The measurement now starts where that edge ends.
+
+**Whole-circuit runs stopped with "timestep too small" once the core was extracted.** The extracted erramp and sdbuf_fb add a few hundred small capacitors, and the wake, accuracy and overload runs then failed at one corner or another. A 100 Gohm shunt on every node (`rshunt=1e11`) runs them all. It draws 36 pA per node at 3.6 V from whatever drives that node, so it can only add to the supply currents that the rows read, and in shutdown it adds a few nA at most against the 0.5 uA limit.
 
 **The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK now enters the sequencer model directly with its 5 fF pin load. The 330 us wake run takes about 63 s at each corner.
 
