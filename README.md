@@ -38,7 +38,7 @@ After EN rises, en_bias follows two clock edges later, en_loop 32 cycles after t
 
 ## Results
 
-Figures of `signoff run signoff/carrierrail.toml` at commit 8910114, on the schematic netlists (no block is drawn yet, so nothing here is extracted), at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt. The worst value over the corners is given, with where it occurred.
+The table below is still that of `signoff run signoff/carrierrail.toml` at commit 8910114, before the core was drawn; it has not been regenerated from a run of the current design, whose hand runs are recorded in doc/design_notes.md. Figures at commit 8910114 were on the schematic netlists (no block is drawn yet, so nothing here is extracted), at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt. The worst value over the corners is given, with where it occurred.
 
 | Row | Limit | Worst | Unit | Where | Range | Status |
 |---|---|---|---|---|---|---|
@@ -111,10 +111,10 @@ The leaf cells are xschem schematics in `xschem/`, with the reason for each size
 
 erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, each of which places the kit's Magic device generators and wires them on Metal1 and Metal2. `make layout` writes `build/mag/` and `build/gds/`. Every size is a variable at the top of its script, and every coordinate follows from those variables and the placed cells, so a resized device needs no other edit. Each block has VIN along its top edge, VSS along its bottom edge and its other ports labelled at one side.
 
-| Block | Size | Area | Matching |
-|---|---|---|---|
-| erramp | AREA_ERRAMP | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 16 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
-| sdbuf_fb | AREA_SDBUF | MR as one pass unit between two dummies; MD, MB and MDS interleaved from one 0.3 um finger; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
+| Block | Area | Matching |
+|---|---|---|
+| erramp | 5295 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 16 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
+| sdbuf_fb | 10366 um2 | MR as one pass unit between two dummies; MD, MB and MDS interleaved from one 0.3 um finger; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
 
 signoff/erramp.toml and signoff/sdbuf_fb.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap). signoff/carrierrail.toml then simulates both blocks from their extracted layouts (capacitance only) in every bench, while the other five cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png` and `doc/sdbuf_fb_layout.png` from the built GDS.
 
