@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1240 -130 0 1 {name=p52 lab=enable_p}
 C {devices/lab_pin.sym} 1200 -100 0 0 {name=p53 lab=out1}
 C {devices/lab_pin.sym} 1240 -70 0 1 {name=p54 lab=x2}
 C {devices/lab_pin.sym} 1240 -100 0 1 {name=p55 lab=VOUT}
-T {2x M4 W/L, gate small for speed, not so small that the trigger regenerates in picoseconds} 1290 -110 0 0 0.20 0.20 {}
+T {2x M4 W/L, gate small for speed, not so small that x2 slews in picoseconds} 1290 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1220 100 0 0 {name=MS l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 70 0 1 {name=p56 lab=x2}
 C {devices/lab_pin.sym} 1200 100 0 0 {name=p57 lab=ibias_pg}
@@ -134,37 +134,25 @@ C {devices/lab_pin.sym} 1580 -330 0 1 {name=p68 lab=VOUT}
 C {devices/lab_pin.sym} 1540 -300 0 0 {name=p69 lab=x2}
 C {devices/lab_pin.sym} 1580 -270 0 1 {name=p70 lab=trig_p}
 C {devices/lab_pin.sym} 1580 -300 0 1 {name=p71 lab=VOUT}
-T {minimum, trigger stack} 1630 -310 0 0 0.20 0.20 {}
+T {minimum, stacked inverter} 1630 -310 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -100 0 0 {name=MTP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -130 0 1 {name=p72 lab=trig_p}
 C {devices/lab_pin.sym} 1540 -100 0 0 {name=p73 lab=x2}
 C {devices/lab_pin.sym} 1580 -70 0 1 {name=p74 lab=pg_raw_n}
 C {devices/lab_pin.sym} 1580 -100 0 1 {name=p75 lab=VOUT}
-T {minimum, trigger stack} 1630 -110 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1730 -100 0 0 {name=MTP3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1750 -130 0 1 {name=p76 lab=trig_p}
-C {devices/lab_pin.sym} 1710 -100 0 0 {name=p77 lab=pg_raw_n}
-C {devices/lab_pin.sym} 1750 -70 0 1 {name=p78 lab=VSS}
-C {devices/lab_pin.sym} 1750 -100 0 1 {name=p79 lab=VOUT}
-T {long, sets hysteresis} 1800 -110 0 0 0.20 0.20 {}
+T {minimum, stacked inverter} 1630 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 100 0 0 {name=MTN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 70 0 1 {name=p80 lab=pg_raw_n}
 C {devices/lab_pin.sym} 1540 100 0 0 {name=p81 lab=x2}
 C {devices/lab_pin.sym} 1580 130 0 1 {name=p82 lab=trig_n}
 C {devices/lab_pin.sym} 1580 100 0 1 {name=p83 lab=VSS}
-T {minimum, trigger stack} 1630 90 0 0 0.20 0.20 {}
+T {minimum, stacked inverter} 1630 90 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 300 0 0 {name=MTN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 1 {name=p84 lab=trig_n}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=p85 lab=x2}
 C {devices/lab_pin.sym} 1580 330 0 1 {name=p86 lab=VSS}
 C {devices/lab_pin.sym} 1580 300 0 1 {name=p87 lab=VSS}
-T {minimum, trigger stack} 1630 290 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1730 100 0 0 {name=MTN3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1750 70 0 1 {name=p88 lab=VOUT}
-C {devices/lab_pin.sym} 1710 100 0 0 {name=p89 lab=pg_raw_n}
-C {devices/lab_pin.sym} 1750 130 0 1 {name=p90 lab=trig_n}
-C {devices/lab_pin.sym} 1750 100 0 1 {name=p91 lab=VSS}
-T {long, sets hysteresis} 1800 90 0 0 0.20 0.20 {}
+T {minimum, stacked inverter} 1630 290 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 500 0 0 {name=MI2P l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=p92 lab=VOUT}
 C {devices/lab_pin.sym} 1540 500 0 0 {name=p93 lab=pg_raw_n}
@@ -226,7 +214,7 @@ T {tap route between the divider and the switches, 20 fF} 2480 490 0 0 0.20 0.20
 C {sg13g2_pr/cap_cpara.sym} 2410 700 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2410 670 0 1 {name=p126 lab=x2}
 C {devices/lab_pin.sym} 2410 730 0 1 {name=p127 lab=VSS}
-T {trigger route, sets how fast it regenerates} 2480 690 0 0 0.20 0.20 {}
+T {output route est.} 2480 690 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 -300 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 -330 0 1 {name=p128 lab=unbiased}
 C {devices/lab_pin.sym} 2610 -270 0 1 {name=p129 lab=VSS}
@@ -238,15 +226,15 @@ T {route est.} 2680 -110 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 100 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 70 0 1 {name=p132 lab=pg_raw_n}
 C {devices/lab_pin.sym} 2610 130 0 1 {name=p133 lab=VSS}
-T {trigger route, sets how fast it regenerates} 2680 90 0 0 0.20 0.20 {}
+T {output route est.} 2680 90 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 300 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 270 0 1 {name=p134 lab=pg_raw}
 C {devices/lab_pin.sym} 2610 330 0 1 {name=p135 lab=VSS}
-T {trigger route, sets how fast it regenerates} 2680 290 0 0 0.20 0.20 {}
+T {output route est.} 2680 290 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 500 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 470 0 1 {name=p136 lab=trig_p}
 C {devices/lab_pin.sym} 2610 530 0 1 {name=p137 lab=VSS}
-T {trigger route, sets how fast it regenerates} 2680 490 0 0 0.20 0.20 {}
+T {output route est.} 2680 490 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 2610 700 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2610 670 0 1 {name=p138 lab=trig_n}
 C {devices/lab_pin.sym} 2610 730 0 1 {name=p139 lab=VSS}
@@ -254,4 +242,4 @@ C {sg13g2_pr/cap_cpara.sym} 2810 100 0 0 {name=C13 model=cparasitic C=50f spicep
 C {devices/lab_pin.sym} 2810 70 0 1 {name=p200 lab=vref}
 C {devices/lab_pin.sym} 2810 130 0 1 {name=p201 lab=VSS}
 T {vref route across the macro} 2880 90 0 0 0.20 0.20 {}
-T {trigger route, sets how fast it regenerates} 2680 690 0 0 0.20 0.20 {}
+T {output route est.} 2680 690 0 0 0.20 0.20 {}
