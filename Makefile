@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists rtl layout layout-png sim check test sequencer crossings corner-mismatch tools clean
+.PHONY: all deps netlists rtl layout layout-png sim check test sequencer flow crossings corner-mismatch tools clean
 
 all: netlists rtl layout build/kit_tt.inc
 
@@ -66,6 +66,10 @@ sequencer: build/tb_wake_seq.vvp
 build/tb_wake_seq.vvp: rtl/wake_seq.sv tests/sequencer/tb_wake_seq.sv | tools
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# Run the sequencer through the stock OpenROAD flow and report its figures
+flow:
+	flow/run.sh
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -1,0 +1,1 @@
+"""Sequencer through the stock OpenROAD flow."""

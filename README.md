@@ -122,6 +122,22 @@ signoff/erramp.toml and signoff/sdbuf_fb.toml sign each block off alone: the kit
 
 ![sdbuf_fb](doc/sdbuf_fb_layout.png)
 
+## Sequencer through the stock flow
+
+`make flow` runs rtl/wake_seq.sv through the stock OpenROAD flow of the ihp-sg13g2 platform (`$FLOW_HOME`), with sg13g2_stdcell, in its own work folder `build/flow/`, and prints the figures of the three flow rows. The flow repairs and times two corners, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty views. `flow/config.mk` holds the design settings and `flow/wake_seq.sdc` the constraints: a 2 MHz clock, a fifth of the period as input and output delay, and a derate of 0.95 early and 1.05 late. The core is 53.76 um by 56.70 um in a die of 89.28 um by 94.5 um, the smallest on the site and row grid that takes the stock power grid. The flow runs on two threads, and the gate netlists (`1_2_yosys.v`, `6_final.v`) stay in `build/flow/results/`.
+
+Route violations are the detailed router's count after its last iteration. `flow/slack.tcl` runs `report_checks` for setup and hold at each corner on 6_final.odb, 6_final.sdc and 6_final.spef, and `flow/report.py` prints the worst slack of each corner. A missing or unreadable figure stops the script with an error, and so does a failed step of the flow.
+
+| Figure | Value | Worst path |
+|---|---|---|
+| route_violations | 0 | |
+| slack_slow_ns | 0.298 | hold, pg_sync[0] to pg_sync[1] |
+| slack_fast_ns | 0.125 | hold, pg_sync[0] to pg_sync[1] |
+
+These are from `signoff sim signoff/carrierrail.toml flow --corner tt`, which took 43 s. Setup slack is about 399 ns at both corners, because every path is a few gates long and its input or output budget takes only 100 ns of the 500 ns period.
+
+A planted logic fault, `tests/faults/seq_hold_no_restart.patch`, keeps the pg_raw hold count from restarting when pg_raw falls. It must fail the sequencer bench, which then counts one failure (PGOOD rises during a 31-cycle pg_raw pulse that follows a 20-cycle one). This was run by hand on a patched copy and not yet through `signoff run`.
+
 ## Runs outside CI
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are in `runs/`, each naming the commit that made it.
