@@ -4,188 +4,310 @@ K {}
 V {}
 S {}
 E {}
-T {Static level shifter with VDDC hold} 0 -320 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 40 -260 0 0 {name=p200 lab=VDDC}
-C {devices/iopin.sym} 160 -260 0 0 {name=p201 lab=VIN}
-C {devices/iopin.sym} 280 -260 0 0 {name=p202 lab=VSS}
-C {devices/ipin.sym} 400 -260 0 0 {name=p203 lab=in}
-C {devices/opin.sym} 520 -260 0 0 {name=p204 lab=out}
-C {devices/opin.sym} 640 -260 0 0 {name=p205 lab=out_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l1 lab=VDDC}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l2 lab=in}
-C {devices/lab_pin.sym} 80 30 0 1 {name=l3 lab=in_b}
-C {devices/lab_pin.sym} 80 0 0 1 {name=l4 lab=VDDC}
-T {LV inverter on VDDC} 170 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=in_b}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
-T {LV inverter on VDDC} 610 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=M10 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 490 0 1 {name=l37 lab=hold}
-C {devices/lab_pin.sym} 480 520 0 0 {name=l38 lab=VDDC}
-C {devices/lab_pin.sym} 520 550 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 520 520 0 1 {name=l40 lab=VSS}
-T {VDDC-gated, releases hold near 0.6 V} 610 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 520 0 0 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 490 0 1 {name=l41 lab=VIN}
-C {devices/lab_pin.sym} 920 520 0 0 {name=l42 lab=hold_s}
-C {devices/lab_pin.sym} 960 550 0 1 {name=l43 lab=hold_s}
-C {devices/lab_pin.sym} 960 520 0 1 {name=l44 lab=VIN}
-T {diode, trims pull-up at high VIN} 1050 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 520 0 0 {name=M12 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 490 0 1 {name=l45 lab=hold_s}
-C {devices/lab_pin.sym} 1360 520 0 0 {name=l46 lab=hold_m}
-C {devices/lab_pin.sym} 1400 550 0 1 {name=l47 lab=hold_m}
-C {devices/lab_pin.sym} 1400 520 0 1 {name=l48 lab=VIN}
-T {long diode, gives hold_m a gate to hold it, and a drop that keeps M13 under 3.3 V} 1490 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1820 520 0 0 {name=M13 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 490 0 1 {name=l49 lab=hold_m}
-C {devices/lab_pin.sym} 1800 520 0 0 {name=l50 lab=VDDC}
-C {devices/lab_pin.sym} 1840 550 0 1 {name=l51 lab=hold}
-C {devices/lab_pin.sym} 1840 520 0 1 {name=l52 lab=VIN}
-T {long, VDDC-gated, pull-up a few nA, hold stops two drops below VIN} 1930 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2280 520 0 0 {name=C4 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2280 490 0 1 {name=l53 lab=VIN}
-C {devices/lab_pin.sym} 2280 550 0 1 {name=l54 lab=hold}
-T {MIM, about 10 fF, hold follows a VIN ramp; a MOS gate here would hold all of VIN} 2370 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 940 780 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 940 750 0 1 {name=l61 lab=hold}
-C {devices/lab_pin.sym} 940 810 0 1 {name=l62 lab=VSS}
-T {hold node} 1050 760 0 0 0.2 0.2 {}
-T {PMOS-side output, low level clamped near VIN minus four diodes} 0 960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 1040 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 1010 0 1 {name=l100 lab=VIN}
-C {devices/lab_pin.sym} 40 1040 0 0 {name=l101 lab=v1}
-C {devices/lab_pin.sym} 80 1070 0 1 {name=l102 lab=v1}
-C {devices/lab_pin.sym} 80 1040 0 1 {name=l103 lab=VIN}
-T {diode in its own well, so no body effect stretches the stack} 170 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1040 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1010 0 1 {name=l104 lab=v1}
-C {devices/lab_pin.sym} 480 1040 0 0 {name=l105 lab=v2}
-C {devices/lab_pin.sym} 520 1070 0 1 {name=l106 lab=v2}
-C {devices/lab_pin.sym} 520 1040 0 1 {name=l107 lab=v1}
-T {diode} 610 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1040 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 1010 0 1 {name=l108 lab=v2}
-C {devices/lab_pin.sym} 920 1040 0 0 {name=l109 lab=v3}
-C {devices/lab_pin.sym} 960 1070 0 1 {name=l110 lab=v3}
-C {devices/lab_pin.sym} 960 1040 0 1 {name=l111 lab=v2}
-T {diode} 1050 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1040 0 0 {name=M18 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1010 0 1 {name=l112 lab=v3}
-C {devices/lab_pin.sym} 1360 1040 0 0 {name=l113 lab=vlo}
-C {devices/lab_pin.sym} 1400 1070 0 1 {name=l114 lab=vlo}
-C {devices/lab_pin.sym} 1400 1040 0 1 {name=l115 lab=v3}
-T {diode, vlo stays four drops below VIN, or at VSS at low VIN} 1490 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1840 1040 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1010 0 1 {name=l116 lab=vlo}
-C {devices/lab_pin.sym} 1840 1070 0 1 {name=l117 lab=VSS}
-T {MIM, about 200 fF, holds vlo through switching and VDDC edges} 1930 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 1300 0 0 {name=M19 l=300u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 1270 0 1 {name=l118 lab=vlo}
-C {devices/lab_pin.sym} 40 1300 0 0 {name=l119 lab=VDDC}
-C {devices/lab_pin.sym} 80 1330 0 1 {name=l120 lab=VSS}
-C {devices/lab_pin.sym} 80 1300 0 1 {name=l121 lab=VSS}
-T {one long device, sinks tens of nA through the stack; a series stack here left its inner nodes to swing past VIN as VDDC rose} 170 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1300 0 0 {name=M22 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1270 0 1 {name=l300 lab=vlo}
-C {devices/lab_pin.sym} 1360 1300 0 0 {name=l301 lab=VSS}
-C {devices/lab_pin.sym} 1400 1330 0 1 {name=l302 lab=VSS}
-C {devices/lab_pin.sym} 1400 1300 0 1 {name=l303 lab=VIN}
-T {long, keeps vlo near a threshold without VDDC} 1490 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 1560 0 0 {name=M25 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 1530 0 1 {name=l142 lab=VIN}
-C {devices/lab_pin.sym} 40 1560 0 0 {name=l143 lab=q_b}
-C {devices/lab_pin.sym} 80 1590 0 1 {name=l144 lab=out_p}
-C {devices/lab_pin.sym} 80 1560 0 1 {name=l145 lab=VIN}
-T {weak latch load, because M29 and M30 pull through cascodes that weaken near VSS at low VIN; qualified l} 170 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1560 0 0 {name=M26 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1530 0 1 {name=l146 lab=VIN}
-C {devices/lab_pin.sym} 480 1560 0 0 {name=l147 lab=out_p}
-C {devices/lab_pin.sym} 520 1590 0 1 {name=l148 lab=q_b}
-C {devices/lab_pin.sym} 520 1560 0 1 {name=l149 lab=VIN}
-T {weak latch load, because M29 and M30 pull through cascodes that weaken near VSS at low VIN; qualified l} 610 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 1560 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 1530 0 1 {name=l150 lab=out_p}
-C {devices/lab_pin.sym} 920 1560 0 0 {name=l151 lab=vlo}
-C {devices/lab_pin.sym} 960 1590 0 1 {name=l152 lab=r}
-C {devices/lab_pin.sym} 960 1560 0 1 {name=l153 lab=VIN}
-T {cascode on vlo, out_p stops a threshold above vlo, qualified l} 1050 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1560 0 0 {name=M28 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1530 0 1 {name=l154 lab=q_b}
-C {devices/lab_pin.sym} 1360 1560 0 0 {name=l155 lab=vlo}
-C {devices/lab_pin.sym} 1400 1590 0 1 {name=l156 lab=r_b}
-C {devices/lab_pin.sym} 1400 1560 0 1 {name=l157 lab=VIN}
-T {cascode on vlo, qualified l} 1490 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 1820 0 0 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 1790 0 1 {name=l158 lab=r}
-C {devices/lab_pin.sym} 40 1820 0 0 {name=l159 lab=in_b}
-C {devices/lab_pin.sym} 80 1850 0 1 {name=l160 lab=VSS}
-C {devices/lab_pin.sym} 80 1820 0 1 {name=l161 lab=VSS}
-T {Vgs at most VDDC, so short; beats M25} 170 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1820 0 0 {name=M30 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 1790 0 1 {name=l162 lab=r_b}
-C {devices/lab_pin.sym} 480 1820 0 0 {name=l163 lab=in}
-C {devices/lab_pin.sym} 520 1850 0 1 {name=l164 lab=VSS}
-C {devices/lab_pin.sym} 520 1820 0 1 {name=l165 lab=VSS}
-T {Vgs at most VDDC, so short; beats M26} 610 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 1820 0 0 {name=M31 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 1790 0 1 {name=l166 lab=r}
-C {devices/lab_pin.sym} 920 1820 0 0 {name=l167 lab=hold}
-C {devices/lab_pin.sym} 960 1850 0 1 {name=l168 lab=VSS}
-C {devices/lab_pin.sym} 960 1820 0 1 {name=l169 lab=VSS}
-T {holds out_p low without VDDC, qualified l} 1050 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1820 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 1790 0 1 {name=l190 lab=out_p}
-C {devices/lab_pin.sym} 1400 1850 0 1 {name=l191 lab=VSS}
-T {out_p route} 1490 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1840 1820 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1790 0 1 {name=l192 lab=q_b}
-C {devices/lab_pin.sym} 1840 1850 0 1 {name=l193 lab=VSS}
-T {latch node} 1930 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1560 0 0 {name=M32 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1530 0 1 {name=l400 lab=VIN}
-C {devices/lab_pin.sym} 1800 1560 0 0 {name=l401 lab=v3}
-C {devices/lab_pin.sym} 1840 1590 0 1 {name=l402 lab=out_p}
-C {devices/lab_pin.sym} 1840 1560 0 1 {name=l403 lab=VSS}
-T {keeper, out_p stays a threshold below v3 when the cascode leaks} 1930 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 1560 0 0 {name=M33 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2280 1530 0 1 {name=l404 lab=VIN}
-C {devices/lab_pin.sym} 2240 1560 0 0 {name=l405 lab=v3}
-C {devices/lab_pin.sym} 2280 1590 0 1 {name=l406 lab=q_b}
-C {devices/lab_pin.sym} 2280 1560 0 1 {name=l407 lab=VSS}
-T {keeper for q_b} 2370 1540 0 0 0.2 0.2 {}
-T {Full-swing output for erramp, every gate within a clamp} 0 2080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 2160 0 0 {name=M34 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 80 2130 0 1 {name=l500 lab=VIN}
-C {devices/lab_pin.sym} 40 2160 0 0 {name=l501 lab=q_b}
-C {devices/lab_pin.sym} 80 2190 0 1 {name=l502 lab=o1}
-C {devices/lab_pin.sym} 80 2160 0 1 {name=l503 lab=VIN}
-T {wide, because its gate stops a threshold above VSS at low VIN; qualified l} 170 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2160 0 0 {name=M35 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 520 2130 0 1 {name=l504 lab=o1}
-C {devices/lab_pin.sym} 480 2160 0 0 {name=l505 lab=vlo}
-C {devices/lab_pin.sym} 520 2190 0 1 {name=l506 lab=out}
-C {devices/lab_pin.sym} 520 2160 0 1 {name=l507 lab=VIN}
-T {cascode on vlo, passes VIN and stops the pull-down at its drain, qualified l} 610 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 2160 0 0 {name=M36 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 2130 0 1 {name=l508 lab=out}
-C {devices/lab_pin.sym} 920 2160 0 0 {name=l509 lab=VDDC}
-C {devices/lab_pin.sym} 960 2190 0 1 {name=l510 lab=o2}
-C {devices/lab_pin.sym} 960 2160 0 1 {name=l511 lab=VSS}
-T {cascode on VDDC, holds M37's drain below VDDC, qualified l} 1050 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2160 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1400 2130 0 1 {name=l512 lab=o2}
-C {devices/lab_pin.sym} 1360 2160 0 0 {name=l513 lab=in_b}
-C {devices/lab_pin.sym} 1400 2190 0 1 {name=l514 lab=VSS}
-C {devices/lab_pin.sym} 1400 2160 0 1 {name=l515 lab=VSS}
-T {Vgs at most VDDC, so short} 1490 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 2160 0 0 {name=M38 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1840 2130 0 1 {name=l516 lab=out}
-C {devices/lab_pin.sym} 1800 2160 0 0 {name=l517 lab=hold}
-C {devices/lab_pin.sym} 1840 2190 0 1 {name=l518 lab=VSS}
-C {devices/lab_pin.sym} 1840 2160 0 1 {name=l519 lab=VSS}
-T {holds out low without VDDC, qualified l} 1930 2140 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=VDDC}
+C {devices/iopin.sym} 3570 0 0 0 {name=p1 lab=VIN}
+C {devices/iopin.sym} 3570 680 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 40 160 0 0 {name=p3 lab=in}
+C {devices/opin.sym} 3570 340 0 0 {name=p4 lab=out}
+C {devices/opin.sym} 2940 150 0 0 {name=p5 lab=out_p}
+T {Static level shifter with VDDC hold} 40 -220 0 0 0.5 0.5 {}
+N 40 0 140 0 {}
+N 140 0 200 0 {}
+N 140 70 140 0 {}
+N 140 100 160 100 {}
+N 160 100 160 40 {}
+N 160 40 140 40 {}
+N 100 100 100 160 {}
+N 100 160 100 220 {}
+N 40 160 100 160 {}
+N 140 130 140 160 {}
+N 140 160 140 190 {}
+N 140 160 200 160 {}
+N 140 250 140 270 {}
+N 140 270 140 680 {}
+N 140 220 160 220 {}
+N 160 220 160 270 {}
+N 160 270 140 270 {}
+N 580 70 580 0 {}
+N 580 100 600 100 {}
+N 600 100 600 0 {}
+N 540 100 520 100 {}
+N 520 100 520 150 {}
+N 520 150 580 150 {}
+N 580 130 580 150 {}
+N 580 150 580 190 {}
+N 580 220 600 220 {}
+N 600 220 600 190 {}
+N 600 190 580 190 {}
+N 540 220 520 220 {}
+N 520 220 520 270 {}
+N 520 270 580 270 {}
+N 580 250 580 270 {}
+N 580 270 580 310 {}
+N 580 340 600 340 {}
+N 600 340 600 310 {}
+N 600 310 580 310 {}
+N 540 340 520 340 {}
+N 520 340 520 390 {}
+N 520 390 580 390 {}
+N 580 370 580 390 {}
+N 580 390 580 430 {}
+N 580 460 600 460 {}
+N 600 460 600 430 {}
+N 600 430 580 430 {}
+N 580 390 580 410 {}
+N 580 410 580 430 {}
+N 580 410 680 410 {}
+N 540 460 520 460 {}
+N 520 460 520 510 {}
+N 520 510 580 510 {}
+N 580 490 580 510 {}
+N 580 510 580 530 {}
+N 580 530 580 550 {}
+N 580 610 580 680 {}
+N 580 580 600 580 {}
+N 600 580 600 640 {}
+N 600 640 580 640 {}
+N 580 530 420 530 {}
+N 420 530 420 550 {}
+N 420 610 420 680 {}
+N 460 580 460 640 {}
+N 460 640 420 640 {}
+N 420 580 400 580 {}
+N 400 580 400 0 {}
+N 580 530 900 530 {}
+N 900 530 900 550 {}
+N 900 610 900 680 {}
+N 900 530 980 530 {}
+N 1320 70 1320 0 {}
+N 1340 0 1340 100 {}
+N 1340 100 1340 220 {}
+N 1340 220 1340 340 {}
+N 1320 100 1340 100 {}
+N 1320 220 1340 220 {}
+N 1320 340 1340 340 {}
+N 1280 100 1260 100 {}
+N 1260 100 1260 150 {}
+N 1260 150 1320 150 {}
+N 1320 130 1320 150 {}
+N 1320 150 1320 190 {}
+N 1280 220 1260 220 {}
+N 1260 220 1260 270 {}
+N 1260 270 1320 270 {}
+N 1320 250 1320 270 {}
+N 1320 270 1320 310 {}
+N 1320 370 1320 420 {}
+N 1320 420 1320 550 {}
+N 1320 610 1320 680 {}
+N 1320 580 1340 580 {}
+N 1340 580 1340 640 {}
+N 1340 640 1320 640 {}
+N 1620 70 1620 0 {}
+N 1620 130 1620 420 {}
+N 1620 420 1620 550 {}
+N 1620 610 1620 680 {}
+N 1320 420 1620 420 {}
+N 1620 420 1680 420 {}
+N 2400 70 2400 0 {}
+N 2600 70 2600 0 {}
+N 2400 100 2380 100 {}
+N 2400 220 2380 220 {}
+N 2380 0 2380 100 {}
+N 2380 100 2380 220 {}
+N 2600 100 2620 100 {}
+N 2600 220 2620 220 {}
+N 2620 0 2620 100 {}
+N 2620 100 2620 220 {}
+N 2400 130 2400 150 {}
+N 2400 150 2400 180 {}
+N 2400 180 2400 190 {}
+N 2600 130 2600 150 {}
+N 2600 150 2600 160 {}
+N 2600 160 2600 190 {}
+N 2440 100 2480 100 {}
+N 2480 100 2480 160 {}
+N 2480 160 2600 160 {}
+N 2560 100 2520 100 {}
+N 2520 100 2520 180 {}
+N 2520 180 2400 180 {}
+N 2440 220 2500 220 {}
+N 2500 220 2560 220 {}
+N 2500 220 2500 260 {}
+N 2400 250 2400 550 {}
+N 2600 250 2600 500 {}
+N 2600 500 2600 550 {}
+N 2400 610 2400 680 {}
+N 2400 580 2420 580 {}
+N 2420 580 2420 640 {}
+N 2420 640 2400 640 {}
+N 2600 610 2600 680 {}
+N 2600 580 2580 580 {}
+N 2580 580 2580 640 {}
+N 2580 640 2600 640 {}
+N 2600 500 2760 500 {}
+N 2760 500 2760 550 {}
+N 2760 610 2760 680 {}
+N 2760 580 2740 580 {}
+N 2740 580 2740 640 {}
+N 2740 640 2760 640 {}
+N 2180 70 2180 0 {}
+N 2180 130 2180 150 {}
+N 2100 150 2180 150 {}
+N 2180 150 2400 150 {}
+N 2100 190 2100 150 {}
+N 2100 250 2100 680 {}
+N 2180 100 2160 100 {}
+N 2160 100 2160 40 {}
+N 2760 70 2760 0 {}
+N 2760 130 2760 150 {}
+N 2600 150 2760 150 {}
+N 2760 150 2840 150 {}
+N 2840 150 2940 150 {}
+N 2840 190 2840 150 {}
+N 2840 250 2840 680 {}
+N 2760 100 2780 100 {}
+N 2780 100 2780 40 {}
+N 3170 70 3170 0 {}
+N 3190 0 3190 100 {}
+N 3190 100 3190 220 {}
+N 3170 100 3190 100 {}
+N 3170 220 3190 220 {}
+N 3170 130 3170 190 {}
+N 3170 250 3170 340 {}
+N 3170 340 3170 430 {}
+N 3170 490 3170 550 {}
+N 3170 610 3170 680 {}
+N 3170 460 3190 460 {}
+N 3170 580 3190 580 {}
+N 3190 460 3190 580 {}
+N 3190 580 3190 680 {}
+N 3170 340 3430 340 {}
+N 3430 340 3430 550 {}
+N 3430 610 3430 680 {}
+N 3430 580 3450 580 {}
+N 3450 580 3450 640 {}
+N 3450 640 3430 640 {}
+N 3430 340 3570 340 {}
+N 360 0 3570 0 {}
+N 40 680 3570 680 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 100 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 220 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 100 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 220 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 340 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 460 0 0 {name=M18 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 580 0 0 {name=M19 l=300u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 580 0 1 {name=M22 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 220 0 0 {name=M12 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 340 0 0 {name=M13 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 580 0 0 {name=M10 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1620 100 0 0 {name=C4 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1620 580 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 100 0 1 {name=M26 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2420 220 0 1 {name=M28 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 100 0 0 {name=M25 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 220 0 0 {name=M27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2380 580 0 0 {name=M30 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2620 580 0 1 {name=M29 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2780 580 0 1 {name=M31 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 100 0 1 {name=M33 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 220 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 100 0 0 {name=M32 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2840 220 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 100 0 0 {name=M34 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3150 220 0 0 {name=M35 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3150 460 0 0 {name=M36 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3150 580 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3410 580 0 0 {name=M38 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 160 0 1 {name=l1 lab=in_b}
+C {devices/lab_wire.sym} 580 170 0 0 {name=l2 lab=v1}
+C {devices/lab_wire.sym} 580 290 0 0 {name=l3 lab=v2}
+C {devices/lab_pin.sym} 680 410 0 1 {name=l4 lab=v3}
+C {devices/lab_pin.sym} 540 580 0 0 {name=l5 lab=VDDC}
+C {devices/lab_pin.sym} 980 530 0 1 {name=l6 lab=vlo}
+C {devices/lab_wire.sym} 1320 170 0 0 {name=l7 lab=hold_s}
+C {devices/lab_wire.sym} 1320 290 0 0 {name=l8 lab=hold_m}
+C {devices/lab_pin.sym} 1280 340 0 0 {name=l9 lab=VDDC}
+C {devices/lab_pin.sym} 1280 580 0 0 {name=l10 lab=VDDC}
+C {devices/lab_pin.sym} 1680 420 0 1 {name=l11 lab=hold}
+C {devices/lab_pin.sym} 2500 260 0 1 {name=l12 lab=vlo}
+C {devices/lab_wire.sym} 2400 400 0 0 {name=l13 lab=r_b}
+C {devices/lab_pin.sym} 2360 580 0 0 {name=l14 lab=in}
+C {devices/lab_pin.sym} 2640 580 0 1 {name=l15 lab=in_b}
+C {devices/lab_wire.sym} 2680 500 0 0 {name=l16 lab=r}
+C {devices/lab_pin.sym} 2800 580 0 1 {name=l17 lab=hold}
+C {devices/lab_pin.sym} 2220 100 0 1 {name=l18 lab=v3}
+C {devices/lab_pin.sym} 2160 40 0 0 {name=l19 lab=VSS}
+C {devices/lab_wire.sym} 2300 150 0 0 {name=l20 lab=q_b}
+C {devices/lab_pin.sym} 2720 100 0 0 {name=l21 lab=v3}
+C {devices/lab_pin.sym} 2780 40 0 1 {name=l22 lab=VSS}
+C {devices/lab_wire.sym} 3170 160 0 0 {name=l23 lab=o1}
+C {devices/lab_wire.sym} 3170 520 0 0 {name=l24 lab=o2}
+C {devices/lab_pin.sym} 3130 100 0 0 {name=l25 lab=q_b}
+C {devices/lab_pin.sym} 3130 220 0 0 {name=l26 lab=vlo}
+C {devices/lab_pin.sym} 3130 460 0 0 {name=l27 lab=VDDC}
+C {devices/lab_pin.sym} 3130 580 0 0 {name=l28 lab=in_b}
+C {devices/lab_pin.sym} 3390 580 0 0 {name=l29 lab=hold}
+T {LV inverter on VDDC} 60 270 0 0 0.2 0.2 {}
+T {diode in its own well, so no
+body effect stretches the stack} 670 75 0 0 0.2 0.2 {}
+T {diode} 670 195 0 0 0.2 0.2 {}
+T {diode} 670 315 0 0 0.2 0.2 {}
+T {diode, vlo stays four drops below
+VIN, or at VSS at low VIN} 670 435 0 0 0.2 0.2 {}
+T {one long device, sinks tens of nA
+through the stack; a series stack here
+left its inner nodes to swing past VIN
+as VDDC rose} 670 595 0 0 0.2 0.2 {}
+T {long, keeps vlo near a
+threshold without VDDC} 330 555 0 1 0.2 0.2 {}
+T {MIM, about 200 fF, holds vlo
+through switching and VDDC edges} 930 590 0 0 0.2 0.2 {}
+T {vlo clamp} 400 -110 0 0 0.3 0.3 {}
+T {diode, trims pull-up at high VIN} 1410 75 0 0 0.2 0.2 {}
+T {long diode, gives hold_m a gate to
+hold it, and a drop that keeps M13
+under 3.3 V} 1410 195 0 0 0.2 0.2 {}
+T {long, VDDC-gated, pull-up a few nA,
+hold stops two drops below VIN} 1410 315 0 0 0.2 0.2 {}
+T {VDDC-gated, releases hold
+near 0.6 V} 1410 555 0 0 0.2 0.2 {}
+T {MIM, about 10 fF, hold follows a
+VIN ramp; a MOS gate here would
+hold all of VIN} 1650 80 0 0 0.2 0.2 {}
+T {hold node} 1650 600 0 0 0.2 0.2 {}
+T {VDDC hold} 1200 -110 0 0 0.3 0.3 {}
+T {M26, M25: weak latch loads, because
+M29 and M30 pull through cascodes that
+weaken near VSS at low VIN; qualified l} 2080 250 0 1 0.2 0.2 {}
+T {cascode on vlo,
+qualified l} 2290 265 0 1 0.2 0.2 {}
+T {cascode on vlo, out_p stops a
+threshold above vlo, qualified l} 2710 265 0 0 0.2 0.2 {}
+T {Vgs at most VDDC,
+so short; beats M26} 2330 630 0 1 0.2 0.2 {}
+T {Vgs at most VDDC,
+so short; beats M25} 2610 630 0 0 0.2 0.2 {}
+T {holds out_p low without
+VDDC, qualified l} 2800 630 0 0 0.2 0.2 {}
+T {keeper for q_b} 2070 30 0 1 0.2 0.2 {}
+T {keeper, out_p stays a threshold
+below v3 when the cascode leaks} 2860 30 0 0 0.2 0.2 {}
+T {latch node} 2080 190 0 1 0.2 0.2 {}
+T {out_p route} 2940 190 0 0 0.2 0.2 {}
+T {PMOS-side output, low level clamped near VIN minus four diodes} 2200 -110 0 0 0.3 0.3 {}
+T {wide, because its gate stops a
+threshold above VSS at low VIN;
+qualified l} 3260 75 0 0 0.2 0.2 {}
+T {cascode on vlo, passes VIN and
+stops the pull-down at its drain,
+qualified l} 3260 195 0 0 0.2 0.2 {}
+T {cascode on VDDC, holds M37's
+drain below VDDC, qualified l} 3260 435 0 0 0.2 0.2 {}
+T {Vgs at most VDDC,
+so short} 3190 630 0 0 0.2 0.2 {}
+T {holds out low without VDDC,
+qualified l} 3520 625 0 0 0.2 0.2 {}
+T {Full-swing output for erramp, every gate within a clamp} 3000 -110 0 0 0.3 0.3 {}
