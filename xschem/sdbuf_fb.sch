@@ -4,105 +4,167 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 -400 0 0 {name=p0 lab=VIN}
-C {devices/iopin.sym} -200 -370 0 0 {name=p1 lab=VSS}
-C {devices/ipin.sym} -200 -340 0 0 {name=p2 lab=en_h}
-C {devices/ipin.sym} -200 -310 0 0 {name=p3 lab=ea_out}
-C {devices/iopin.sym} -200 -280 0 0 {name=p4 lab=pgate}
-C {devices/iopin.sym} -200 -250 0 0 {name=p5 lab=vout}
-C {devices/ipin.sym} -200 -220 0 0 {name=p6 lab=nbias}
-C {devices/iopin.sym} -200 -190 0 0 {name=p7 lab=boost}
-T {limit bias} -120 -290 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MN1 l=12u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} -20 -200 0 1 {name=l2 sig_type=std_logic lab=nbias}
-C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {one nbias unit, 100 nA, 36 um2 for matching} 45 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 -200 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 350 -230 0 0 {name=l5 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 310 -200 0 1 {name=l6 sig_type=std_logic lab=en_h}
-C {devices/lab_pin.sym} 350 -170 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 350 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {enable, qualified length} 375 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -200 0 0 {name=MPC l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 680 -230 0 0 {name=l9 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 640 -200 0 1 {name=l10 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 680 -170 0 0 {name=l11 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 680 -200 0 0 {name=l12 sig_type=std_logic lab=VIN}
-T {long, 40 um2, so the limit follows nbias and not VIN or mismatch} 705 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 990 -200 0 0 {name=MPC2 l=10u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1010 -230 0 0 {name=l13 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 970 -200 0 1 {name=l14 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1010 -170 0 0 {name=l15 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 1010 -200 0 0 {name=l16 sig_type=std_logic lab=VIN}
-T {six MPC units, 600 nA into the limit diode} 1035 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -200 0 0 {name=MLD l=1.2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 -230 0 0 {name=l17 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 1300 -200 0 1 {name=l18 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 1340 -170 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1340 -200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {one unit finger of the limit array} 1365 -160 0 0 0.15 0.15 {}
-T {replica driver} -120 -30 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l21 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} -20 60 0 1 {name=l22 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 90 0 0 {name=l23 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 20 60 0 0 {name=l24 sig_type=std_logic lab=VIN}
-T {one unit of the pass device} 45 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 60 0 0 {name=MD l=0.6u w=1.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 350 30 0 0 {name=l25 sig_type=std_logic lab=pgate}
-C {devices/lab_pin.sym} 310 60 0 1 {name=l26 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 350 90 0 0 {name=l27 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 350 60 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {same inversion level as MR} 375 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 0 {name=MT l=1.2u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 680 30 0 0 {name=l29 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 640 60 0 1 {name=l30 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 680 90 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 60 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {100 units, 1.2 um long against DIBL, limit 8 mA to 20 mA} 705 100 0 0 0.15 0.15 {}
-T {boost copy} -120 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 320 0 0 {name=MB l=0.6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l33 sig_type=std_logic lab=boost}
-C {devices/lab_pin.sym} -20 320 0 1 {name=l34 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l35 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 20 320 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {two fifths of MD, same finger} 45 360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 330 320 0 0 {name=MTB l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 350 290 0 0 {name=l37 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 310 320 0 1 {name=l38 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 350 350 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 350 320 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {caps the boost near 20 uA} 375 360 0 0 0.15 0.15 {}
-T {overshoot sink} -120 490 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MDS l=0.6u w=3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l41 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} -20 580 0 1 {name=l42 sig_type=std_logic lab=ea_out}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 580 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {twice MD, same finger, trips near 2 nA of driver current} 45 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 330 580 0 0 {name=MPU l=32u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 350 550 0 0 {name=l45 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 310 580 0 1 {name=l46 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 350 610 0 0 {name=l47 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 350 580 0 0 {name=l48 sig_type=std_logic lab=VIN}
-T {pull-up of a few nA} 375 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 580 0 0 {name=MSW l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 680 550 0 0 {name=l49 sig_type=std_logic lab=vout}
-C {devices/lab_pin.sym} 640 580 0 1 {name=l50 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 680 610 0 0 {name=l51 sig_type=std_logic lab=ss}
-C {devices/lab_pin.sym} 680 580 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {sink switch} 705 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 990 580 0 0 {name=MSK l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1010 550 0 0 {name=l53 sig_type=std_logic lab=ss}
-C {devices/lab_pin.sym} 970 580 0 1 {name=l54 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 1010 610 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1010 580 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {sink current near 20 uA} 1035 620 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1320 580 0 0 {name=MCL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1340 550 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 580 0 1 {name=l66 sig_type=std_logic lab=vlim}
-C {devices/lab_pin.sym} 1340 610 0 0 {name=l67 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 1340 580 0 0 {name=l68 sig_type=std_logic lab=VIN}
-T {clamps det near 2 V so MSW never holds VIN} 1365 620 0 0 0.15 0.15 {}
+C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=VIN}
+C {devices/iopin.sym} 40 680 0 1 {name=p1 lab=VSS}
+C {devices/ipin.sym} 40 580 0 0 {name=p2 lab=en_h}
+C {devices/ipin.sym} 500 580 0 0 {name=p3 lab=ea_out}
+C {devices/iopin.sym} 1680 240 0 0 {name=p4 lab=pgate}
+C {devices/iopin.sym} 1060 200 0 0 {name=p5 lab=vout}
+C {devices/ipin.sym} 40 340 0 0 {name=p6 lab=nbias}
+C {devices/iopin.sym} 1320 200 0 0 {name=p7 lab=boost}
+T {Strong-drive buffer feedback stage} 40 -220 0 0 0.5 0.5 {}
+N 140 70 140 0 {}
+N 140 100 120 100 {}
+N 120 100 120 50 {}
+N 120 50 140 50 {}
+N 320 70 320 0 {}
+N 320 100 340 100 {}
+N 340 100 340 50 {}
+N 340 50 320 50 {}
+N 180 100 230 100 {}
+N 230 100 280 100 {}
+N 230 100 230 150 {}
+N 230 150 140 150 {}
+N 140 130 140 150 {}
+N 140 150 140 220 {}
+N 140 220 140 310 {}
+N 140 220 200 220 {}
+N 140 370 140 550 {}
+N 40 340 100 340 {}
+N 40 580 100 580 {}
+N 140 610 140 680 {}
+N 140 580 160 580 {}
+N 160 580 160 630 {}
+N 160 630 140 630 {}
+N 140 340 160 340 {}
+N 160 340 160 580 {}
+N 320 130 320 300 {}
+N 320 300 320 530 {}
+N 320 530 320 550 {}
+N 280 580 260 580 {}
+N 260 580 260 530 {}
+N 260 530 320 530 {}
+N 320 300 380 300 {}
+N 320 610 320 680 {}
+N 320 580 340 580 {}
+N 340 580 340 630 {}
+N 340 630 320 630 {}
+N 600 70 600 0 {}
+N 600 100 620 100 {}
+N 620 100 620 50 {}
+N 620 50 600 50 {}
+N 600 130 600 340 {}
+N 600 340 600 550 {}
+N 500 580 560 580 {}
+N 600 610 600 680 {}
+N 600 580 620 580 {}
+N 620 580 620 630 {}
+N 620 630 600 630 {}
+N 600 340 800 340 {}
+N 800 340 940 340 {}
+N 800 340 800 550 {}
+N 800 610 800 680 {}
+N 800 580 820 580 {}
+N 820 580 820 520 {}
+N 980 310 980 200 {}
+N 980 200 1060 200 {}
+N 980 370 980 550 {}
+N 980 610 980 680 {}
+N 980 580 1000 580 {}
+N 1000 580 1000 630 {}
+N 1000 630 980 630 {}
+N 980 340 1000 340 {}
+N 1000 340 1000 580 {}
+N 1240 310 1240 200 {}
+N 1240 200 1320 200 {}
+N 1240 370 1240 550 {}
+N 1240 610 1240 680 {}
+N 1240 580 1260 580 {}
+N 1260 580 1260 630 {}
+N 1260 630 1240 630 {}
+N 1240 340 1260 340 {}
+N 1260 340 1260 580 {}
+N 1520 70 1520 0 {}
+N 1520 100 1540 100 {}
+N 1540 100 1540 50 {}
+N 1540 50 1520 50 {}
+N 1480 100 1460 100 {}
+N 1460 100 1460 150 {}
+N 1460 150 1520 150 {}
+N 1520 130 1520 150 {}
+N 1520 150 1520 240 {}
+N 1520 240 1520 310 {}
+N 1520 240 1680 240 {}
+N 1520 370 1520 550 {}
+N 1520 610 1520 680 {}
+N 1520 580 1540 580 {}
+N 1540 580 1540 630 {}
+N 1540 630 1520 630 {}
+N 1520 340 1540 340 {}
+N 1540 340 1540 580 {}
+N 40 0 1680 0 {}
+N 40 680 1680 680 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 100 0 1 {name=MPC l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MPC2 l=10u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 340 0 0 {name=MN1 l=12u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 580 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 580 0 0 {name=MLD l=1.2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 100 0 0 {name=MPU l=32u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 580 0 0 {name=MDS l=0.6u w=3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 580 2 1 {name=MCL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 340 0 0 {name=MSW l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 580 0 0 {name=MSK l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 340 0 0 {name=MB l=0.6u w=0.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 580 0 0 {name=MTB l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 340 0 0 {name=MD l=0.6u w=1.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 580 0 0 {name=MT l=1.2u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 220 0 1 {name=l1 lab=pc}
+C {devices/lab_wire.sym} 140 460 0 0 {name=l2 lab=n1}
+C {devices/lab_pin.sym} 380 300 0 1 {name=l3 lab=vlim}
+C {devices/lab_pin.sym} 560 100 0 0 {name=l4 lab=pc}
+C {devices/lab_wire.sym} 660 340 0 0 {name=l5 lab=det}
+C {devices/lab_pin.sym} 760 580 0 0 {name=l6 lab=vlim}
+C {devices/lab_pin.sym} 820 520 0 1 {name=l7 lab=VIN}
+C {devices/lab_wire.sym} 980 460 0 0 {name=l8 lab=ss}
+C {devices/lab_pin.sym} 940 580 0 0 {name=l9 lab=vlim}
+C {devices/lab_pin.sym} 1200 340 0 0 {name=l10 lab=ea_out}
+C {devices/lab_wire.sym} 1240 460 0 0 {name=l11 lab=sb}
+C {devices/lab_pin.sym} 1200 580 0 0 {name=l12 lab=vlim}
+C {devices/lab_pin.sym} 1480 340 0 0 {name=l13 lab=ea_out}
+C {devices/lab_wire.sym} 1520 460 0 0 {name=l14 lab=sd}
+C {devices/lab_pin.sym} 1480 580 0 0 {name=l15 lab=vlim}
+T {long, 40 um2, so
+the limit follows
+nbias and not VIN
+or mismatch} 20 180 0 0 0.2 0.2 {}
+T {six MPC units, 600 nA
+into the limit diode} 340 145 0 0 0.2 0.2 {}
+T {one nbias unit, 100 nA,
+36 um2 for matching} 150 385 0 0 0.2 0.2 {}
+T {enable, qualified
+length} 150 630 0 0 0.2 0.2 {}
+T {one unit finger of
+the limit array} 340 630 0 0 0.2 0.2 {}
+T {limit bias} 40 -110 0 0 0.3 0.3 {}
+T {pull-up of
+a few nA} 610 145 0 0 0.2 0.2 {}
+T {MDS: twice MD, same finger, trips near 2 nA of driver current} 560 700 0 0 0.2 0.2 {}
+T {clamps det near 2 V so
+MSW never holds VIN} 830 625 0 0 0.2 0.2 {}
+T {sink switch} 1010 380 0 0 0.2 0.2 {}
+T {sink current
+near 20 uA} 1010 625 0 0 0.2 0.2 {}
+T {overshoot sink} 560 -110 0 0 0.3 0.3 {}
+T {two fifths of MD,
+same finger} 1270 380 0 0 0.2 0.2 {}
+T {caps the boost
+near 20 uA} 1270 625 0 0 0.2 0.2 {}
+T {boost copy} 1180 -110 0 0 0.3 0.3 {}
+T {one unit of the
+pass device} 1550 145 0 0 0.2 0.2 {}
+T {same inversion
+level as MR} 1550 380 0 0 0.2 0.2 {}
+T {100 units, 1.2 um long against
+DIBL, limit 8 mA to 20 mA} 1550 625 0 0 0.2 0.2 {}
+T {replica driver} 1460 -110 0 0 0.3 0.3 {}
