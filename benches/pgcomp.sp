@@ -43,4 +43,11 @@ ehalf vhalf 0 vout 0 0.5
 .meas tran ipg avg i(vmeas) from={t_back + 1.5m} to={t_hold}
 .meas tran ipg_ua param='ipg*1e6'
 
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata pgcomp.data v(vout) v(pg_raw)
+.endc
+
 .end

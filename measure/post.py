@@ -133,12 +133,18 @@ def pgood_under_fault(time, vout, pgood, vddc, threshold=1.08):
     return fall - fault, pgood[inside].max()
 
 
+def pgcomp_figures(folder):
+    """Edges of pg_raw over the slow VOUT ramp up and down."""
+    table = waves.read_table(folder / "pgcomp.data")
+    return [("pg_edges", waves.logic_edges(table["v(pg_raw)"], table["v(vout)"]))]
+
+
 def wake_bench_figures(folder):
     """Wake-up figures and the gate stress over the same run."""
     return wake_figures(folder) + stress.figures(folder)
 
 
-FIGURES = {"loop": loop_figures, "wake": wake_bench_figures, "step": step_figures, "shutdown": stress.figures,
+FIGURES = {"loop": loop_figures, "wake": wake_bench_figures, "step": step_figures, "pgcomp": pgcomp_figures, "shutdown": stress.figures,
            "vindip": lambda folder: fault_figures(folder, "vindip"),
            "overload": lambda folder: fault_figures(folder, "overload")}
 

@@ -75,3 +75,24 @@ def extreme(time, value, start, stop, highest=True):
     inside = _window(time, start, stop)
     value = np.asarray(value, float)[inside]
     return value.max() if highest else value.min()
+
+
+def logic_edges(value, supply, low=0.3, high=0.7):
+    """Number of full logic edges: passes from below low to above high of the supply, or back.
+
+    A glitch that turns back inside the band is not an edge."""
+    value, supply = np.asarray(value, float), np.asarray(supply, float)
+    if value.size < 2 or value.shape != supply.shape:
+        raise MeasureError("logic edges need two or more points of the signal and its supply")
+    if not np.all(np.isfinite(value)) or not np.all(supply > 0):
+        raise MeasureError("logic edges need a finite signal and a positive supply")
+    ratio = value / supply
+    state, edges = None, 0
+    for level in ratio:
+        if level < low:
+            edges += state == "high"
+            state = "low"
+        elif level > high:
+            edges += state == "low"
+            state = "high"
+    return edges

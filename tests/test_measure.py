@@ -283,3 +283,40 @@ def test_post_prints_fault_figures_and_reports_bad_tables(tmp_path, capsys):
     (tmp_path / "vindip.data").write_text("time v(vout) v(vddc)\n0 1.2 1.2\n1e-6 1.2 1.2\n2e-6 1.0 1.2\n")
     assert post.main(["vindip", str(tmp_path)]) == 1
     assert "no column 'v(pgood)'" in capsys.readouterr().err
+
+
+# Power-good edges
+
+def test_logic_edges_count_full_swings_only():
+    supply = np.full(9, 1.2)
+    clean = np.array([0, 0, 1.2, 1.2, 1.2, 0, 0, 0, 0])
+    assert waves.logic_edges(clean, supply) == 2
+    chatter = np.array([0, 1.2, 0, 1.2, 0, 1.2, 0, 1.2, 0])
+    assert waves.logic_edges(chatter, supply) == 8
+    glitch = np.array([0, 0, 0.6, 0, 1.2, 1.2, 0.6, 1.2, 1.2])
+    assert waves.logic_edges(glitch, supply) == 1
+
+
+def test_logic_edges_follow_the_supply():
+    supply = np.array([1.0, 1.0, 1.2, 1.2, 1.1, 1.1])
+    assert waves.logic_edges(np.array([0.0, 0.2, 1.0, 1.1, 0.5, 0.1]), supply) == 2
+
+
+def test_logic_edges_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        waves.logic_edges(np.array([0.0]), np.array([1.2]))
+    with pytest.raises(MeasureError):
+        waves.logic_edges(np.array([0.0, np.nan]), np.array([1.2, 1.2]))
+    with pytest.raises(MeasureError):
+        waves.logic_edges(np.array([0.0, 1.0]), np.array([0.0, 0.0]))
+
+
+def test_pgcomp_figures_read_the_table(tmp_path):
+    time = np.linspace(0, 1e-3, 101)
+    vout = np.full_like(time, 1.2)
+    write_table(tmp_path / "pgcomp.data", {"time": time, "v(vout)": vout, "v(pg_raw)": np.where(time > 5e-4, 1.2, 0.0)})
+    assert dict(post.pgcomp_figures(tmp_path)) == {"pg_edges": 1}
+    (tmp_path / "pgcomp.data").write_text("time v(vout)\n0 1.2\n1 1.2\n")
+    assert post.main(["pgcomp", str(tmp_path)]) == 1
+    (tmp_path / "pgcomp.data").unlink()
+    assert post.main(["pgcomp", str(tmp_path)]) == 1

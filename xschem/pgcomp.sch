@@ -18,36 +18,12 @@ C {devices/ipin.sym} 0 -360 0 0 {name=p6 lab=ibias_pg}
 C {devices/opin.sym} 0 -340 0 0 {name=p7 lab=pg_raw}
 T {bias} 200 -380 0 0 0.30 0.30 {}
 T {bias loss} -400 -380 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPU1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MPU l=500u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -330 0 1 {name=p144 lab=VOUT}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=p145 lab=VSS}
-C {devices/lab_pin.sym} -380 -270 0 1 {name=p146 lab=pu1}
+C {devices/lab_pin.sym} -380 -270 0 1 {name=p146 lab=unbiased}
 C {devices/lab_pin.sym} -380 -300 0 1 {name=p147 lab=VOUT}
-T {five in series, 10 nA at VOUT 1.1 V} -330 -310 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -100 0 0 {name=MPU2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 -130 0 1 {name=p148 lab=pu1}
-C {devices/lab_pin.sym} -420 -100 0 0 {name=p149 lab=VSS}
-C {devices/lab_pin.sym} -380 -70 0 1 {name=p150 lab=pu2}
-C {devices/lab_pin.sym} -380 -100 0 1 {name=p151 lab=VOUT}
-T {as MPU1} -330 -110 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 100 0 0 {name=MPU3 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 70 0 1 {name=p152 lab=pu2}
-C {devices/lab_pin.sym} -420 100 0 0 {name=p153 lab=VSS}
-C {devices/lab_pin.sym} -380 130 0 1 {name=p154 lab=pu3}
-C {devices/lab_pin.sym} -380 100 0 1 {name=p155 lab=VOUT}
-T {as MPU1} -330 90 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MPU4 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 270 0 1 {name=p156 lab=pu3}
-C {devices/lab_pin.sym} -420 300 0 0 {name=p157 lab=VSS}
-C {devices/lab_pin.sym} -380 330 0 1 {name=p158 lab=pu4}
-C {devices/lab_pin.sym} -380 300 0 1 {name=p159 lab=VOUT}
-T {as MPU1} -330 290 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 500 0 0 {name=MPU5 l=100u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -380 470 0 1 {name=p160 lab=pu4}
-C {devices/lab_pin.sym} -420 500 0 0 {name=p161 lab=VSS}
-C {devices/lab_pin.sym} -380 530 0 1 {name=p162 lab=unbiased}
-C {devices/lab_pin.sym} -380 500 0 1 {name=p163 lab=VOUT}
-T {as MPU1} -330 490 0 0 0.20 0.20 {}
+T {10 nA at VOUT 1.1 V, one gate drawn as a serpentine; a stack of short devices left floating nodes} -330 -310 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MB l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=p8 lab=ibias_pg}
 C {devices/lab_pin.sym} 180 100 0 0 {name=p9 lab=ibias_pg}

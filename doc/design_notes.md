@@ -58,9 +58,9 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **pgcomp's offset of 1.3 mV to 4 mV and ramp lag.** The second stage did not trip at the first stage's balance point and its gate loaded the first stage. It is now twice M4's W/L at a quarter of the area.
 
-**pg_raw chattered at the crossing.** The second stage's switching kicked the high-impedance node back through the trip point. A Schmitt trigger and a 3/3 gate capacitor fixed it.
+**pg_raw chattered at the crossing.** The second stage's switching kicked the high-impedance node back through the trip point. A gate capacitor (MCX) on that node fixed it. A Schmitt trigger was tried as well and later removed, because it stalled the simulator (see below).
 
-**PGOOD stayed high for 78 us after VIN fell to 0.6 V.** With ibias stopped, the bias-loss node rose only on the leakage reference's few picoamps, so pg_raw followed VOUT down to 0.65 V (vindip at tt on the old cell: 78.5 us). Five 100 um LV PMOS in series with their gates on VSS now pull that node up with 9 nA to 12 nA near 1.1 V at every corner, which MDET's 32 nA to 58 nA overcomes while the bias is there. pg_raw falls about 2 us after the bias stops, and PGOOD falls 1.0 us (tt) and 1.5 us (ss_cold) before VOUT reaches 1.08 V.
+**PGOOD stayed high for 78 us after VIN fell to 0.6 V.** With ibias stopped, the bias-loss node rose only on the leakage reference's few picoamps, so pg_raw followed VOUT down to 0.65 V (vindip at tt on the old cell: 78.5 us). An LV PMOS with its gate on VSS (first five of 100 um in series, now one 500 um gate) pulls that node up with 9 nA to 12 nA near 1.1 V at every corner, which MDET's 32 nA to 58 nA overcomes while the bias is there. pg_raw falls about 2 us after the bias stops, and PGOOD falls 1.0 us (tt) and 1.5 us (ss_cold) before VOUT reaches 1.08 V.
 
 **At ff_hot, 0.6 V on VIN still leaves 12 nA of bias.** ibias keeps running there, MDET matches the pull-up and pgcomp stays biased at a fifth of its current. It then falls on its threshold, and x2's discharge by MS into MCX set the delay (3.7 us with MCX at 9 um2). MCX is now 4 um2, for 1.7 us. At 2.25 um2 the VIN-dip run at ss_cold stopped with "timestep too small" as the trigger flipped during the wake-up, while 3 um2 and larger ran.
 
@@ -70,7 +70,7 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **PGOOD fell 5.1 us after VOUT passed 1.08 V in the VIN dip at ff_hot.** With the reference devices lengthened, ibias still ran at about a fifth of its current with VIN at 0.6 V, which MDET at twice the pull-up's current did not flag, so the comparator fell on its threshold at a fifth of its bias (4 us from VOUT's crossing to pg_raw). MDET is now 30 um long, so it loses to the pull-up below about a third of the bias, and PGOOD falls 7.7 us before VOUT reaches 1.08 V.
 
-**"Timestep too small" at node vref whenever pgcomp's trigger flipped.** The runs stopped at the flip in two or three of every 30 mismatch samples, and at fixed corners after the wake-up or the re-wake, once M5 had shrunk to 1.35 um2 and MVS put a 0.13 um gate on vref. The flip then regenerated in picoseconds and kicked the shared reference through the input pair and MVS. M5 is now 3.75 um2 (the overload delay is 2.5 us to 2.9 us), and pgcomp takes its reference through a 200 kohm rppd filter, so its kickback no longer reaches erramp's input either. Larger route loads on the trigger's nodes, gmin, tighter abstol and chgtol, and a maximum step only moved which runs failed.
+**"Timestep too small" at node vref whenever pgcomp's output flipped.** Two to five of every 60 mismatch samples stopped at the flip during the wake-up (accuracy at tt: samples 2, 4 and 9 of 30), and one of 30 in the slow pgcomp ramp. The node named was only where the capacitive currents were largest: with vref driven through 1 ohm it was still named. Two things set it off. The five 100 um PMOS in series that pulled up the bias-loss node left four inner nodes with no conductance while VOUT was 0 V (one sat at -5 V after en_bias rose), and the inverter's feedback pair made a second regenerative loop inside the tap-switching one. Removing either made 60 of 60 wake-up samples converge. The pull-up is now one 500 um gate with the same 10 nA, and the output is a plain stacked inverter, since the tap switching already gives the 57 mV of hysteresis. With both, 60 of 60 wake-up samples and 60 of 60 pgcomp ramp samples ran (hand runs on the schematic, seeds 1 to 60), and the pgcomp bench's pg_edges row checks that pg_raw still has exactly two edges per ramp. Filtering vref with rppd or a MIM, larger route loads on the output nodes, M5 and MCX sizes, gmin, abstol, chgtol, itl4 and a maximum step only moved which samples failed.
 
 **Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
 
