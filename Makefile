@@ -10,12 +10,12 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists rtl layout layout-png sim check test sequencer crossings corner-mismatch tools clean
+.PHONY: all deps netlists rtl layout layout-png model sim check test sequencer crossings corner-mismatch tools clean
 
-all: netlists rtl layout build/kit_tt.inc
+all: netlists rtl layout model build/kit_tt.inc
 
 tools:
-	@for tool in xschem ngspice iverilog vvp magic signoff; do \
+	@for tool in xschem ngspice iverilog vvp magic openvaf signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" -a -f "$(XSCHEMRC)" || { echo "error: the IHP SG13G2 kit is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
@@ -54,6 +54,14 @@ doc/%_layout.png: build/gds/%.gds doc/layout_png.py
 	$(KLAYOUT_PYTHON) doc/layout_png.py $*
 
 rtl: build/wake_seq.vvp
+
+# Compile the Verilog-A model of the analog core for ngspice
+# OpenVAF tunes for the build host unless told otherwise, so ask for a generic CPU.
+model: build/ldo_core.osdi
+
+build/ldo_core.osdi: model/ldo_core.va | tools
+	@mkdir -p build
+	openvaf --target_cpu generic -o $@ $<
 
 build/wake_seq.vvp: rtl/wake_seq.sv | tools
 	@mkdir -p build

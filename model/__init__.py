@@ -1,0 +1,1 @@
+"""Verilog-A model of the carrierrail analog core and its bench."""

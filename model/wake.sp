@@ -1,0 +1,32 @@
+* carrierrail wake-up at 1 mA, for the model and the transistors alike
+
+* Supplies: VIN ramps from 0 V, VDDC is up first
+vin vin 0 pwl(0 0 20u {vdd})
+vddc vddc 0 {vddc}
+vref vref_src 0 {vref_v}
+rref vref_src vref 10k
+
+* Control pins through 1 kohm with 5 ns edges
+vclk clk_src 0 pulse(0 {vddc} 0 5n 5n 245n 500n)
+rclk clk_src clk 1k
+vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddc})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 {t_enable} 0 {t_enable+5n} {vddc})
+ren en_src en 1k
+cpg pgood 0 5f
+
+* Load: 470 nF with 0.1 ohm ESR, 1 mA that folds back below 50 mV
+xdut vin 0 vddc vout vref en rst_n clk pgood carrierrail
+cload vout esr 470n
+resr esr 0 0.1
+bload vout 0 i=1m*min(1, max(v(vout), 0)/0.05)
+
+.save v(vddc) v(vout) v(pgood) v(en)
+.tran 50n {t_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.data v(en) v(pgood) v(vout) v(vddc)
+.endc
