@@ -38,38 +38,10 @@ After EN rises, en_bias follows two clock edges later, en_loop 32 cycles after t
 
 ## Results
 
-The table below is still that of `signoff run signoff/carrierrail.toml` at commit 8910114, before the core was drawn; it has not been regenerated from a run of the current design, whose hand runs are recorded in doc/design_notes.md. Figures at commit 8910114 were on the schematic netlists (no block is drawn yet, so nothing here is extracted), at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt. The worst value over the corners is given, with where it occurred.
+The table is signoff's own (spec/table.md) from the run named below, copied by `python3 doc/results.py`. Rows hold at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt. The worst value over the corners is given, with where it occurred. erramp and sdbuf_fb are simulated from their extracted layouts (capacitance only) in every bench, and the other five cells from their schematics, so signoff labels every analog row "on the schematic".
 
-| Row | Limit | Worst | Unit | Where | Range | Status |
-|---|---|---|---|---|---|---|
-| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1974 | V | tt | 1.1974 | met on the schematic |
-| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1969 | V | ss_cold | 1.1969 to 1.1974 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1962 | V | ff_hot vdd=1.8 | 1.1962 to 1.2015 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1735 | V | tt sample 30 | 1.1735 to 1.2159 | met on the schematic |
-| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 1.7256 | uA | tt | 1.7256 | met on the schematic |
-| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 1.7256 | uA | tt | 1.7256 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.028301 | uA | ff_hot | 0.00037564 to 0.028301 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 52.722 | deg | ff_hot | 52.722 to 87.886 | met on the schematic |
-| Reference current after a VIN ramp from 0 V | at least 25 | 70.696 | nA | ss_cold | 70.696 to 135.42 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 6.6974 | mV | ff_hot | 5.333 to 6.6974 | met on the schematic |
-| Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 116 | us | ss_cold | 75.003 to 116 | met on the schematic |
-| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1974 | V | tt | 1.1969 to 1.1974 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 59.455 | dB | ss_cold | 59.455 to 63.77 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 |  | % |  |  | not measured |
-| Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | met |
-| Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | met |
-| Routing violations after the stock flow | at most 0 |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -5.7055 | us | ff_hot | -9.4326 to -5.7055 | met on the schematic |
-| VOUT drift in the 100 us before the load step | at most 0.1 | 0.076424 | mV | ss_cold | 0.043428 to 0.076424 | met on the schematic |
-| VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1375 | V | ff_hot | 1.1375 to 1.1377 | met on the schematic |
-| VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0788 | V | ss_cold | 1.0788 to 1.0791 | met on the schematic |
-| VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1336 | V | tt sample 2 | 1.1336 to 1.1407 | met on the schematic |
-| VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0752 | V | tt sample 2 | 1.0752 to 1.0819 | met on the schematic |
-
-The two gate-stress rows, the largest HV gate-source voltage in the wake and shutdown runs with either channel terminal taken as source (at most 3.3 V), came after that commit and are not met yet. `signoff sim` on the schematic gives 3.70 V at ff_hot and 3.39 V at tt, on erramp's enable devices, and 1.86 V at ss_cold. They stand in `signoff/pending`.
+<!-- results table: written by doc/results.py -->
+<!-- end of results table -->
 
 Sign-off limits are the specification's. Rows shown as not measured belong to parts that are not built yet and stand in `signoff/pending`. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on the power-good thresholds, on the error amplifier leaving its rail during wake-up, and on VOUT having settled before the load step.
 
