@@ -30,12 +30,9 @@ def loop_figures(folder):
     return figures
 
 
-def wake_figures(folder):
-    """EN-to-PGOOD time of every wake-up, the worst of them, and VOUT's peak from the first EN edge on."""
-    table = waves.read_table(folder / "wake.data")
-    time, enable, pgood, vout = table["time"], table["v(en)"], table["v(pgood)"], table["v(vout)"]
-    half = float(table["v(vddc)"][-1]) / 2
-    figures, times, edge = [], [], 1
+def wake_edges(time, enable, pgood, half):
+    """EN's rising edge, PGOOD's rise after it and EN's next fall (or None), for every wake-up."""
+    wakes, edge = [], 1
     while True:
         try:
             rise = waves.crossing(time, enable, half, True, edge)
@@ -46,16 +43,28 @@ def wake_figures(folder):
             fall = waves.crossing(time, enable, half, False, 1, after=rise)
         except MeasureError:
             pass
-        good = waves.crossing(time, pgood, half, True, 1, after=rise)
+        try:
+            good = waves.crossing(time, pgood, half, True, 1, after=rise)
+        except MeasureError:
+            raise MeasureError(f"PGOOD never rose after EN rose at {rise:g}") from None
         if fall is not None and good > fall:
             raise MeasureError(f"PGOOD did not rise between the EN edges at {rise:g} and {fall:g}")
         if waves.extreme(time, pgood, rise, rise + 1e-6, highest=True) > half:
             raise MeasureError(f"PGOOD was already high when EN rose at {rise:g}")
-        times.append(good - rise)
-        figures.append(("t_en_to_pgood_us", 1e6 * (good - rise)))
+        wakes.append((rise, good, fall))
         edge += 1
-    if not times:
+    if not wakes:
         raise MeasureError("EN never rose")
+    return wakes
+
+
+def wake_figures(folder):
+    """EN-to-PGOOD time of every wake-up, the worst of them, and VOUT's peak from the first EN edge on."""
+    table = waves.read_table(folder / "wake.data")
+    time, enable, pgood, vout = table["time"], table["v(en)"], table["v(pgood)"], table["v(vout)"]
+    half = float(table["v(vddc)"][-1]) / 2
+    times = [good - rise for rise, good, _ in wake_edges(time, enable, pgood, half)]
+    figures = [("t_en_to_pgood_us", 1e6 * delay) for delay in times]
     first = waves.crossing(time, enable, half, True, 1)
     figures.append(("t_wake_us", 1e6 * max(times)))
     figures.append(("vout_peak_v", waves.extreme(time, vout, first, time[-1])))
@@ -133,12 +142,93 @@ def pgood_under_fault(time, vout, pgood, vddc, threshold=1.08):
     return fall - fault, pgood[inside].max()
 
 
+def absent_spans(time, vddc, fraction=0.05):
+    """Start and end times of every span where VDDC is below a fraction of its highest value."""
+    time, vddc = np.asarray(time, float), np.asarray(vddc, float)
+    absent = vddc < fraction * vddc.max()
+    if not absent.any():
+        raise MeasureError("VDDC is never absent")
+    edges = np.diff(absent.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    stops = list(np.nonzero(edges == -1)[0])
+    if absent[0]:
+        starts.insert(0, 0)
+    if absent[-1]:
+        stops.append(len(time) - 1)
+    return [(time[start], time[stop]) for start, stop in zip(starts, stops)]
+
+
+def last_full_run(time, vin, start, stop, fraction=0.99):
+    """The last stretch inside start to stop where VIN stays at its full level."""
+    time, vin = np.asarray(time, float), np.asarray(vin, float)
+    inside = np.nonzero((time >= start) & (time <= stop) & (vin >= fraction * vin.max()))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"VIN is never at its full level between {start:g} and {stop:g}")
+    breaks = np.nonzero(np.diff(inside) > 1)[0]
+    first = inside[breaks[-1] + 1] if len(breaks) else inside[0]
+    return time[first], time[inside[-1]]
+
+
+def powerup_figures(folder, limit=0.1, vin_min=1.8, settle=100e-6, window=20e-6, read_delay=20e-6, read_span=10e-6):
+    """Enables, VOUT and VIN current while VDDC is absent, and each wake-up's time and VOUT.
+
+    The enables are judged where VIN is at least vin_min, and printed apart
+    over the whole span. VOUT counts from settle after it first falls through
+    limit, or from the start of the span if it is already below. The VIN
+    current is averaged over the last window of the span's stretch at full VIN,
+    after at least one window at full VIN. VOUT after a wake-up is averaged over
+    read_span, read_delay after PGOOD rises."""
+    table = waves.read_table(folder / "powerup.data")
+    time, vddc, vin, vout = (np.asarray(table[name], float) for name in ("time", "v(vddc)", "v(vin)", "v(vout)"))
+    enables = np.maximum(table["en_bias_h"], table["en_loop_h"])
+    current = -np.asarray(table["i(vin)"], float)
+    figures = []
+
+    # Judge every span without VDDC
+    for start, stop in absent_spans(time, vddc):
+        span = (time >= start) & (time <= stop)
+        supplied = span & (vin >= vin_min - 1e-6)
+        if not supplied.any():
+            raise MeasureError(f"VIN never reaches {vin_min:g} V while VDDC is absent from {start:g} to {stop:g}")
+        figures.append(("en_h_max_v", enables[supplied].max()))
+        figures.append(("en_h_ramp_max_v", enables[span].max()))
+
+        begin = start
+        if np.interp(start, time, vout) >= limit:
+            try:
+                fall = waves.crossing(time, vout, limit, False, 1, after=start)
+            except MeasureError:
+                fall = stop
+            if fall >= stop:
+                raise MeasureError(f"VOUT never fell through {limit:g} V while VDDC was absent from {start:g} to {stop:g}")
+            begin = fall + settle
+            if begin >= stop:
+                raise MeasureError(f"VOUT fell through {limit:g} V too late to be judged before VDDC returned at {stop:g}")
+        figures.append(("vout_off_v", waves.extreme(time, vout, begin, stop)))
+
+        full_start, full_stop = last_full_run(time, vin, start, stop)
+        if full_stop - full_start < 2 * window:
+            raise MeasureError(f"VIN is at its full level for only {full_stop - full_start:g} s without VDDC")
+        figures.append(("ivin_off_ua", 1e6 * waves.mean(time, current, full_stop - window, full_stop)))
+
+    # Time and VOUT of every wake-up
+    half = float(vddc.max()) / 2
+    for rise, good, fall in wake_edges(time, table["v(en)"], table["v(pgood)"], half):
+        read = good + read_delay
+        if fall is not None and read + read_span > fall:
+            raise MeasureError(f"EN fell at {fall:g}, before VOUT could be read after PGOOD rose at {good:g}")
+        figures.append(("t_en_to_pgood_us", 1e6 * (good - rise)))
+        figures.append(("vout_v", waves.mean(time, vout, read, read + read_span)))
+    return figures
+
+
 def wake_bench_figures(folder):
     """Wake-up figures and the gate stress over the same run."""
     return wake_figures(folder) + stress.figures(folder)
 
 
 FIGURES = {"loop": loop_figures, "wake": wake_bench_figures, "step": step_figures, "shutdown": stress.figures,
+           "powerup": powerup_figures,
            "vindip": lambda folder: fault_figures(folder, "vindip"),
            "overload": lambda folder: fault_figures(folder, "overload")}
 

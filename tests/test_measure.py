@@ -283,3 +283,84 @@ def test_post_prints_fault_figures_and_reports_bad_tables(tmp_path, capsys):
     (tmp_path / "vindip.data").write_text("time v(vout) v(vddc)\n0 1.2 1.2\n1e-6 1.2 1.2\n2e-6 1.0 1.2\n")
     assert post.main(["vindip", str(tmp_path)]) == 1
     assert "no column 'v(pgood)'" in capsys.readouterr().err
+
+
+# Power-up order figures
+
+def powerup_table(path, delays=(80e-6, 120e-6), bumps=("en_bias_h", "en_loop_h"), stuck=False, vddc_lost=400e-6):
+    time = np.linspace(0, 1000e-6, 100001)
+    vddc = np.interp(time, [0, 100e-6, 105e-6, vddc_lost, vddc_lost + 1e-6, 800e-6, 805e-6],
+                     [0, 0, 1.2, 1.2, 0, 0, 1.2])
+    vin = np.interp(time, [0, 20e-6, 700e-6, 720e-6, 850e-6, 870e-6], [0, 3.3, 3.3, 0, 0, 3.3])
+    unit = (((time >= 110e-6) & (time < vddc_lost)) | (time >= 810e-6)).astype(float)
+    enable = vddc * unit
+    pgood = np.zeros_like(time)
+    pgood[(time >= 110e-6 + delays[0]) & (time < vddc_lost)] = 1.2
+    pgood[time >= 810e-6 + delays[1]] = 1.2
+
+    # VOUT: regulates, falls at 10 V/ms once VDDC is lost, two bumps after it
+    vout = np.interp(time, [0, 150e-6, 155e-6, 205e-6, 206e-6, vddc_lost, vddc_lost + 120e-6],
+                     [0, 0, 1.15, 1.15, 1.2, 1.2, 0])
+    if stuck:
+        vout = np.where(time > vddc_lost, np.maximum(vout, 0.2), vout)
+    vout += 0.07 * (np.abs(time - 560e-6) < 1e-6) + 0.03 * (np.abs(time - 650e-6) < 1e-6)
+    late = time > 850e-6
+    vout[late] = np.interp(time[late], [850e-6, 900e-6, 945e-6, 946e-6], [0, 1.15, 1.15, 1.19])
+
+    # Enables: a bump on the VIN ramp, a smaller one at full VIN, one after VDDC is lost
+    first, second = (np.zeros_like(time) for _ in range(2))
+    enables = {bumps[0]: first, bumps[1]: second}
+    enables[bumps[0]][np.abs(time - 4e-6) < 0.5e-6] = 0.4
+    enables[bumps[1]][np.abs(time - 50e-6) < 0.5e-6] = 0.02
+    enables[bumps[0]][np.abs(time - 450e-6) < 0.5e-6] = 0.06
+    enables["en_loop_h"] = np.maximum(enables["en_loop_h"], np.where(vddc > 0.6, vin, 0))
+
+    # VIN current: high while settling, then the leakage of each span
+    current = np.where(time < 60e-6, 1e-6, 50e-9)
+    current = np.where(time > vddc_lost, np.where(time < 650e-6, 1e-6, 30e-9), current)
+    write_table(path / "powerup.data", {"time": time, "v(en)": enable, "v(pgood)": pgood, "v(vout)": vout,
+                                        "v(vddc)": vddc, "v(vin)": vin, "i(vin)": -current,
+                                        "en_bias_h": enables["en_bias_h"], "en_loop_h": enables["en_loop_h"]})
+
+
+def figure_lists(figures):
+    lists = {}
+    for name, value in figures:
+        lists.setdefault(name, []).append(value)
+    return lists
+
+
+@pytest.mark.parametrize("delays", [(80e-6, 120e-6), (120e-6, 80e-6)])
+def test_powerup_figures_of_a_known_run(tmp_path, delays):
+    powerup_table(tmp_path, delays)
+    figures = figure_lists(post.powerup_figures(tmp_path))
+    assert figures["en_h_max_v"] == pytest.approx([0.02, 0.06])
+    assert figures["en_h_ramp_max_v"] == pytest.approx([0.4, 0.06])
+    assert figures["vout_off_v"] == pytest.approx([0.0, 0.03])
+    assert figures["ivin_off_ua"] == pytest.approx([0.05, 0.03], rel=1e-3)
+    assert figures["t_en_to_pgood_us"] == pytest.approx([1e6 * delay for delay in delays], abs=0.05)
+    assert figures["vout_v"][0] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_powerup_reads_vout_after_pgood(tmp_path):
+    powerup_table(tmp_path, (40e-6, 116e-6))
+    figures = figure_lists(post.powerup_figures(tmp_path))
+    assert figures["vout_v"] == pytest.approx([1.15, 1.19], abs=1e-3)
+
+
+@pytest.mark.parametrize("bumps", [("en_bias_h", "en_loop_h"), ("en_loop_h", "en_bias_h")])
+def test_powerup_takes_the_higher_enable_in_either_order(tmp_path, bumps):
+    powerup_table(tmp_path, bumps=bumps)
+    figures = figure_lists(post.powerup_figures(tmp_path))
+    assert figures["en_h_max_v"] == pytest.approx([0.02, 0.06])
+
+
+def test_powerup_fails_when_nothing_can_be_judged(tmp_path):
+    powerup_table(tmp_path, stuck=True)
+    with pytest.raises(MeasureError, match="never fell"):
+        post.powerup_figures(tmp_path)
+    powerup_table(tmp_path, delays=(180e-6, 80e-6), vddc_lost=300e-6)
+    with pytest.raises(MeasureError, match="before VOUT could be read"):
+        post.powerup_figures(tmp_path)
+    write_table(tmp_path / "powerup.data", {"time": [0.0, 1.0, 2.0], "v(vddc)": [1.2, 1.2, 1.2]})
+    assert post.main(["powerup", str(tmp_path)]) == 1
