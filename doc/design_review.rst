@@ -59,7 +59,10 @@ built yet and the item stands in ``signoff/pending``.
      - moderate
      - lshv holds its output low while VDDC is below about 0.6 V, through a
        VDDC-gated HV NMOS against a pull-up of a few nA.
-     - lshv block runs; power-up order runs at the corners are open
+     - powerup (``powerup_enables_low``, ``powerup_vout_off``,
+       ``powerup_vin_current``, ``powerup_wake_time``,
+       ``powerup_regulates``); open, because at ss_cold the enables stay high
+       after VDDC is lost
    * - R6
      - At VIN 3.6 V several gates see up to 3.6 V, above the 3.3 V maximum of
        the HV devices.
