@@ -38,15 +38,16 @@ ehalf vhalf 0 vout 0 0.5
 .save v(vout) v(vhalf) v(pg_raw) i(vmeas)
 .tran 1u {t_down + 0.5m} 0 1u
 
-.meas tran pg_rise_v find v(vout) when v(pg_raw)=v(vhalf) rise=1
-.meas tran pg_fall_v find v(vout) when v(pg_raw)=v(vhalf) fall=1
-.meas tran ipg avg i(vmeas) from={t_back + 1.5m} to={t_hold}
-.meas tran ipg_ua param='ipg*1e6'
-
 .control
 set wr_singlescale
 set wr_vecnames
 run
+meas tran pg_rise_v find v(vout) when v(pg_raw)=v(vhalf) rise=1
+meas tran pg_fall_v find v(vout) when v(pg_raw)=v(vhalf) fall=1
+* settled at 1.2 V: from t_back + 1.5 ms to t_hold, which the control section cannot read as parameters
+meas tran ipg avg i(vmeas) from=8.5m to=9m
+let ipg_ua = ipg*1e6
+print ipg_ua
 wrdata pgcomp.data v(vout) v(pg_raw)
 .endc
 
