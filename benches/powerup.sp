@@ -51,6 +51,7 @@ bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 run
 let en_bias_h = v(xdut.en_bias_h)
 let en_loop_h = v(xdut.en_loop_h)

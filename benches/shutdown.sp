@@ -37,10 +37,10 @@ bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 + v(xdut.xcore.xamp.p8) v(xdut.xcore.xamp.pm) v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick)
 + v(xdut.xcore.xbias.pu1) v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc)
 + v(xdut.xcore.xbuf.sb) v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m)
-+ v(xdut.xlsbias.hold_s) v(xdut.xlsbias.in_b) v(xdut.xlsbias.o1) v(xdut.xlsbias.o2) v(xdut.xlsbias.q_b) v(xdut.xlsbias.r)
-+ v(xdut.xlsbias.r_b) v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo) v(xdut.xlsloop.hold)
-+ v(xdut.xlsloop.hold_m) v(xdut.xlsloop.hold_s) v(xdut.xlsloop.in_b) v(xdut.xlsloop.o1) v(xdut.xlsloop.o2) v(xdut.xlsloop.q_b)
-+ v(xdut.xlsloop.r) v(xdut.xlsloop.r_b) v(xdut.xlsloop.v1) v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
++ v(xdut.xlsbias.in_b) v(xdut.xlsbias.o1) v(xdut.xlsbias.o2) v(xdut.xlsbias.q_b) v(xdut.xlsbias.r) v(xdut.xlsbias.r_b)
++ v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo) v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m)
++ v(xdut.xlsloop.in_b) v(xdut.xlsloop.o1) v(xdut.xlsloop.o2) v(xdut.xlsloop.q_b) v(xdut.xlsloop.r) v(xdut.xlsloop.r_b)
++ v(xdut.xlsloop.v1) v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
 * End of gate stress nodes
 .tran 100n 240u
 
@@ -56,10 +56,10 @@ wrdata stress.data v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias
 + v(xdut.xcore.xamp.p8) v(xdut.xcore.xamp.pm) v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick)
 + v(xdut.xcore.xbias.pu1) v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc)
 + v(xdut.xcore.xbuf.sb) v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m)
-+ v(xdut.xlsbias.hold_s) v(xdut.xlsbias.in_b) v(xdut.xlsbias.o1) v(xdut.xlsbias.o2) v(xdut.xlsbias.q_b) v(xdut.xlsbias.r)
-+ v(xdut.xlsbias.r_b) v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo) v(xdut.xlsloop.hold)
-+ v(xdut.xlsloop.hold_m) v(xdut.xlsloop.hold_s) v(xdut.xlsloop.in_b) v(xdut.xlsloop.o1) v(xdut.xlsloop.o2) v(xdut.xlsloop.q_b)
-+ v(xdut.xlsloop.r) v(xdut.xlsloop.r_b) v(xdut.xlsloop.v1) v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
++ v(xdut.xlsbias.in_b) v(xdut.xlsbias.o1) v(xdut.xlsbias.o2) v(xdut.xlsbias.q_b) v(xdut.xlsbias.r) v(xdut.xlsbias.r_b)
++ v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo) v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m)
++ v(xdut.xlsloop.in_b) v(xdut.xlsloop.o1) v(xdut.xlsloop.o2) v(xdut.xlsloop.q_b) v(xdut.xlsloop.r) v(xdut.xlsloop.r_b)
++ v(xdut.xlsloop.v1) v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
 * End of gate stress table
 meas tran iin_cold avg i(vin) from=40u to=60u
 meas tran iin_after avg i(vin) from=220u to=240u

@@ -175,11 +175,12 @@ def last_full_run(time, vin, start, stop, fraction=0.99):
     return time[first], time[inside[-1]]
 
 
-def powerup_figures(folder, limit=0.1, vin_min=1.8, settle=100e-6, window=20e-6, read_delay=20e-6, read_span=10e-6):
+def powerup_figures(folder, limit=0.1, vin_min=1.8, detect=50e-6, settle=100e-6, window=20e-6,
+                    read_delay=20e-6, read_span=10e-6):
     """Enables, VOUT and VIN current while VDDC is absent, and each wake-up's time and VOUT.
 
-    The enables are judged where VIN is at least vin_min, and printed apart
-    over the whole span. VOUT counts from settle after it first falls through
+    The enables are judged from detect after the span starts, where VIN is at
+    least vin_min, and printed apart over the whole span. VOUT counts from settle after it first falls through
     limit, or from the start of the span if it is already below. The VIN
     current is averaged over the last window of the span's stretch at full VIN,
     after at least one window at full VIN. VOUT after a wake-up is averaged over
@@ -193,9 +194,9 @@ def powerup_figures(folder, limit=0.1, vin_min=1.8, settle=100e-6, window=20e-6,
     # Judge every span without VDDC
     for start, stop in absent_spans(time, vddc):
         span = (time >= start) & (time <= stop)
-        supplied = span & (vin >= vin_min - 1e-6)
+        supplied = span & (time >= start + detect) & (vin >= vin_min - 1e-6)
         if not supplied.any():
-            raise MeasureError(f"VIN never reaches {vin_min:g} V while VDDC is absent from {start:g} to {stop:g}")
+            raise MeasureError(f"VIN is never at {vin_min:g} V from {detect:g} s after VDDC is lost at {start:g} to {stop:g}")
         figures.append(("en_h_max_v", enables[supplied].max()))
         figures.append(("en_h_ramp_max_v", enables[span].max()))
 

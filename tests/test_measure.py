@@ -348,8 +348,11 @@ def powerup_table(path, delays=(80e-6, 120e-6), bumps=("en_bias_h", "en_loop_h")
     first, second = (np.zeros_like(time) for _ in range(2))
     enables = {bumps[0]: first, bumps[1]: second}
     enables[bumps[0]][np.abs(time - 4e-6) < 0.5e-6] = 0.4
-    enables[bumps[1]][np.abs(time - 50e-6) < 0.5e-6] = 0.02
-    enables[bumps[0]][np.abs(time - 450e-6) < 0.5e-6] = 0.06
+    enables[bumps[1]][np.abs(time - 70e-6) < 0.5e-6] = 0.02
+    enables[bumps[0]][np.abs(time - 470e-6) < 0.5e-6] = 0.06
+
+    # Enables that stay up for the detection time after VDDC is lost
+    enables[bumps[1]][(time > vddc_lost) & (time < vddc_lost + 40e-6)] = 3.3
     enables["en_loop_h"] = np.maximum(enables["en_loop_h"], np.where(vddc > 0.6, vin, 0))
 
     # VIN current: high while settling, then the leakage of each span
@@ -372,11 +375,17 @@ def test_powerup_figures_of_a_known_run(tmp_path, delays):
     powerup_table(tmp_path, delays)
     figures = figure_lists(post.powerup_figures(tmp_path))
     assert figures["en_h_max_v"] == pytest.approx([0.02, 0.06])
-    assert figures["en_h_ramp_max_v"] == pytest.approx([0.4, 0.06])
+    assert figures["en_h_ramp_max_v"] == pytest.approx([0.4, 3.3])
     assert figures["vout_off_v"] == pytest.approx([0.0, 0.03])
     assert figures["ivin_off_ua"] == pytest.approx([0.05, 0.03], rel=1e-3)
     assert figures["t_en_to_pgood_us"] == pytest.approx([1e6 * delay for delay in delays], abs=0.05)
     assert figures["vout_v"][0] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_powerup_enables_count_after_the_detection_time(tmp_path):
+    powerup_table(tmp_path)
+    figures = figure_lists(post.powerup_figures(tmp_path, detect=30e-6))
+    assert figures["en_h_max_v"] == pytest.approx([0.02, 3.3])
 
 
 def test_powerup_reads_vout_after_pgood(tmp_path):

@@ -79,17 +79,12 @@ N 580 530 900 530 {}
 N 900 530 900 550 {}
 N 900 610 900 680 {}
 N 900 530 980 530 {}
-N 1320 70 1320 0 {}
+N 1320 150 1320 0 {}
 N 1340 0 1340 100 {}
 N 1340 100 1340 220 {}
 N 1340 220 1340 340 {}
-N 1320 100 1340 100 {}
 N 1320 220 1340 220 {}
 N 1320 340 1340 340 {}
-N 1280 100 1260 100 {}
-N 1260 100 1260 150 {}
-N 1260 150 1320 150 {}
-N 1320 130 1320 150 {}
 N 1320 150 1320 190 {}
 N 1280 220 1260 220 {}
 N 1260 220 1260 270 {}
@@ -199,7 +194,6 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 560 460 0 0 {name=M18 l=2u w=0.5u ng=1 m=1 model=
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 580 0 0 {name=M19 l=300u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 580 0 1 {name=M22 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 900 580 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=M11 l=20u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 220 0 0 {name=M12 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 340 0 0 {name=M13 l=100u w=0.15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 580 0 0 {name=M10 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -227,7 +221,6 @@ C {devices/lab_wire.sym} 580 290 0 0 {name=l3 lab=v2}
 C {devices/lab_pin.sym} 680 410 0 1 {name=l4 lab=v3}
 C {devices/lab_pin.sym} 540 580 0 0 {name=l5 lab=VDDC}
 C {devices/lab_pin.sym} 980 530 0 1 {name=l6 lab=vlo}
-C {devices/lab_wire.sym} 1320 170 0 0 {name=l7 lab=hold_s}
 C {devices/lab_wire.sym} 1320 290 0 0 {name=l8 lab=hold_m}
 C {devices/lab_pin.sym} 1280 340 0 0 {name=l9 lab=VDDC}
 C {devices/lab_pin.sym} 1280 580 0 0 {name=l10 lab=VDDC}
@@ -266,12 +259,12 @@ threshold without VDDC} 330 555 0 1 0.2 0.2 {}
 T {MIM, about 200 fF, holds vlo
 through switching and VDDC edges} 930 590 0 0 0.2 0.2 {}
 T {vlo clamp} 400 -110 0 0 0.3 0.3 {}
-T {diode, trims pull-up at high VIN} 1410 75 0 0 0.2 0.2 {}
-T {long diode, gives hold_m a gate to
+T {long diode, sets the pull-up and gives hold_m a gate to
 hold it, and a drop that keeps M13
 under 3.3 V} 1410 195 0 0 0.2 0.2 {}
 T {long, VDDC-gated, pull-up a few nA,
-hold stops two drops below VIN} 1410 315 0 0 0.2 0.2 {}
+hold stops one drop below VIN, which
+still turns M31 and M38 on at 1.8 V, -20 C} 1410 315 0 0 0.2 0.2 {}
 T {VDDC-gated, releases hold
 near 0.6 V} 1410 555 0 0 0.2 0.2 {}
 T {MIM, about 10 fF, hold follows a
