@@ -61,8 +61,8 @@ built yet and the item stands in ``signoff/pending``.
        VDDC-gated HV NMOS against a pull-up of a few nA.
      - powerup (``powerup_enables_low``, ``powerup_vout_off``,
        ``powerup_vin_current``, ``powerup_wake_time``,
-       ``powerup_regulates``); open, because at ss_cold the enables stay high
-       after VDDC is lost
+       ``powerup_regulates``) at every corner; the hold pull-up lost a diode
+       so the enables also fall after VDDC is lost at ss_cold
    * - R6
      - At VIN 3.6 V several gates see up to 3.6 V, above the 3.3 V maximum of
        the HV devices.

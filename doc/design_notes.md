@@ -74,6 +74,8 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
 
+**The enables stayed high when VDDC was lost at ss_cold.** At VIN 1.8 V and -20 C, lshv's hold node reached only 0.36 V after VDDC fell, two HV PMOS diode drops below VIN, which does not turn on M31 and M38. en_bias_h and en_loop_h floated at VIN and VIN current rose to 0.57 uA (power-up bench at ss_cold, commit 385f101). The hold pull-up now has one diode (M12), so the node stops one drop below VIN. The enables fall 36 us to 38 us after VDDC is lost at ss_cold and at once at tt and ff_hot (hand runs), M13 still sees at most VIN less a threshold, and the power-up rows hold at the three corners. Making M12 half as long only moved the fall from 38 us to 36 us, so M12 stays at 100 um.
+
 ## Gate stress
 
 The wake and shutdown benches save the voltage of every HV device terminal, and `measure/stress.py` prints `max_vgs_v`, the largest voltage from a gate to either channel terminal over the run, with the device it came from. It also names the worst device measured to its physical source (the lower terminal of an NMOS, the higher of a PMOS), because an off device with VIN on its drain and 0 V on its gate counts in the first figure. That figure therefore stays near 3.6 V at ff_hot until every mirror is cascoded.
