@@ -72,7 +72,7 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **"Timestep too small" at node vref whenever pgcomp's output flipped.** Two to five of every 60 mismatch samples stopped at the flip during the wake-up (accuracy at tt: samples 2, 4 and 9 of 30), and one of 30 in the slow pgcomp ramp. The node named was only where the capacitive currents were largest: with vref driven through 1 ohm it was still named. Two things set it off. The five 100 um PMOS in series that pulled up the bias-loss node left four inner nodes with no conductance while VOUT was 0 V (one sat at -5 V after en_bias rose), and the inverter's feedback pair made a second regenerative loop inside the tap-switching one. Removing either made 60 of 60 wake-up samples converge. The pull-up is now one 500 um gate with the same 10 nA, and the output is a plain stacked inverter, since the tap switching already gives the 57 mV of hysteresis. With both, 60 of 60 wake-up samples and 60 of 60 pgcomp ramp samples ran (hand runs on the schematic, seeds 1 to 60), and the pgcomp bench's pg_edges row checks that pg_raw still has exactly two edges per ramp. Filtering vref with rppd or a MIM, larger route loads on the output nodes, M5 and MCX sizes, gmin, abstol, chgtol, itl4 and a maximum step only moved which samples failed.
 
-**Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up is a diode in series with two 100 um devices (6 nA at ff_hot), and a gate capacitor to VIN makes the hold node follow the ramp.
+**Level shifter pull-up too strong and hold too slow.** One long PMOS could not stay at a few nA at 3.6 V, and the hold node lagged a fast VIN ramp at ss_cold. The pull-up became a short diode in series with two 100 um devices (6 nA at ff_hot), whose short diode was dropped later (below), and a gate capacitor to VIN makes the hold node follow the ramp.
 
 **The enables stayed high when VDDC was lost at ss_cold.** At VIN 1.8 V and -20 C, lshv's hold node reached only 0.36 V after VDDC fell, two HV PMOS diode drops below VIN, which does not turn on M31 and M38. en_bias_h and en_loop_h floated at VIN and VIN current rose to 0.57 uA (power-up bench at ss_cold, commit 385f101). The hold pull-up now has one diode (M12), so the node stops one drop below VIN. The enables fall 36 us to 38 us after VDDC is lost at ss_cold and at once at tt and ff_hot (hand runs), M13 still sees at most VIN less a threshold, and the power-up rows hold at the three corners. Making M12 half as long only moved the fall from 38 us to 36 us, so M12 stays at 100 um.
 
