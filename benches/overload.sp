@@ -32,13 +32,14 @@ resr esr 0 0.1
 vlnr lnr 0 pwl(0 {ln(1200)} {tload} {ln(1200)} {tload+20u} {ln(200)} {tload+20u+tramp} {ln(2)})
 bload vout 0 i=v(vout)*exp(-v(lnr))
 
-.save v(vddc) v(vout) v(pgood)
+.save v(vddc) v(vout) v(pgood) v(lnr)
 .tran 50n {tload+20u+tramp}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata overload.data v(vout) v(pgood) v(vddc)
+let iout = v(vout)*exp(-v(lnr))
+wrdata overload.data v(vout) v(pgood) v(vddc) iout
 .endc
 .end

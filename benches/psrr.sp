@@ -37,5 +37,11 @@ ac dec 10 1k 1meg
 meas ac gain_100k find vdb(vout) at=100k
 let psrr_db = -gain_100k
 print psrr_db
+
+* Write VOUT over a wider sweep for the datasheet curve
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 10meg
+wrdata psrr.data v(vout)
 .endc
 .end
