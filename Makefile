@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps netlists rtl layout layout-png model sim check test sequencer flow crossings corner-mismatch tools clean
+.PHONY: all deps netlists rtl layout layout-png model sim check test sequencer flow crossings corner-mismatch curves tools clean
 
 all: netlists rtl layout model build/kit_tt.inc
 
@@ -106,6 +106,14 @@ crossings: all
 corner-mismatch: all
 	signoff sim crossings/carrierrail.toml accuracy --corner ss_cold,ff_hot -j $(JOBS) --out build/corner-mismatch/accuracy
 	signoff sim crossings/carrierrail.toml wake --corner ss_cold -j $(JOBS) --out build/corner-mismatch/wake
+
+# Draw the datasheet curves from a run at tt, outside CI
+CURVE_BENCHES := wake step loop psrr regulation overload climit
+curves: all deps
+	rm -rf build/curves
+	signoff sim curves/carrierrail.toml $(CURVE_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/curves \
+	  || echo "note: signoff sim exited non-zero (a missed row or a failed run); the curves need only the tables"
+	$(PYTHON) doc/curves.py build/curves
 
 clean:
 	rm -rf build

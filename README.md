@@ -179,6 +179,8 @@ At ss_cold the model's current limit is 7.91 mA and misses `model_current_limit`
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are in `runs/`, each naming the commit that made it.
 
+`make curves` runs the wake, step, loop, psrr, overload and climit benches and the regulation bench of `curves/carrierrail.toml` at tt into `build/curves`, and `doc/curves.py` then draws the datasheet curves `doc/curve_*.png` from their tables. The regulation bench holds the core at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, then sweeps VIN from 1.8 V to 3.6 V at 1 mA and back at 1 uA. Each plot names its run folder, its corner and whether erramp and sdbuf_fb were extracted. The script stops with an error when a table or a printed figure is missing.
+
 ## Not done yet
 
 `signoff/pending` lists what is still open: VOUT's sigma over mismatch and the two gate-stress rows, each with its best figure and three or more recorded attempts in `runs/`, the sequencer's flow and timing rows, the logic fault, the power-up order runs, and the datasheet. CI prints the list on every run.
