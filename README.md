@@ -182,6 +182,6 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 ## Not done yet
 
-`signoff/pending` lists what is still open: VOUT's sigma over mismatch and the two gate-stress rows, each with its best figure and three or more recorded attempts in `runs/`, the sequencer's flow and timing rows, the logic fault, the power-up order runs, and the datasheet. CI prints the list on every run.
+`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows stand there with their best figures and three or more recorded attempts in `runs/`. The model's current limit at ss_cold stands there after its first attempt. The review case on gate stress (erramp's enables from the clamped and VDDC-level signals, cascodes against gate-to-drain stress) is not built.
 
-`signoff/pending` lists what is still open: VOUT's sigma over mismatch and the two gate-stress rows, each with its best figure and three or more recorded attempts in `runs/`, the Verilog-A model and its agreement row, the sequencer's flow and timing rows, the circuit and logic faults, the power-up order at the corners, and the datasheet. The power-up rows that fail at ss_cold are described under Power-up order. CI prints the list on every run.
+The datasheet is doc/datasheet.md.
