@@ -176,7 +176,7 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 ## Runs outside CI
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are in `runs/`, each naming the commit that made it.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are runs/crossings.md and runs/corner_mismatch.md, each naming the commit that made it. Every crossing and every sample converged. At the crossings every row held except the two gate-stress rows at 3.6 V (3.78 V at ss, -20 C), and over mismatch at ss_cold and ff_hot VOUT stayed inside its window while its sigma (8.1 mV to 8.7 mV) missed the 6 mV target, and EN to PGOOD ran from 104.5 us to 145.0 us at ss_cold.
 
 `make curves` runs the wake, step, loop, psrr, overload and climit benches and the regulation bench of `curves/carrierrail.toml` at tt into `build/curves`, and `doc/curves.py` then draws the datasheet curves `doc/curve_*.png` from their tables. The regulation bench holds the core at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, then sweeps VIN from 1.8 V to 3.6 V at 1 mA and back at 1 uA. Each plot names its run folder, its corner and whether erramp and sdbuf_fb were extracted. The script stops with an error when a table or a printed figure is missing.
 
