@@ -42,7 +42,7 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit c1d0e36, 1309 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF FAIL only because the two circuit fault patches no longer applied to the redrawn schematics. Commit 80c19ff remakes them, and the clean-clone run of its successor 3108256 (2241 s) gave the same figures' verdicts but still failed on those two faults, which signoff/pending now lists.
+Run: `bash .ci/run` on a clean clone at commit c1d0e36, 1309 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF FAIL only because the two circuit fault patches no longer applied to the redrawn schematics. Commit 80c19ff remakes them, and the clean-clone run of its successor 3108256 (2241 s) passed the same 38 of 42 spec items but failed on those two faults, which signoff/pending now lists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
