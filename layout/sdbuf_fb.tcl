@@ -3,7 +3,7 @@
 # Current limit array, one unit finger for every device
 set limit_unit_w 4.0
 set limit_unit_l 1.2
-set mt_units 100
+set mt_units 110
 set mtb_units 33
 set msk_units 33
 set mld_units 1

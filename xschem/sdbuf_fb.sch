@@ -118,7 +118,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1220 340 0 0 {name=MB l=0.6u w=0.6u ng=2 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 580 0 0 {name=MTB l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 340 0 0 {name=MD l=0.6u w=1.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 580 0 0 {name=MT l=1.2u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 580 0 0 {name=MT l=1.2u w=440u ng=110 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 1 {name=l1 lab=pc}
 C {devices/lab_wire.sym} 140 460 0 0 {name=l2 lab=n1}
 C {devices/lab_pin.sym} 380 300 0 1 {name=l3 lab=vlim}
@@ -165,6 +165,6 @@ T {one unit of the
 pass device} 1550 145 0 0 0.2 0.2 {}
 T {same inversion
 level as MR} 1550 380 0 0 0.2 0.2 {}
-T {100 units, 1.2 um long against
+T {110 units, 1.2 um long against
 DIBL, limit 8 mA to 20 mA} 1550 625 0 0 0.2 0.2 {}
 T {replica driver} 1460 -110 0 0 0.3 0.3 {}

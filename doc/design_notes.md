@@ -24,6 +24,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 |---|---|---|---|---|
 | 1 | MLD one 4 um finger of the MT array (0.6 um long), MPC and MPC2 at 10 um2, 600 nA into MLD | 9.35 mA | 24.2 mA | 2.59 |
 | 2 | beta multiplier devices 3 um by 12 um against VIN and mismatch | 8.30 mA | 20.6 mA | 2.48 |
+
+**The climit bench read the short before it had settled, and the settled limit at ss_cold was 7.92 mA.** The model's limit run gave 7.91 mA at ss_cold where the climit bench gave 8.74 mA. A hand run of the climit deck to 300 us showed why: the bench averaged the short from 15 us to 25 us after it began, while the output capacitor was still emptying into the 10 ohm load from the overload's 0.62 V, and the current there fell from 8.77 mA to 7.92 mA by 40 us (16.53 mA, not 17.64 mA, at ff_hot). The bench now reads the short from 40 us to 60 us after it begins, within 0.05% of its final value. It also drives the analog top through its level shifters at the sequencer's enable times instead of the whole circuit with its 2 MHz co-simulated clock, which brought one run from about 120 s to about 15 s with the same figures (12.55 mA, 7.92 mA and 16.54 mA at tt, ss_cold and ff_hot). MT then went from 100 to 110 unit fingers, which re-centres the limit at 8.65 mA, 13.74 mA and 18.10 mA (`signoff sim` of climit at the three corners, extracted core), 11.91 mA to 15.07 mA over 30 samples at tt, and the model's limit at 8.65 mA, 13.74 mA and 18.13 mA.
 | 3 | the whole limit array at 1.2 um | 8.81 mA | 17.7 mA | 2.01 |
 
 ff_hot at 1.8 V gave 15.8 mA against 24.2 mA at 3.6 V, so the supply and not the temperature made most of the spread. Lengthening MPC and MPC2 from 5 um to 10 um moved it by under 1%. The cause was DIBL in MT, whose drain follows ea_out (0.35 V at ss_cold, over 1 V at ff_hot) while MLD's sits at its own gate. At 1.2 um the limit is 8.8 mA, 13.6 mA and 17.7 mA at the three corners, and 11.3 mA to 15.6 mA over 30 samples at tt.
