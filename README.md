@@ -183,19 +183,19 @@ The unity-gain frequencies are not extracted. They keep the values of the first 
 
 The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The planted fault `tests/faults/passdev_double_units.patch` gives the pass device 400 units, which doubles the model's current limit and must fail `model_current_limit`.
 
-| Figure, extracted core, `signoff sim` | tt | ss_cold | ff_hot |
+| Figure, extracted core, `signoff sim` of the circuit committed as a005cd1 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| EN to PGOOD, model, us | 87.5 | 124.0 | 74.0 |
-| EN to PGOOD, transistors, us | 86.5 | 121.0 | 73.5 |
-| wake_error_pct | 1.16 | 2.48 | 0.68 |
-| current limit at 0.1 V, mA | 12.55 | 7.91 | 16.56 |
-| loop delay after en_loop, us | 5.43 | 9.27 | 3.60 |
-| ground current at 1 uA, uA | 2.49 | 1.86 | 3.41 |
-| pg_raw rise and fall, V | 1.1375, 1.0795 | 1.1378, 1.0799 | 1.1370, 1.0790 |
+| EN to PGOOD, model, us | 83.0 | 116.5 | 71.0 |
+| EN to PGOOD, transistors, us | 82.0 | 113.5 | 70.0 |
+| wake_error_pct | 1.22 | 2.64 | 1.43 |
+| current limit at 0.1 V, mA | 13.74 | 8.65 | 18.13 |
+| loop delay after en_loop, us | 5.52 | 9.41 | 3.65 |
+| ground current at 1 uA, uA | 2.49 | 1.86 | 3.40 |
+| pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0799 | 1.1369, 1.0790 |
 
 The bench takes about 3 minutes at each corner on one core, two thirds of it in the two wake-up runs.
 
-At ss_cold the model's current limit is 7.91 mA and misses `model_current_limit`. The limit run holds VOUT at 0.1 V from en_loop on, and its current stays at 7.91 mA from 20 us to 160 us after en_loop. The climit bench, whose short follows a wake-up and an overload, gave 8.74 mA at ss_cold in a `signoff sim` run of the same commit, so the limit depends on the state that the short starts from.
+The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, the planted fault `passdev_double_units` failed `model_current_limit`, as it must.
 
 ## Power-up order
 
@@ -232,6 +232,6 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows stand there with their best figures and three or more recorded attempts in `runs/`. The model's current limit at ss_cold stands there after its first attempt. The review case on gate stress (erramp's enables from the clamped and VDDC-level signals, cascodes against gate-to-drain stress) is not built.
+`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. The review case on gate stress (erramp's enables from the clamped and VDDC-level signals, cascodes against gate-to-drain stress) is not built.
 
 The datasheet is doc/datasheet.md.

@@ -119,17 +119,17 @@ Run: `bash .ci/run` on a clean clone at commit c1d0e36, 1309 s on 8 cores; `sign
 
 ## Typical curves
 
-The curves come from `make curves JOBS=2` at commit 9c23e5b (the transistor circuit of c686bc7), at tt (3.3 V, 27 C), with erramp and sdbuf_fb extracted and the other cells as schematics. `doc/curves.py` draws them from the tables in `build/curves`. The footnote of each plot names its run folder.
+The curves come from `make curves` at commit a005cd1, at tt (3.3 V, 27 C), with erramp and sdbuf_fb extracted and the other cells as schematics. `doc/curves.py` draws them from the tables in `build/curves`. The footnote of each plot names its run folder.
 
 | Curve | Figures |
 |---|---|
-| Wake-up at 1 mA | EN to PGOOD 86.5 us, and 39.0 us on a re-wake after 30 us with EN low; VOUT peaks at 1.1969 V |
+| Wake-up at 1 mA | EN to PGOOD 82.0 us, and 39.0 us on a re-wake after 30 us with EN low; VOUT peaks at 1.1969 V |
 | Load step, 1 uA to 1 mA in 100 ns | undershoot 7.24 mV, PGOOD stays high |
-| Loop gain and phase, double injection | phase margin 84 deg at 1.2 kHz (1 uA), 72 deg at 8.5 kHz (10 uA), 54 deg at 36.4 kHz (100 uA), 64 deg at 62.5 kHz (300 uA), 76 deg at 106 kHz (1 mA) |
-| Supply rejection at 1 mA | 63.2 dB at 1 kHz, 57.8 dB at 100 kHz, lowest 57.3 dB near 150 kHz |
-| Load regulation | 3.97 mV/mA, from 1.2009 V at 1 uA to 1.1969 V at 1 mA |
+| Loop gain and phase, double injection | phase margin 84 deg at 1.2 kHz (1 uA), 72 deg at 8.53 kHz (10 uA), 54 deg at 36.4 kHz (100 uA), 64 deg at 62.6 kHz (300 uA), 76 deg at 107 kHz (1 mA) |
+| Supply rejection at 1 mA | 63.2 dB at 1 kHz, 57.8 dB at 100 kHz, lowest 57.2 dB near 140 kHz |
+| Load regulation | 3.96 mV/mA, from 1.2009 V at 1 uA to 1.1969 V at 1 mA |
 | Line regulation, 1.8 V to 3.6 V | 0.75 mV/V at 1 mA, 0.40 mV/V at 1 uA |
-| Current limit | 13.53 mA into a 10 ohm short after a wake-up; with the load falling slowly from 200 ohm to 2 ohm the current peaks at 20.0 mA near 0.71 V of VOUT and folds back to 12.9 mA |
+| Current limit | 13.74 mA into a 10 ohm short after a wake-up, read 40 us to 60 us after the short begins; with the load falling slowly from 200 ohm to 2 ohm the current peaks at 21.3 mA near 0.72 V of VOUT and folds back to 14.1 mA |
 
 The regulation points come from held loads and slow VIN ramps in one transient, not from a DC sweep. The load current plotted against VOUT in the overload run includes about 13 uA of output-capacitor current.
 
@@ -168,7 +168,6 @@ The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow
 
 - VOUT's sigma over mismatch at 1 mA is 8.9 mV at tt (8.7 mV at ss_cold, 8.1 mV at ff_hot) against the project's 6 mV target (runs/vout_sigma.md). Every sample still falls inside 1.164 V to 1.236 V, the lowest at 1.1679 V (tt, sample 7).
 - The largest HV gate-source voltage reaches 3.7 V at 3.6 V of VIN against the kit's 3.3 V, on erramp's enable devices and on off devices with VIN between gate and drain (runs/gate_stress.md).
-- The model's current limit at ss_cold is 7.91 mA against the project's 8 mA, with VOUT held at 0.1 V from the start of the loop.
 - No noise analysis, no trim, no ESD, no layout of the top level and no post-layout resistance (the extraction is capacitance only) were run.
 - The curves were drawn at tt only, not at the other corners or over mismatch.
 - Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm, and VREF sources other than 0.6 V through 10 kohm were not run.
