@@ -119,7 +119,8 @@ built yet and the item stands in ``signoff/pending``.
      - serious
      - The limit diode MLD is one unit finger of the array that MT, MTB and
        MSK repeat, at 1.2 um against DIBL. MPC and MPC2 are 40 um2 units, MN1
-       36 um2, and the beta multiplier's devices 36 um2 each.
+       36 um2, and the beta multiplier's devices 36 um2 each. MT has 110
+       unit fingers, which centres the settled limit between 8 mA and 20 mA.
      - climit (``current_limit`` at every corner, ``current_limit_mismatch``
        over 30 samples at tt)
    * - D2

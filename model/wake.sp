@@ -27,6 +27,10 @@ bload vout 0 i=1m*min(1, max(v(vout), 0)/0.05)
 .control
 set wr_singlescale
 set wr_vecnames
+* The figure is EN to PGOOD at half of VDDC, so the run ends once PGOOD has
+* passed 1.0 V, above half of VDDC at every corner (1.08 V to 1.32 V) and within
+* the lowest VDDC; t_stop bounds it when PGOOD never rises.
+stop when v(pgood) > 1.0
 run
 wrdata wake.data v(en) v(pgood) v(vout) v(vddc)
 .endc

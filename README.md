@@ -93,9 +93,9 @@ Run: `bash .ci/run` on a clean clone at commit c1d0e36, 1309 s on 8 cores; `sign
 
 <!-- end of results table -->
 
-Sign-off limits are the specification's. The four rows shown as missed (VOUT's sigma, the two gate-stress rows and the model's current limit) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress, the power-up order and the model's parameters.
+Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress, the power-up order and the model's parameters.
 
-In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench about 3 minutes per corner.
+In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench about 3 minutes per corner. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
 
 ## Build and test
 
@@ -114,6 +114,8 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
     python3 -m measure.stress benches/wake.sp benches/shutdown.sp
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS.
 
 ## Design
 
@@ -181,7 +183,7 @@ The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at
 
 The unity-gain frequencies are not extracted. They keep the values of the first cut's double-injection run (1 kHz at 1 uA, 138 kHz at 1 mA), which bear on load steps but hardly on the wake-up.
 
-The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The planted fault `tests/faults/passdev_double_units.patch` gives the pass device 400 units, which doubles the model's current limit and must fail `model_current_limit`.
+The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long, which leaves VOUT but raises the ground current that the model takes from its regulation run to 6.91 uA at tt (a `signoff sim` of the model bench with the patch applied to a copy), and must fail `model_ground_current`. It replaced a fault that doubled the pass device's units and failed `model_current_limit`: that row runs at every corner, and its fault run, which signoff gives two jobs, took 499 s of CI's time.
 
 | Figure, extracted core, `signoff sim` of the circuit committed as a005cd1 | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -195,7 +197,7 @@ The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transisto
 
 The bench takes about 3 minutes at each corner on one core, two thirds of it in the two wake-up runs.
 
-The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, the planted fault `passdev_double_units` failed `model_current_limit`, as it must.
+The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, that earlier fault failed `model_current_limit`, as it had to.
 
 ## Power-up order
 
