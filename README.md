@@ -42,54 +42,54 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit c1d0e36, 1309 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF FAIL only because the two circuit fault patches no longer applied to the redrawn schematics. Commit 80c19ff remakes them, and the clean-clone run of its successor 3108256 (2241 s) passed the same 38 of 42 spec items but failed on those two faults, which signoff/pending now lists.
+Run: `bash .ci/run` on a clean clone at commit 881b726, 1294 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the three rows of signoff/pending open (spec 39 of 42 items, 1090 s; faults 3 of 3, 161 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1969 | V | tt | 1.1969 | 1.1969 | met on the schematic |
 | Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1958 | V | ss_cold | 1.1958 | 1.197 | met on the schematic |
 | VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1957 | V | ff_hot vdd=1.8 | 1.1957 | 1.2018 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1679 | V | tt sample 7 | 1.1679 | 1.2167 | met on the schematic |
-| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.5597 | uA | tt | 2.5597 | 2.5597 | met on the schematic |
-| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.5597 | uA | tt | 2.5597 | 2.5597 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.074297 | uA | ff_hot | 0.0051541 | 0.074297 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 49.322 | deg | ff_hot | 49.322 | 86.253 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1697 | V | tt sample 7 | 1.1697 | 1.2158 | met on the schematic |
+| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.559 | uA | tt | 2.559 | 2.559 | met on the schematic |
+| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.559 | uA | tt | 2.559 | 2.559 | met on the schematic (stretch) |
+| VIN supply current with EN low | at most 0.5 | 0.074297 | uA | ff_hot | 0.005154 | 0.074297 | met on the schematic |
+| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 49.314 | deg | ff_hot | 49.314 | 86.253 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 8.4042 | mV | ff_hot | 6.6335 | 8.4042 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 8.4019 | mV | ff_hot | 6.6324 | 8.4019 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 121 | us | ss_cold | 73.504 | 121 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 113.5 | us | ss_cold | 70.003 | 113.5 | met on the schematic |
 | Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.197 | V | ff_hot | 1.1958 | 1.197 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 56.218 | dB | ff_hot | 56.218 | 57.844 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.1554 | % | tt | 1.1554 | 1.1554 | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 56.202 | dB | ff_hot | 56.202 | 57.837 | met on the schematic (stretch) |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2196 | % | tt | 1.2196 | 1.2196 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.298 | ns | tt | 0.298 | 0.298 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -5.7132 | us | tt | -10.687 | -5.7132 | met on the schematic |
-| VOUT drift in the 100 us before the load step | at most 0.1 | 0.066801 | mV | ss_cold | 0.043429 | 0.066801 | met on the schematic |
+| Highest en_bias_h or en_loop_h from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at most 0.1 | 1.605e-06 | V | ss_cold | 1.4423e-08 | 1.605e-06 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019369 | V | ff_hot | 9.632e-07 | 0.0019369 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.040837 | uA | ff_hot | 0.004939 | 0.040837 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 121 | us | ss_cold | 70.003 | 121 | met on the schematic |
+| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1949 | V | ss_cold | 1.1949 | 1.197 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.5453 | us | ff_hot | 2.103 | 2.5453 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 7.1685e-05 |  | ss_cold | 4.4687e-05 | 7.1685e-05 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.9328 | us | ss_cold | -10.809 | -1.9328 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
+| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -5.7816 | us | tt | -10.643 | -5.7816 | met on the schematic |
+| VOUT drift in the 100 us before the load step | at most 0.1 | 0.045918 | mV | ff_hot | 0.043429 | 0.045918 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1367 | V | ff_hot | 1.1367 | 1.1375 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0792 | V | ff_hot | 1.0792 | 1.0801 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1341 | V | tt sample 1 | 1.1341 | 1.1418 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0841 | V | tt sample 12 | 1.0764 | 1.0841 | met on the schematic |
 | Edges of pg_raw over a slow VOUT ramp through both thresholds and back | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Edges of pg_raw over the slow ramp, mismatch samples | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.008949 | V | tt, sigma of 30 samples | 0.008949 | 0.008949 | missed on the schematic |
-| Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.7401 | mA | ss_cold | 8.7401 | 17.636 | met on the schematic |
-| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.166 | mA | tt sample 29 | 11.166 | 15.838 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.8402 | us | ss_cold | -10.777 | -1.8402 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.9194 | us | ff_hot | 1.979 | 2.9194 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 5.7109e-05 |  | ss_cold | 4.0519e-05 | 5.7109e-05 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.7088 | V | ff_hot | 1.8544 | 3.7088 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6929 | V | ff_hot | 1.8537 | 3.6929 | missed on the schematic |
-| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 7.9139 | mA | ss_cold | 7.9139 | 16.556 | missed on the schematic |
-| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.4938 | uA | tt | 2.4938 | 2.4938 | met on the schematic |
-| Highest en_bias_h or en_loop_h from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at most 0.1 | 1.605e-06 | V | ss_cold | 1.4408e-08 | 1.605e-06 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019218 | V | tt | 9.632e-07 | 0.0019218 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.040861 | uA | ff_hot | 0.0049392 | 0.040861 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 127.5 | us | ss_cold | 73.503 | 127.5 | met on the schematic |
-| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.195 | V | ss_cold | 1.195 | 1.197 | met on the schematic |
+| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0084384 | V | tt, sigma of 30 samples | 0.0084384 | 0.0084384 | missed on the schematic |
+| Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6519 | mA | ss_cold | 8.6519 | 18.101 | met on the schematic |
+| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.906 | mA | tt sample 6 | 11.906 | 15.065 | met on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.7093 | V | ff_hot | 1.8538 | 3.7093 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6929 | V | ff_hot | 1.8527 | 3.6929 | missed on the schematic |
+| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6451 | mA | ss_cold | 8.6451 | 18.128 | met on the schematic |
+| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.4939 | uA | tt | 2.4939 | 2.4939 | met on the schematic |
 
 <!-- end of results table -->
 

@@ -110,6 +110,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK now enters the sequencer model directly with its 5 fF pin load. The 330 us wake run takes about 63 s at each corner.
 
+**CI took 1966 s against its 30 minutes.** In that clean-clone run, the spec took 1420 s and the faults 500 s. signoff started the benches in the order of their first rows, so the three 340 s power-up runs began only after 1046 s and ran on three cores at the end; and the fault on the model's current limit re-ran the whole model bench at all three corners on the two jobs that signoff gives a fault run, 499 s. The rows of the power-up, overload and vindip benches now come first among the project's rows, the model's wake-up runs end once PGOOD has risen, and the model fault is aimed at `model_ground_current`, which runs at tt alone.
+
 **The double-injection bench read a loop gain of -1 over decades.** Its ten copies shared one nbias line and one VREF resistor, which coupled them. Every copy now has its own bias cell and resistor, and each load is a separate operating point with two copies.
 
 **An ideal load current pulled VOUT below 0 V** before the loop started, which left some operating points with no solution. Every load folds back below 50 mV.
