@@ -13,7 +13,7 @@ VDDC vddc 0 {vddc}
 * drive the enable through the level shifter before VIN arrives
 VEN en_src 0 pwl(0 0 1u 0 1.001u {vddc})
 REN en_src en_bias 1k
-XLS vddc vin 0 en_bias en_bias_h en_bias_p lshv
+XLS vddc vin 0 en_bias en_bias_b en_bias_p lshv
 
 * feed the bias cell through an ammeter
 VCELL vin vin_cell 0

@@ -20,12 +20,12 @@ venb enb_src 0 pwl(0 0 25u 0 25.005u {vddc})
 renb enb_src enb 1k
 venl enl_src 0 pwl(0 0 41u 0 41.005u {vddc})
 renl enl_src enl 1k
-xlsbias vddc vin 0 enb en_bias_h en_bias_p lshv
-xlsloop vddc vin 0 enl en_loop_h en_loop_p lshv
+xlsbias vddc vin 0 enb en_bias_b en_bias_p lshv
+xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 
 * Load: 1.2 kohm, then 40 ohm (30 mA asked at 1.2 V), then a 10 ohm short, with 100 ns edges.
 * rctl carries the load resistance in ohms.
-xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_h pg_raw nbias ldo_core
+xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
 cload vout esr 470n
 resr esr 0 0.1
 vrctl rctl 0 pwl(0 1200 {tover} 1200 {tover+100n} 40 {tshort} 40 {tshort+100n} 10)

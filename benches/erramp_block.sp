@@ -15,7 +15,7 @@ inbias 0 nbias 100n
 xmd nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 
 * Amplifier with fb tied to ea_out
-xdut vin 0 vin vref ea_out nbias boost ea_out erramp
+xdut vin 0 vin 0 vref ea_out nbias boost ea_out erramp
 cboost boost 0 10f
 cout ea_out 0 30f
 

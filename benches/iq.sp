@@ -16,8 +16,8 @@ venb enb_src 0 pwl(0 0 25u 0 25.005u {vddc})
 renb enb_src enb 1k
 venl enl_src 0 pwl(0 0 41u 0 41.005u {vddc})
 renl enl_src enl 1k
-xlsbias vddc vin 0 enb en_bias_h en_bias_p lshv
-xlsloop vddc vin 0 enl en_loop_h en_loop_p lshv
+xlsbias vddc vin 0 enb en_bias_b en_bias_p lshv
+xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 
 * Analog core with an ammeter in each block's supply
 vmbias vin vin_bias 0
@@ -27,7 +27,7 @@ vmsink vout vout_sink 0
 vmpg vout vout_pg 0
 vmdiv vout vout_div 0
 xbias vin_bias 0 enb en_bias_p nbias pbias ibias_pg ibias
-xamp vin_amp 0 en_loop_h vref fb nbias boost ea_out erramp
+xamp vin_amp 0 en_loop_p en_loop_b vref fb nbias boost ea_out erramp
 xbuf vin_buf 0 enl ea_out pgate vout_sink nbias boost sdbuf_fb
 xpass vin vout pgate en_loop_p passdev
 xdiv vout_div 0 fb pg_hi pg_lo divider

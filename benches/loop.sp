@@ -19,7 +19,7 @@ vref vref_src 0 0.6
 rref vref_src vref 10k
 xbias vin 0 en_h en_h nbias pbias ibias_pg ibias
 xpgload ibias_pg ibias_pg 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-xamp vin 0 en_h vref fby nbias boost ea_out erramp
+xamp vin 0 en_h 0 vref fby nbias boost ea_out erramp
 xbuf vin 0 en_h ea_out pgate vout nbias boost sdbuf_fb
 xpass vin vout pgate en_h passdev
 xdiv vout 0 fbx pg_hi pg_lo divider

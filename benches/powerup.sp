@@ -43,7 +43,7 @@ cload vout esr 470n
 resr esr 0 0.1
 bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 
-.save v(vin) v(vddc) v(vout) v(pgood) v(en) i(vin) v(xdut.en_bias_h) v(xdut.en_loop_h)
+.save v(vin) v(vddc) v(vout) v(pgood) v(en) i(vin) v(xdut.en_bias_p) v(xdut.en_loop_p)
 
 * Let the step grow to 1 us where nothing switches, in the discharge without VDDC
 .tran 100n 1120u 0 1u
@@ -53,8 +53,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-let en_bias_h = v(xdut.en_bias_h)
-let en_loop_h = v(xdut.en_loop_h)
-wrdata powerup.data v(en) v(pgood) v(vout) v(vddc) v(vin) i(vin) en_bias_h en_loop_h
+let en_bias_p = v(xdut.en_bias_p)
+let en_loop_p = v(xdut.en_loop_p)
+wrdata powerup.data v(en) v(pgood) v(vout) v(vddc) v(vin) i(vin) en_bias_p en_loop_p
 .endc
 .end

@@ -15,11 +15,11 @@ rref vref_src vref 10k
 * Enables from the control domain through the level shifters
 ven en_src 0 {vddc}
 ren en_src en 1k
-xlsbias vddc vin 0 en en_bias_h en_bias_p lshv
-xlsloop vddc vin 0 en en_loop_h en_loop_p lshv
+xlsbias vddc vin 0 en en_bias_b en_bias_p lshv
+xlsloop vddc vin 0 en en_loop_b en_loop_p lshv
 
 * Core at 1 mA
-xdut vin 0 vout vref en en_bias_p en en_loop_p en_loop_h pg_raw nbias ldo_core
+xdut vin 0 vout vref en en_bias_p en en_loop_p en_loop_b pg_raw nbias ldo_core
 cload vout esr 470n
 resr esr 0 0.1
 bload vout 0 i=1m*min(1, max(v(vout), 0)/0.05)

@@ -18,12 +18,12 @@ venb enb_src 0 pwl(0 0 25u 0 25.005u {vddc})
 renb enb_src enb 1k
 venl enl_src 0 pwl(0 0 41u 0 41.005u {vddc})
 renl enl_src enl 1k
-xlsbias vddc vin 0 enb en_bias_h en_bias_p lshv
-xlsloop vddc vin 0 enl en_loop_h en_loop_p lshv
+xlsbias vddc vin 0 enb en_bias_b en_bias_p lshv
+xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 
 * Core with its load; the voltage of iset in volts is the load current in amperes.
 * Loads of 1 uA, 10 uA, 100 uA, 300 uA and 1 mA are held in turn, each step 1 us long.
-xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_h pg_raw nbias ldo_core
+xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
 cload vout esr 470n
 resr esr 0 0.1
 vset iset 0 pwl(0 1u 400u 1u 401u 10u 550u 10u 551u 100u 650u 100u 651u 300u 750u 300u 751u 1m

@@ -5,7 +5,11 @@
 .include ../spice/carrierrail.spice
 
 .param vdd=3.3 vddc=1.2 iload=1m
-.param ten1=25u ten0=235u ten2=265u
+
+* EN edges come 10 ns after a CLK rising edge. An EN edge on the clock edge
+* itself stopped the run with "timestep too small" at tt as the synchroniser
+* saw both in one instant, and it hides nothing: the sync delay is then longest.
+.param ten1=25.01u ten0=235.01u ten2=265.01u
 
 * Supplies: VIN ramps from 0 V, VDDC is up first
 vin vin 0 pwl(0 0 20u {vdd})
@@ -31,17 +35,16 @@ bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 .save v(vddc) v(vout) v(pgood) v(en) v(xdut.xcore.ea_out)
 
 * Gate stress nodes, written by python3 -m measure.stress
-.save v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias_h)
-+ v(xdut.en_bias_p) v(xdut.en_loop) v(xdut.en_loop_h) v(xdut.en_loop_p) v(xdut.nbias) v(xdut.xcore.boost)
+.save v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias_b)
++ v(xdut.en_bias_p) v(xdut.en_loop) v(xdut.en_loop_b) v(xdut.en_loop_p) v(xdut.nbias) v(xdut.xcore.boost)
 + v(xdut.xcore.ea_out) v(xdut.xcore.fb) v(xdut.xcore.ibias_pg) v(xdut.xcore.pbias) v(xdut.xcore.pgate) v(xdut.xcore.xamp.d1)
-+ v(xdut.xcore.xamp.d2) v(xdut.xcore.xamp.en_hb) v(xdut.xcore.xamp.ncas) v(xdut.xcore.xamp.nk) v(xdut.xcore.xamp.p5) v(xdut.xcore.xamp.p7)
-+ v(xdut.xcore.xamp.p8) v(xdut.xcore.xamp.pm) v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick)
-+ v(xdut.xcore.xbias.pu1) v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc)
-+ v(xdut.xcore.xbuf.sb) v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m)
-+ v(xdut.xlsbias.in_b) v(xdut.xlsbias.o1) v(xdut.xlsbias.o2) v(xdut.xlsbias.q_b) v(xdut.xlsbias.r) v(xdut.xlsbias.r_b)
-+ v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo) v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m)
-+ v(xdut.xlsloop.in_b) v(xdut.xlsloop.o1) v(xdut.xlsloop.o2) v(xdut.xlsloop.q_b) v(xdut.xlsloop.r) v(xdut.xlsloop.r_b)
-+ v(xdut.xlsloop.v1) v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
++ v(xdut.xcore.xamp.d2) v(xdut.xcore.xamp.ncas) v(xdut.xcore.xamp.nk) v(xdut.xcore.xamp.p5) v(xdut.xcore.xamp.p7) v(xdut.xcore.xamp.p8)
++ v(xdut.xcore.xamp.pm) v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.pu1)
++ v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc) v(xdut.xcore.xbuf.sb)
++ v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m) v(xdut.xlsbias.q_b)
++ v(xdut.xlsbias.r) v(xdut.xlsbias.r_b) v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo)
++ v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m) v(xdut.xlsloop.q_b) v(xdut.xlsloop.r) v(xdut.xlsloop.r_b) v(xdut.xlsloop.v1)
++ v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
 * End of gate stress nodes
 .tran 50n 330u
 
@@ -53,17 +56,16 @@ meas tran vout_v avg v(vout) from=225u to=235u
 let ea_out = v(xdut.xcore.ea_out)
 wrdata wake.data v(en) v(pgood) v(vout) ea_out v(vddc)
 * Gate stress table, written by python3 -m measure.stress
-wrdata stress.data v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias_h)
-+ v(xdut.en_bias_p) v(xdut.en_loop) v(xdut.en_loop_h) v(xdut.en_loop_p) v(xdut.nbias) v(xdut.xcore.boost)
+wrdata stress.data v(vddc) v(vin) v(vout) v(vref) v(xdut.en_bias) v(xdut.en_bias_b)
++ v(xdut.en_bias_p) v(xdut.en_loop) v(xdut.en_loop_b) v(xdut.en_loop_p) v(xdut.nbias) v(xdut.xcore.boost)
 + v(xdut.xcore.ea_out) v(xdut.xcore.fb) v(xdut.xcore.ibias_pg) v(xdut.xcore.pbias) v(xdut.xcore.pgate) v(xdut.xcore.xamp.d1)
-+ v(xdut.xcore.xamp.d2) v(xdut.xcore.xamp.en_hb) v(xdut.xcore.xamp.ncas) v(xdut.xcore.xamp.nk) v(xdut.xcore.xamp.p5) v(xdut.xcore.xamp.p7)
-+ v(xdut.xcore.xamp.p8) v(xdut.xcore.xamp.pm) v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick)
-+ v(xdut.xcore.xbias.pu1) v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc)
-+ v(xdut.xcore.xbuf.sb) v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m)
-+ v(xdut.xlsbias.in_b) v(xdut.xlsbias.o1) v(xdut.xlsbias.o2) v(xdut.xlsbias.q_b) v(xdut.xlsbias.r) v(xdut.xlsbias.r_b)
-+ v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo) v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m)
-+ v(xdut.xlsloop.in_b) v(xdut.xlsloop.o1) v(xdut.xlsloop.o2) v(xdut.xlsloop.q_b) v(xdut.xlsloop.r) v(xdut.xlsloop.r_b)
-+ v(xdut.xlsloop.v1) v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
++ v(xdut.xcore.xamp.d2) v(xdut.xcore.xamp.ncas) v(xdut.xcore.xamp.nk) v(xdut.xcore.xamp.p5) v(xdut.xcore.xamp.p7) v(xdut.xcore.xamp.p8)
++ v(xdut.xcore.xamp.pm) v(xdut.xcore.xamp.tail) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xbias.inject) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.pu1)
++ v(xdut.xcore.xbias.pu2) v(xdut.xcore.xbias.src) v(xdut.xcore.xbuf.det) v(xdut.xcore.xbuf.n1) v(xdut.xcore.xbuf.pc) v(xdut.xcore.xbuf.sb)
++ v(xdut.xcore.xbuf.sd) v(xdut.xcore.xbuf.ss) v(xdut.xcore.xbuf.vlim) v(xdut.xlsbias.hold) v(xdut.xlsbias.hold_m) v(xdut.xlsbias.q_b)
++ v(xdut.xlsbias.r) v(xdut.xlsbias.r_b) v(xdut.xlsbias.v1) v(xdut.xlsbias.v2) v(xdut.xlsbias.v3) v(xdut.xlsbias.vlo)
++ v(xdut.xlsloop.hold) v(xdut.xlsloop.hold_m) v(xdut.xlsloop.q_b) v(xdut.xlsloop.r) v(xdut.xlsloop.r_b) v(xdut.xlsloop.v1)
++ v(xdut.xlsloop.v2) v(xdut.xlsloop.v3) v(xdut.xlsloop.vlo)
 * End of gate stress table
 .endc
 .end

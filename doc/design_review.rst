@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 who had only the requirements and the plan. They worked concrete cases by hand
 and reported faults that they could show. A second reading of the plan and the
-specification added cases C1 to C3. The table keeps each case, its severity, the
-fix and the test or run that covers it. "Open" means the covering run is not
+specification added cases C1 to C3, a review of the first cut D1 to D6, and a
+review of the drawn core E3, the one case of that review built so far. The table
+keeps each case, its severity, the fix and the test or run that covers it. "Open" means the covering run is not
 built yet and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -68,11 +69,17 @@ built yet and the item stands in ``signoff/pending``.
        the HV devices.
      - moderate
      - Qualified lengths (HV NMOS 0.6 um, HV PMOS 0.5 um) wherever the
-       gate-source voltage can pass 1.65 V. PMOS switches in ibias and
-       passdev take a PMOS-side enable clamped near VIN minus four diodes,
-       NMOS switches the VDDC-level enables, MOS capacitors are MIM.
-     - wake and shutdown (``gate_stress_wake``, ``gate_stress_shutdown`` at
-       every corner); open while erramp needs the full-swing enable
+       gate-source voltage can pass 1.65 V. PMOS switches in ibias, erramp
+       and passdev take a PMOS-side enable clamped near VIN minus four
+       diodes, NMOS switches the VDDC-level enables and erramp's ea_out
+       pull-down the VDDC-level disable, MOS capacitors are MIM. lshv has no
+       full-swing output. Off devices still hold VIN from gate to drain,
+       which only a cascode in every branch would clear, and MP cannot be
+       cascoded at its area.
+     - wake and shutdown (``gate_source_wake``, ``gate_source_shutdown``,
+       to the physical source, at every corner); ``gate_stress_wake`` and
+       ``gate_stress_shutdown``, which count the drain too, stay out of
+       reach
    * - R7
      - After a wake-up at 1 uA an overshoot drains through about 1.8 uA, so
        the step bench starts from a saturated loop or runs milliseconds.
@@ -128,10 +135,10 @@ built yet and the item stands in ``signoff/pending``.
        among them MD and MDS while ea_out sits at 3.55 V.
      - serious
      - ea_out is clamped a PMOS threshold above ncas (MCL) and the sink
-       detector a PMOS threshold above vlim. The enable swings in ibias, lshv
-       and passdev are open.
-     - the largest gate-source voltage of the wake and shutdown runs; open,
-       listed in ``signoff/pending``
+       detector a PMOS threshold above vlim. The enables are reworked as in
+       R6.
+     - the largest gate-source voltage of the wake and shutdown runs
+       (``gate_source_wake``, ``gate_source_shutdown``)
    * - D3
      - VIN falls to 0.6 V with EN high. pgcomp's bias-loss node charges by
        leakage only, and PGOOD stays high for 78 us to 143 us after VOUT
@@ -160,3 +167,13 @@ built yet and the item stands in ``signoff/pending``.
      - moderate
      - None; the budget is restated. The undershoot is under 7 mV.
      - step (``pgood_held``) on the extracted core
+   * - E3
+     - On the drawn core, erramp's enable devices still take the full-swing
+       en_loop_h, 3.71 V at ff_hot. Off devices hold VIN from gate to drain
+       in shutdown by construction (MD, MB, the bias mirrors, MP).
+     - serious
+     - erramp on en_loop_p and the VDDC-level en_loop_b, as in R6. The rows
+       on the kit's rule take the physical source, and the rows that count
+       the drain stay as measured.
+     - wake and shutdown (``gate_source_wake``, ``gate_source_shutdown``;
+       ``gate_stress_wake``, ``gate_stress_shutdown`` out of reach)

@@ -20,10 +20,8 @@ set size(MK1) {w 10.0 l 1.2 nf 4 units 1}
 set size(MK2) {w 4.0  l 1.0 nf 1 units 1}
 set size(M10) {w 4.0  l 1.2 nf 1 units 1}
 set size(M9)  {w 0.5  l 8.0 nf 1 units 1}
-set size(MEP) {w 0.3  l 0.5 nf 1 units 1}
-set size(MEN) {w 0.3  l 0.6 nf 1 units 1}
-set size(MPE) {w 0.3  l 0.5 nf 1 units 1}
-set size(MNE) {w 0.3  l 0.6 nf 1 units 1}
+set size(MPE) {w 2.0  l 0.5 nf 1 units 1}
+set size(MNE) {w 1.0  l 0.6 nf 1 units 1}
 set size(MCL) {w 2.0  l 0.5 nf 1 units 1}
 
 # Device terminals, drain gate source
@@ -46,10 +44,8 @@ set pins(MK1) {nk nk VSS}
 set pins(MK2) {ncas ncas nk}
 set pins(M10) {vcp nk VSS}
 set pins(M9)  {vcp vcp VIN}
-set pins(MEP) {en_hb en_h VIN}
-set pins(MEN) {en_hb en_h VSS}
-set pins(MPE) {boost en_h VIN}
-set pins(MNE) {ea_out en_hb VSS}
+set pins(MPE) {boost en_p VIN}
+set pins(MNE) {ea_out en_n VSS}
 set pins(MCL) {ea_out ncas VSS}
 
 # Wiring and spacing in um
@@ -99,7 +95,7 @@ set ring_outer(n) 0.15
 set ring_outer(p) 0.77
 
 # Ports labelled at the block's edge
-set ports {VIN VSS en_h vref fb nbias boost ea_out}
+set ports {VIN VSS en_p en_n vref fb nbias boost ea_out}
 
 # Row builders
 proc units_of {device} {
@@ -154,14 +150,14 @@ if {[units_of M1] % 2 || [units_of M1] != [units_of M2]} {
 set group(mirror) [dict create type n body VSS rows [list \
     [dict create slots [concat dummy:M3 [interleaved {M3 M4 M5 M6}] dummy:M3] face north other VSS]]]
 set group(bias_n) [dict create type n body VSS rows [list \
-    [dict create slots [in_sequence {MEN MNE MN0 M10 MK1 MK2 M5C}] face north other VSS]]]
+    [dict create slots [in_sequence {MNE MN0 M10 MK1 MK2 M5C}] face north other VSS]]]
 set group(pair) [dict create type p body tail rows [list \
     [dict create slots [concat dummy:M1 [centroid_row M1 M2 0] dummy:M1] face south other {}] \
     [dict create slots [concat dummy:M1 [centroid_row M1 M2 1] dummy:M1] face north other {}]]]
 set group(mirror_p) [dict create type p body VIN rows [list \
     [dict create slots [in_sequence {M7C M7 M8 M8C}] face south other VIN]]]
 set group(bias_p) [dict create type p body VIN rows [list \
-    [dict create slots [in_sequence {MPE MEP MCL M9 MPK MPT MPB}] face south other VIN]]]
+    [dict create slots [in_sequence {MPE MCL M9 MPK MPT MPB}] face south other VIN]]]
 
 # Tiers of groups side by side, from VSS upward
 set tiers {{mirror} {bias_n pair} {mirror_p bias_p}}

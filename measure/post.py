@@ -179,15 +179,16 @@ def powerup_figures(folder, limit=0.1, vin_min=1.8, detect=50e-6, settle=100e-6,
                     read_delay=20e-6, read_span=10e-6):
     """Enables, VOUT and VIN current while VDDC is absent, and each wake-up's time and VOUT.
 
-    The enables are judged from detect after the span starts, where VIN is at
-    least vin_min, and printed apart over the whole span. VOUT counts from settle after it first falls through
+    The PMOS-side enables are judged by their gate drive, VIN less the higher
+    of the two, from detect after the span starts, where VIN is at least
+    vin_min. VOUT counts from settle after it first falls through
     limit, or from the start of the span if it is already below. The VIN
     current is averaged over the last window of the span's stretch at full VIN,
     after at least one window at full VIN. VOUT after a wake-up is averaged over
     read_span, read_delay after PGOOD rises."""
     table = waves.read_table(folder / "powerup.data")
     time, vddc, vin, vout = (np.asarray(table[name], float) for name in ("time", "v(vddc)", "v(vin)", "v(vout)"))
-    enables = np.maximum(table["en_bias_h"], table["en_loop_h"])
+    enables = np.maximum(table["en_bias_p"], table["en_loop_p"])
     current = -np.asarray(table["i(vin)"], float)
     figures = []
 
@@ -197,8 +198,7 @@ def powerup_figures(folder, limit=0.1, vin_min=1.8, detect=50e-6, settle=100e-6,
         supplied = span & (time >= start + detect) & (vin >= vin_min - 1e-6)
         if not supplied.any():
             raise MeasureError(f"VIN is never at {vin_min:g} V from {detect:g} s after VDDC is lost at {start:g} to {stop:g}")
-        figures.append(("en_h_max_v", enables[supplied].max()))
-        figures.append(("en_h_ramp_max_v", enables[span].max()))
+        figures.append(("en_p_gap_v", (vin - enables)[supplied].min()))
 
         begin = start
         if np.interp(start, time, vout) >= limit:

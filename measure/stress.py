@@ -223,18 +223,21 @@ def describe(stress):
 
 
 def figures(folder, table_name="stress.data", limit=3.3):
-    """max_vgs_v of a signoff run folder, with the worst device and every device over the limit on stderr."""
+    """max_vgs_v and max_vgs_source_v of a signoff run folder, with the worst devices and every device over the limit on stderr.
+
+    max_vgs_v takes either channel terminal as the source, max_vgs_source_v the physical source."""
     folder = Path(folder)
     found = devices(folder / "run.sp")
     table = waves.read_table(folder / table_name)
     results = gate_stress(found, table)
+    physical = gate_stress(found, table, physical=True)
     print(f"gate stress worst device: {describe(results[0])}", file=sys.stderr)
-    print(f"gate stress worst to the physical source: {describe(gate_stress(found, table, physical=True)[0])}", file=sys.stderr)
+    print(f"gate stress worst to the physical source: {describe(physical[0])}", file=sys.stderr)
     for stress in results[1:]:
         if stress.volts <= limit:
             break
         print(f"gate stress also over {limit:g} V: {describe(stress)}", file=sys.stderr)
-    return [("max_vgs_v", results[0].volts)]
+    return [("max_vgs_v", results[0].volts), ("max_vgs_source_v", physical[0].volts)]
 
 
 SAVE_MARKS = ("* Gate stress nodes, written by python3 -m measure.stress", "* End of gate stress nodes")

@@ -47,7 +47,7 @@ def model_core(parameters, folder):
     """ldo_core as one instance of the compiled Verilog-A module, linked into the run folder."""
     _link(OSDI, folder)
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    ports = "VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_h pg_raw nbias"
+    ports = "VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_b pg_raw nbias"
     return (f".control\npre_osdi {OSDI.name}\n.endc\n"
             f".model ldo_core_va ldo_core {values}\n"
             f".subckt ldo_core {ports}\nncore {ports} ldo_core_va\n.ends ldo_core\n")

@@ -8,10 +8,10 @@
 `define smax(a, b, d) (0.5 * ((a) + (b) + sqrt(((a) - (b)) * ((a) - (b)) + (d) * (d))))
 `define smin(a, b, d) (0.5 * ((a) + (b) - sqrt(((a) - (b)) * ((a) - (b)) + (d) * (d))))
 
-module ldo_core(VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_h, pg_raw, nbias);
+module ldo_core(VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b, pg_raw, nbias);
     inout VIN, VSS, VOUT, pg_raw, nbias;
-    input vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_h;
-    electrical VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_h, pg_raw, nbias;
+    input vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b;
+    electrical VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b, pg_raw, nbias;
 
     // States: bias, loop enable, tracked pass current (1 V per mA), power-good latch
     electrical bias, loop, track, good;

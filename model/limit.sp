@@ -11,11 +11,11 @@ venb enb_src 0 pwl(0 0 {t_bias_on} 0 {t_bias_on+5n} {vddc})
 renb enb_src enb 1k
 venl enl_src 0 pwl(0 0 {t_loop_on} 0 {t_loop_on+5n} {vddc})
 renl enl_src enl 1k
-xlsbias vddc vin 0 enb en_bias_h en_bias_p lshv
-xlsloop vddc vin 0 enl en_loop_h en_loop_p lshv
+xlsbias vddc vin 0 enb en_bias_b en_bias_p lshv
+xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 
 * Core into a short at 0.1 V, then VOUT raised to 1 V at about the wake-up rate
-xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_h pg_raw nbias ldo_core
+xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
 vforce vout 0 pwl(0 0.1 {t_raise} 0.1 {t_raise+30u} 1.0)
 
 * Read the reference current through a unit mirror on nbias

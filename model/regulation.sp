@@ -11,13 +11,13 @@ venb enb_src 0 pwl(0 0 {t_bias_on} 0 {t_bias_on+5n} {vddc})
 renb enb_src enb 1k
 venl enl_src 0 pwl(0 0 {t_loop_on} 0 {t_loop_on+5n} {vddc})
 renl enl_src enl 1k
-xlsbias vddc vin 0 enb en_bias_h en_bias_p lshv
-xlsloop vddc vin 0 enl en_loop_h en_loop_p lshv
+xlsbias vddc vin 0 enb en_bias_b en_bias_p lshv
+xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 
 * Core with ammeters on VIN and VOUT
 vmin vin vin_core 0
 vmout vout_core vout 0
-xdut vin_core 0 vout_core vref enb en_bias_p enl en_loop_p en_loop_h pg_raw nbias ldo_core
+xdut vin_core 0 vout_core vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
 
 * Load: 470 nF with 0.1 ohm ESR, 1 uA then 1 mA in 100 ns
 cload vout esr 470n

@@ -9,10 +9,10 @@
 xseq VDDC VSS CLK RST_N EN pg_raw en_bias en_loop PGOOD sequencer
 
 * Enables into the VIN domain
-xlsbias VDDC VIN VSS en_bias en_bias_h en_bias_p lshv
-xlsloop VDDC VIN VSS en_loop en_loop_h en_loop_p lshv
+xlsbias VDDC VIN VSS en_bias en_bias_b en_bias_p lshv
+xlsloop VDDC VIN VSS en_loop en_loop_b en_loop_p lshv
 
 * Regulator
-xcore VIN VSS VOUT VREF en_bias en_bias_p en_loop en_loop_p en_loop_h pg_raw nbias ldo_core
+xcore VIN VSS VOUT VREF en_bias en_bias_p en_loop en_loop_p en_loop_b pg_raw nbias ldo_core
 
 .ends carrierrail

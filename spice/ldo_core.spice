@@ -1,15 +1,15 @@
 * carrierrail analog core
 
-* en_bias and en_loop are the VDDC-level enables for NMOS switches, the _p
-* enables swing from near VIN minus four diode drops to VIN for PMOS switches,
-* and en_loop_h swings fully, because erramp's enable devices still need it.
-.subckt ldo_core VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_h pg_raw nbias
+* en_bias and en_loop are the VDDC-level enables for NMOS switches, en_loop_b
+* is the VDDC-level disable, and the _p enables swing from near VIN minus four
+* diode drops to VIN for PMOS switches, so no enable gate holds the full VIN.
+.subckt ldo_core VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_b pg_raw nbias
 
 * Reference and bias
 xbias VIN VSS en_bias en_bias_p nbias pbias ibias_pg ibias
 
 * Loop
-xamp VIN VSS en_loop_h vref fb nbias boost ea_out erramp
+xamp VIN VSS en_loop_p en_loop_b vref fb nbias boost ea_out erramp
 xbuf VIN VSS en_loop ea_out pgate VOUT nbias boost sdbuf_fb
 xpass VIN VOUT pgate en_loop_p passdev
 

@@ -324,7 +324,7 @@ def test_pgcomp_figures_read_the_table(tmp_path):
 
 # Power-up order figures
 
-def powerup_table(path, delays=(80e-6, 120e-6), bumps=("en_bias_h", "en_loop_h"), stuck=False, vddc_lost=400e-6):
+def powerup_table(path, delays=(80e-6, 120e-6), dips=("en_bias_p", "en_loop_p"), stuck=False, vddc_lost=400e-6):
     time = np.linspace(0, 1000e-6, 100001)
     vddc = np.interp(time, [0, 100e-6, 105e-6, vddc_lost, vddc_lost + 1e-6, 800e-6, 805e-6],
                      [0, 0, 1.2, 1.2, 0, 0, 1.2])
@@ -344,23 +344,23 @@ def powerup_table(path, delays=(80e-6, 120e-6), bumps=("en_bias_h", "en_loop_h")
     late = time > 850e-6
     vout[late] = np.interp(time[late], [850e-6, 900e-6, 945e-6, 946e-6], [0, 1.15, 1.15, 1.19])
 
-    # Enables: a bump on the VIN ramp, a smaller one at full VIN, one after VDDC is lost
-    first, second = (np.zeros_like(time) for _ in range(2))
-    enables = {bumps[0]: first, bumps[1]: second}
-    enables[bumps[0]][np.abs(time - 4e-6) < 0.5e-6] = 0.4
-    enables[bumps[1]][np.abs(time - 70e-6) < 0.5e-6] = 0.02
-    enables[bumps[0]][np.abs(time - 470e-6) < 0.5e-6] = 0.06
+    # PMOS-side enables: 2 V below VIN when off, at VIN when on
+    gaps = {name: np.full_like(time, 2.0) for name in dips}
 
-    # Enables that stay up for the detection time after VDDC is lost
-    enables[bumps[1]][(time > vddc_lost) & (time < vddc_lost + 40e-6)] = 3.3
-    enables["en_loop_h"] = np.maximum(enables["en_loop_h"], np.where(vddc > 0.6, vin, 0))
+    # Gate drive dips on the VIN ramp, twice at full VIN, and up to the detection time after VDDC is lost
+    gaps[dips[0]][np.abs(time - 4e-6) < 0.5e-6] = 0.1
+    gaps[dips[1]][np.abs(time - 70e-6) < 0.5e-6] = 1.5
+    gaps[dips[0]][np.abs(time - 470e-6) < 0.5e-6] = 1.2
+    gaps[dips[1]][(time > vddc_lost) & (time < vddc_lost + 40e-6)] = 0.0
+    gaps["en_loop_p"] = np.where(vddc > 0.6, 0.0, gaps["en_loop_p"])
+    enables = {name: np.maximum(vin - gap, 0.0) for name, gap in gaps.items()}
 
     # VIN current: high while settling, then the leakage of each span
     current = np.where(time < 60e-6, 1e-6, 50e-9)
     current = np.where(time > vddc_lost, np.where(time < 650e-6, 1e-6, 30e-9), current)
     write_table(path / "powerup.data", {"time": time, "v(en)": enable, "v(pgood)": pgood, "v(vout)": vout,
                                         "v(vddc)": vddc, "v(vin)": vin, "i(vin)": -current,
-                                        "en_bias_h": enables["en_bias_h"], "en_loop_h": enables["en_loop_h"]})
+                                        "en_bias_p": enables["en_bias_p"], "en_loop_p": enables["en_loop_p"]})
 
 
 def figure_lists(figures):
@@ -374,8 +374,7 @@ def figure_lists(figures):
 def test_powerup_figures_of_a_known_run(tmp_path, delays):
     powerup_table(tmp_path, delays)
     figures = figure_lists(post.powerup_figures(tmp_path))
-    assert figures["en_h_max_v"] == pytest.approx([0.02, 0.06])
-    assert figures["en_h_ramp_max_v"] == pytest.approx([0.4, 3.3])
+    assert figures["en_p_gap_v"] == pytest.approx([1.5, 1.2])
     assert figures["vout_off_v"] == pytest.approx([0.0, 0.03])
     assert figures["ivin_off_ua"] == pytest.approx([0.05, 0.03], rel=1e-3)
     assert figures["t_en_to_pgood_us"] == pytest.approx([1e6 * delay for delay in delays], abs=0.05)
@@ -385,7 +384,7 @@ def test_powerup_figures_of_a_known_run(tmp_path, delays):
 def test_powerup_enables_count_after_the_detection_time(tmp_path):
     powerup_table(tmp_path)
     figures = figure_lists(post.powerup_figures(tmp_path, detect=30e-6))
-    assert figures["en_h_max_v"] == pytest.approx([0.02, 3.3])
+    assert figures["en_p_gap_v"] == pytest.approx([1.5, 0.0])
 
 
 def test_powerup_reads_vout_after_pgood(tmp_path):
@@ -394,11 +393,11 @@ def test_powerup_reads_vout_after_pgood(tmp_path):
     assert figures["vout_v"] == pytest.approx([1.15, 1.19], abs=1e-3)
 
 
-@pytest.mark.parametrize("bumps", [("en_bias_h", "en_loop_h"), ("en_loop_h", "en_bias_h")])
-def test_powerup_takes_the_higher_enable_in_either_order(tmp_path, bumps):
-    powerup_table(tmp_path, bumps=bumps)
+@pytest.mark.parametrize("dips", [("en_bias_p", "en_loop_p"), ("en_loop_p", "en_bias_p")])
+def test_powerup_takes_the_higher_enable_in_either_order(tmp_path, dips):
+    powerup_table(tmp_path, dips=dips)
     figures = figure_lists(post.powerup_figures(tmp_path))
-    assert figures["en_h_max_v"] == pytest.approx([0.02, 0.06])
+    assert figures["en_p_gap_v"] == pytest.approx([1.5, 1.2])
 
 
 def test_powerup_fails_when_nothing_can_be_judged(tmp_path):

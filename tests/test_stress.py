@@ -174,8 +174,19 @@ def test_post_prints_the_figure_and_names_the_device(tmp_path, capsys):
     stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 0.2, "out": 1.0, "xdut.mid": 2.0})
     assert post.main(["shutdown", str(tmp_path)]) == 0
     output = capsys.readouterr()
-    assert output.out == "max_vgs_v = 2.8\n"
+    assert output.out == "max_vgs_v = 2.8\nmax_vgs_source_v = 2.8\n"
     assert "worst device: xdut.xi.xm1 " in output.err
+
+
+def test_post_gives_the_physical_source_apart(tmp_path, capsys):
+    print("an off PMOS with VIN from gate to drain, and 1.5 V on every gate to its physical source")
+    write_deck(tmp_path)
+    time = np.linspace(0, 1e-6, 11)
+    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 1.5, "out": 0.0, "xdut.mid": 3.0})
+    assert post.main(["shutdown", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    assert output.out.endswith("max_vgs_v = 3\nmax_vgs_source_v = 1.5\n")
+    assert "worst device: xdut.xmo " in output.err
 
 
 def test_post_fails_on_a_garbled_or_short_table(tmp_path, capsys):

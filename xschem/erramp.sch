@@ -6,28 +6,15 @@ S {}
 E {}
 C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=VIN}
 C {devices/iopin.sym} 40 680 0 1 {name=p1 lab=VSS}
-C {devices/ipin.sym} 40 160 0 0 {name=p2 lab=en_h}
-C {devices/ipin.sym} 1680 340 0 1 {name=p3 lab=vref}
-C {devices/ipin.sym} 1320 340 0 0 {name=p4 lab=fb}
-C {devices/ipin.sym} 440 580 0 0 {name=p5 lab=nbias}
-C {devices/iopin.sym} 440 380 0 0 {name=p6 lab=boost}
-C {devices/opin.sym} 2340 400 0 0 {name=p7 lab=ea_out}
+C {devices/ipin.sym} 40 100 0 0 {name=p2 lab=en_p}
+C {devices/ipin.sym} 1940 580 0 0 {name=p3 lab=en_n}
+C {devices/ipin.sym} 1680 340 0 1 {name=p4 lab=vref}
+C {devices/ipin.sym} 1320 340 0 0 {name=p5 lab=fb}
+C {devices/ipin.sym} 440 580 0 0 {name=p6 lab=nbias}
+C {devices/iopin.sym} 440 380 0 0 {name=p7 lab=boost}
+C {devices/opin.sym} 2340 400 0 0 {name=p8 lab=ea_out}
 T {Error amplifier} 40 -220 0 0 0.5 0.5 {}
-N 140 70 140 0 {}
-N 140 100 160 100 {}
-N 160 100 160 50 {}
-N 160 50 140 50 {}
-N 100 100 100 160 {}
-N 100 160 100 220 {}
-N 40 160 100 160 {}
-N 140 130 140 160 {}
-N 140 160 140 190 {}
-N 140 160 200 160 {}
-N 140 250 140 300 {}
-N 140 300 140 680 {}
-N 140 220 160 220 {}
-N 160 220 160 270 {}
-N 160 270 140 270 {}
+N 40 100 300 100 {}
 N 340 70 340 0 {}
 N 340 100 360 100 {}
 N 360 100 360 50 {}
@@ -187,9 +174,7 @@ N 2200 580 2220 580 {}
 N 2220 580 2220 520 {}
 N 40 0 2340 0 {}
 N 40 680 2340 680 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 120 100 0 0 {name=MEP l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 220 0 0 {name=MEN l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 100 0 0 {name=MPE l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 100 0 0 {name=MPE l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 100 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 580 0 0 {name=MN0 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 100 0 0 {name=MPK l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -209,10 +194,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1220 220 0 1 {name=M7C l=1u w=8u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 100 0 0 {name=M8 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 220 0 0 {name=M8C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 460 0 1 {name=M5C l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1960 580 0 0 {name=MNE l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 580 0 0 {name=MNE l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 580 2 1 {name=MCL l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 160 0 1 {name=l1 lab=en_hb}
-C {devices/lab_pin.sym} 300 100 0 0 {name=l2 lab=en_h}
 C {devices/lab_pin.sym} 800 300 0 1 {name=l3 lab=ncas}
 C {devices/lab_wire.sym} 740 500 0 0 {name=l4 lab=nk}
 C {devices/lab_pin.sym} 1000 300 0 1 {name=l5 lab=vcp}
@@ -227,13 +210,17 @@ C {devices/lab_wire.sym} 1260 280 0 0 {name=l13 lab=pm}
 C {devices/lab_pin.sym} 1240 220 0 1 {name=l14 lab=vcp}
 C {devices/lab_pin.sym} 1760 220 0 0 {name=l15 lab=vcp}
 C {devices/lab_pin.sym} 1240 460 0 1 {name=l16 lab=ncas}
-C {devices/lab_pin.sym} 1940 580 0 0 {name=l17 lab=en_hb}
 C {devices/lab_pin.sym} 2160 580 0 0 {name=l18 lab=ncas}
 C {devices/lab_pin.sym} 2220 520 0 1 {name=l19 lab=VIN}
-T {inverter, qualified
-length for 3.6 V gate} 40 320 0 0 0.2 0.2 {}
+T {en_p swings from VIN to at
+most 3.3 V below it, and en_n
+is VDDC-level, so no enable
+gate holds the full VIN} 40 320 0 0 0.2 0.2 {}
 T {ties the bias to VIN
-when disabled} 350 145 0 0 0.2 0.2 {}
+when disabled, 2 um to
+hold it with 1 V of gate
+drive at 1.8 V, -20 C,
+while ibias starts} 350 145 0 0 0.2 0.2 {}
 T {enable} 40 -110 0 0 0.3 0.3 {}
 T {bias diode, also takes
 the boost current} 550 145 0 0 0.2 0.2 {}
@@ -274,7 +261,8 @@ output, as M7} 1930 60 0 0 0.2 0.2 {}
 T {cascode, keeps
 VIN off ea_out} 1930 200 0 0 0.2 0.2 {}
 T {holds ea_out low
-when disabled} 2000 430 0 0 0.2 0.2 {}
+when disabled, 1 um
+for its VDDC-level gate} 2000 430 0 0 0.2 0.2 {}
 T {clamps ea_out a PMOS
 threshold above ncas,
 so MD and MB never

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} 40 0 0 1 {name=p0 lab=VDDC}
-C {devices/iopin.sym} 3570 0 0 0 {name=p1 lab=VIN}
-C {devices/iopin.sym} 3570 680 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 3000 0 0 0 {name=p1 lab=VIN}
+C {devices/iopin.sym} 3000 680 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 40 160 0 0 {name=p3 lab=in}
-C {devices/opin.sym} 3570 340 0 0 {name=p4 lab=out}
+C {devices/opin.sym} 280 160 0 0 {name=p4 lab=out_b}
 C {devices/opin.sym} 2940 150 0 0 {name=p5 lab=out_p}
 T {Static level shifter with VDDC hold} 40 -220 0 0 0.5 0.5 {}
 N 40 0 140 0 {}
@@ -22,7 +22,9 @@ N 100 160 100 220 {}
 N 40 160 100 160 {}
 N 140 130 140 160 {}
 N 140 160 140 190 {}
-N 140 160 200 160 {}
+N 140 160 280 160 {}
+N 240 160 240 190 {}
+N 240 250 240 680 {}
 N 140 250 140 270 {}
 N 140 270 140 680 {}
 N 140 220 160 220 {}
@@ -162,31 +164,11 @@ N 2840 190 2840 150 {}
 N 2840 250 2840 680 {}
 N 2760 100 2780 100 {}
 N 2780 100 2780 40 {}
-N 3170 70 3170 0 {}
-N 3190 0 3190 100 {}
-N 3190 100 3190 220 {}
-N 3170 100 3190 100 {}
-N 3170 220 3190 220 {}
-N 3170 130 3170 190 {}
-N 3170 250 3170 340 {}
-N 3170 340 3170 430 {}
-N 3170 490 3170 550 {}
-N 3170 610 3170 680 {}
-N 3170 460 3190 460 {}
-N 3170 580 3190 580 {}
-N 3190 460 3190 580 {}
-N 3190 580 3190 680 {}
-N 3170 340 3430 340 {}
-N 3430 340 3430 550 {}
-N 3430 610 3430 680 {}
-N 3430 580 3450 580 {}
-N 3450 580 3450 640 {}
-N 3450 640 3430 640 {}
-N 3430 340 3570 340 {}
-N 360 0 3570 0 {}
-N 40 680 3570 680 {}
+N 360 0 3000 0 {}
+N 40 680 3000 680 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 100 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 220 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 240 220 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 100 0 0 {name=M15 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 220 0 0 {name=M16 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 340 0 0 {name=M17 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -210,12 +192,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2200 100 0 1 {name=M33 l=2u w=0.5u ng=1 m=1 model
 C {sg13g2_pr/cap_cpara.sym} 2100 220 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2740 100 0 0 {name=M32 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2840 220 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 100 0 0 {name=M34 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3150 220 0 0 {name=M35 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3150 460 0 0 {name=M36 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3150 580 0 0 {name=M37 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3410 580 0 0 {name=M38 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 160 0 1 {name=l1 lab=in_b}
 C {devices/lab_wire.sym} 580 170 0 0 {name=l2 lab=v1}
 C {devices/lab_wire.sym} 580 290 0 0 {name=l3 lab=v2}
 C {devices/lab_pin.sym} 680 410 0 1 {name=l4 lab=v3}
@@ -228,7 +204,7 @@ C {devices/lab_pin.sym} 1680 420 0 1 {name=l11 lab=hold}
 C {devices/lab_pin.sym} 2500 260 0 1 {name=l12 lab=vlo}
 C {devices/lab_wire.sym} 2400 400 0 0 {name=l13 lab=r_b}
 C {devices/lab_pin.sym} 2360 580 0 0 {name=l14 lab=in}
-C {devices/lab_pin.sym} 2640 580 0 1 {name=l15 lab=in_b}
+C {devices/lab_pin.sym} 2640 580 0 1 {name=l15 lab=out_b}
 C {devices/lab_wire.sym} 2680 500 0 0 {name=l16 lab=r}
 C {devices/lab_pin.sym} 2800 580 0 1 {name=l17 lab=hold}
 C {devices/lab_pin.sym} 2220 100 0 1 {name=l18 lab=v3}
@@ -236,14 +212,10 @@ C {devices/lab_pin.sym} 2160 40 0 0 {name=l19 lab=VSS}
 C {devices/lab_wire.sym} 2300 150 0 0 {name=l20 lab=q_b}
 C {devices/lab_pin.sym} 2720 100 0 0 {name=l21 lab=v3}
 C {devices/lab_pin.sym} 2780 40 0 1 {name=l22 lab=VSS}
-C {devices/lab_wire.sym} 3170 160 0 0 {name=l23 lab=o1}
-C {devices/lab_wire.sym} 3170 520 0 0 {name=l24 lab=o2}
-C {devices/lab_pin.sym} 3130 100 0 0 {name=l25 lab=q_b}
-C {devices/lab_pin.sym} 3130 220 0 0 {name=l26 lab=vlo}
-C {devices/lab_pin.sym} 3130 460 0 0 {name=l27 lab=VDDC}
-C {devices/lab_pin.sym} 3130 580 0 0 {name=l28 lab=in_b}
-C {devices/lab_pin.sym} 3390 580 0 0 {name=l29 lab=hold}
-T {LV inverter on VDDC} 60 270 0 0 0.2 0.2 {}
+T {LV inverter on VDDC, its output
+out_b is the VDDC-level disable} 60 270 0 0 0.2 0.2 {}
+T {out_b route
+to erramp} 260 230 0 0 0.2 0.2 {}
 T {diode in its own well, so no
 body effect stretches the stack} 670 75 0 0 0.2 0.2 {}
 T {diode} 670 195 0 0 0.2 0.2 {}
@@ -291,16 +263,3 @@ below v3 when the cascode leaks} 2860 30 0 0 0.2 0.2 {}
 T {latch node} 2080 190 0 1 0.2 0.2 {}
 T {out_p route} 2940 190 0 0 0.2 0.2 {}
 T {PMOS-side output, low level clamped near VIN minus four diodes} 2200 -110 0 0 0.3 0.3 {}
-T {wide, because its gate stops a
-threshold above VSS at low VIN;
-qualified l} 3260 75 0 0 0.2 0.2 {}
-T {cascode on vlo, passes VIN and
-stops the pull-down at its drain,
-qualified l} 3260 195 0 0 0.2 0.2 {}
-T {cascode on VDDC, holds M37's
-drain below VDDC, qualified l} 3260 435 0 0 0.2 0.2 {}
-T {Vgs at most VDDC,
-so short} 3190 630 0 0 0.2 0.2 {}
-T {holds out low without VDDC,
-qualified l} 3520 625 0 0 0.2 0.2 {}
-T {Full-swing output for erramp, every gate within a clamp} 3000 -110 0 0 0.3 0.3 {}

@@ -17,7 +17,7 @@ Its pass gate is driven by a strong-drive buffer. A replica of one pass-device u
                                            └───────────┘            │
  VDDC: EN, RST_N, CLK ──► wake_seq (SystemVerilog) ◄── and2 (en_bias) ◄┘
                             │ en_bias, en_loop          └──► PGOOD
-                            └──► lshv ×2 ──► en_bias_h, en_loop_h (VIN domain)
+                            └──► lshv ×2 ──► en_bias_p, en_loop_p (VIN side), en_loop_b
 ```
 
 ## Pins
@@ -122,12 +122,12 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | Cell | Supply | Function |
 |---|---|---|
 | ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
-| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; 200 nA base bias plus the boost; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias and held low when disabled |
+| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; 200 nA base bias plus the boost; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its reference through a 200 kohm rppd filter; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
-| lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives a PMOS-side output and, through a cascoded stage, the full-swing output for erramp |
+| lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives the PMOS-side output, and its VDDC-level input inverter gives the complement (en_loop_b for erramp) |
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. `spice/ldo_core.spice` and `spice/carrierrail.spice` are the levels above, and `spice/sequencer.spice` brings the sequencer into ngspice as an Icarus co-simulation, with the kit's standard cells at transistor level on its EN, RST_N and outputs and on the gated pg_raw. The benches in `benches/` are plain ngspice decks, and `measure/` takes the phase margin, wake-up time, load-step, power-good and gate-stress figures from what they write. The plan's review and the later design failures are in `doc/design_review.rst` and `doc/design_notes.md`.
 
@@ -205,14 +205,13 @@ The model's limit run and the climit bench agree once the climit bench reads its
 
 | Figure | Taken over | Row | Limit |
 |---|---|---|---|
-| en_h_max_v | highest en_bias_h or en_loop_h from 50 us after VDDC falls below 5% of its level, while VIN is at least 1.8 V | powerup_enables_low | at most 0.1 V |
-| en_h_ramp_max_v | the same, at any VIN | none | |
+| en_p_gap_v | least gate drive that en_bias_p and en_loop_p give their PMOS switches (VIN less the higher of the two) from 50 us after VDDC falls below 5% of its level, while VIN is at least 1.8 V | powerup_enables_low | at least 0.9 V |
 | vout_off_v | highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | powerup_vout_off | at most 0.1 V |
 | ivin_off_ua | VIN current while VDDC is absent, last 20 us at full VIN | powerup_vin_current | at most 0.5 uA |
 | t_en_to_pgood_us | EN to PGOOD, both wake-ups | powerup_wake_time | at most 200 us |
 | vout_v | VOUT from 20 us to 30 us after PGOOD, both wake-ups | powerup_regulates | 1.164 V to 1.236 V |
 
-The enables are judged from 1.8 V of VIN, the lowest supply of the specification, because lshv's hold devices have no headroom on the first volt of a VIN ramp, where both outputs follow about half of VIN (0.42 V at most, at ss_cold). They are also judged only from 50 us after VDDC is lost. The hold node is pulled up by a few nA, and at ss_cold the enables stay high for 36 us to 38 us after VDDC falls (hand runs), while the regulator goes on as if VDDC were there.
+The enables are judged on the PMOS side, because lshv's only VIN-domain output is en_*_p, which stands at VIN when enabled and a few diode drops below it when not. The switches that it drives (ibias M6 and M11, erramp XMPE, passdev XMSP) need 0.71 V of gate drive for 100 nA in 1 um by 0.5 um at ss, -20 C, so the row asks for 0.9 V. The enables are judged from 1.8 V of VIN, the lowest supply of the specification, because lshv's hold devices have no headroom on the first volt of a VIN ramp. They are also judged only from 50 us after VDDC is lost. The hold node is pulled up by a few nA, and at ss_cold the enables stay high for 36 us to 38 us after VDDC falls (hand runs), while the regulator goes on as if VDDC were there.
 
 The figures below come from `signoff sim signoff/carrierrail.toml powerup shutdown --corner tt,ss_cold,ff_hot` at commit d696d09, on the extracted erramp and sdbuf_fb with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
 

@@ -21,7 +21,7 @@ Every figure in this datasheet comes from a simulation with the kit's models. No
                                            └───────────┘            │
  VDDC: EN, RST_N, CLK ──► wake_seq (SystemVerilog) ◄── and2 (en_bias) ◄┘
                             │ en_bias, en_loop          └──► PGOOD
-                            └──► lshv ×2 ──► en_bias_h, en_loop_h (VIN domain)
+                            └──► lshv ×2 ──► en_bias_p, en_loop_p (VIN side), en_loop_b
 ```
 
 ## Pins

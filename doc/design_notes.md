@@ -88,9 +88,9 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **PMOS switches held all of VIN in shutdown.** ibias M6 and M11 and passdev MSP had their sources at VIN and their gates on the full-swing enable. lshv now drives out_p from a latch whose pull-downs reach it through PMOS cascodes on vlo, which sits four diode drops below VIN, or at VSS at low VIN. The NMOS switches of ibias and sdbuf_fb take the VDDC-level enables, which the sequencer drives and which are low without VDDC. This alone left the figure at ff_hot unchanged, because the full-swing latch that erramp's enable needed was still there.
 
-**The full-swing latch held all of VIN.** Its PMOS held VIN from gate to source in steady state, and its set node dipped 0.47 V below VSS through M6's gate capacitance as set_b fell (4.07 V at ff_hot). The full-swing output for erramp is now built from the clamped latch: a PMOS whose gate is q_b, a PMOS cascode on vlo, an NMOS cascode on VDDC above the in_b pull-down, and the hold pull-down. The unclamped latch is gone, and no device of lshv holds more than 3.3 V to its physical source.
+**The full-swing latch held all of VIN.** Its PMOS held VIN from gate to source in steady state, and its set node dipped 0.47 V below VSS through M6's gate capacitance as set_b fell (4.07 V at ff_hot). The full-swing output for erramp is now built from the clamped latch: a PMOS whose gate is q_b, a PMOS cascode on vlo, an NMOS cascode on VDDC above the in_b pull-down, and the hold pull-down. The unclamped latch is gone, and no device of lshv holds more than 3.3 V to its physical source. That output stage went too, once erramp took en_loop_p and en_loop_b (below).
 
-**lshv is slow at ss_cold.** At VIN 1.8 V the cascodes stop q_b and out_p about a threshold above VSS, so the PMOS they drive see only 1 V of gate drive. out_p takes 30 us to rise and en_loop_h 6 us, which leaves the wake-up time at ss_cold at 121.5 us. The output PMOS is 6 um wide for that reason. Wider latch loads stall the latch at ss_cold, because the pull-downs reach them through cascodes that weaken near VSS.
+**lshv is slow at ss_cold.** At VIN 1.8 V the cascodes stop q_b and out_p about a threshold above VSS, so the PMOS they drive see only 1 V of gate drive. out_p takes 30 us to rise and en_loop_h 6 us, which leaves the wake-up time at ss_cold at 121.5 us. The full-swing output PMOS was 6 um wide for that reason, until that stage went. Wider latch loads stall the latch at ss_cold, because the pull-downs reach them through cascodes that weaken near VSS.
 
 **The vlo stack took all of VIN.** With the four PMOS diodes in one well, the body effect of the lower ones left vlo near 0 V at tt and 3.5 V on the cascode gates at ff_hot. Each diode has its body on its own source, and vlo sits at 0.84 V at tt and 1.47 V at ff_hot.
 
@@ -100,9 +100,15 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **ibias did not start at ss_cold on the VDDC-level enable.** M14's source was nbias, which sits at 0.45 V while the injection runs, so 1.08 V on its gate left it nearly off and Iref stayed at 0.04 nA. The injection now sinks to VSS, where M14 has all of VDDC. The nbias pull-down and its enable inverter (M7 to M9) are gone, because nbias falls through M1 once M6 has cut the reference.
 
-**What still holds more than 3.3 V.** To the physical source, only erramp's enable devices (XMEP, XMPE, XMEN, XMNE): 3.70 V at ff_hot, where en_loop_h dips 0.1 V below VSS as it rises, and 3.39 V at tt. They come inside once erramp takes the PMOS-side enable on XMEP and XMPE and a VDDC-level one for the pull-down of ea_out, after which lshv's full-swing output can go. Counting the drain, off devices with VIN from gate to drain also stay over 3.3 V at ff_hot: the bias mirrors, ibias M11 while kick is low, lshv's input and hold pull-downs, MP before VOUT rises, and MD and MB in current limit. Those need a cascode in every branch.
+**erramp's enable devices held all of VIN.** XMEP, XMEN, XMPE and XMNE took the full-swing en_loop_h, 3.70 V to their physical source at ff_hot, where en_loop_h dipped 0.1 V below VSS as it rose, and 3.39 V at tt. XMPE, which ties erramp's bias to VIN when disabled, now takes en_loop_p, and XMNE, which holds ea_out low, takes en_loop_b, the VDDC-level complement of en_loop from lshv's own input inverter. The inverter XMEP and XMEN is gone, and so is lshv's full-swing output stage (M34 to M38), which nothing else used. In the wake and shutdown runs the largest voltage from a gate to its physical source is now 3.14 V at ff_hot, on ibias XM13 as the kick capacitor lifts its gate while ibias starts (hand runs of `signoff sim` at the three corners on the extracted core). Without VDDC, en_loop_b is low and XMNE is off, so ea_out is then held by nothing. The amplifier is unbiased then and pgate is tied to VIN, so VOUT and the VIN current stay as they were (power-up rows).
+
+**ea_out rose to 1.7 V as ibias started at ss_cold.** On en_loop_p, the 0.3 um XMPE has only about 1 V of gate drive at VIN 1.8 V, because en_loop_p stops a threshold above vlo. When en_bias rose, nbias overshot to 1.18 V and XMN0 pulled boost down to 0.62 V, the PMOS mirrors woke with pm floating, and ea_out rose to 1.70 V for 150 ns against the 0.3 um XMNE on 1.08 V of gate drive (wake run at ss_cold). The loop was still disabled, so pgate stayed at VIN, but the glitch read as ea_out leaving its rail 98 us before VOUT reached 1.14 V. XMPE is now 2 um and XMNE 1 um. boost then dips only to 1.37 V, ea_out stays at 0 V until en_loop rises, and ea_leaves_rail reads -10.7 us at ss_cold as before.
+
+**What still holds more than 3.3 V.** Counting the drain as a source, off devices with VIN from gate to drain stay over 3.3 V at ff_hot (3.64 V in both runs): lshv's hold and input pull-downs XM29 to XM31, ibias XM11 while kick is low and its mirrors, MP before VOUT rises, and MD and MB in current limit. Those need a cascode in every branch, and MP cannot be cascoded at its area, so the rows gate_stress_wake and gate_stress_shutdown stay out of reach. The rows gate_source_wake and gate_source_shutdown hold the kit's rule, to the physical source.
 
 ## Benches
+
+**The wake run stopped at tt as EN rose on a clock edge.** The re-wake's EN edge started at 265 us, exactly on a CLK rising edge, and ngspice stopped at 265.005 us with "timestep too small" at node vddc#branch once erramp's enables had changed. Moved by 100 ns, the same run went through. Every EN edge of the wake bench now comes 10 ns after a CLK rising edge, where the synchroniser's delay is longest.
 
 **The highest PGOOD after a fall read 9% of VDDC on the old cell.** The first sample after the 10% crossing was still on the falling edge. The measurement now starts where that edge ends.
 
