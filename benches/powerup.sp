@@ -16,8 +16,11 @@
 
 * Supplies
 vin vin 0 pwl(0 0 20u {vdd} {vin_off} {vdd} {vin_off+20u} 0 {vin_up3} 0 {vin_up3+20u} {vdd})
-vddc vddc 0 pwl(0 0 {vddc_up1} 0 {vddc_up1+5u} {vddc} {vddc_lost} {vddc} {vddc_lost+1u} 0
+vddc vddc_src 0 pwl(0 0 {vddc_up1} 0 {vddc_up1+5u} {vddc} {vddc_lost} {vddc} {vddc_lost+1u} 0
 + {vddc_up3} 0 {vddc_up3+5u} {vddc})
+* VDDC reaches its pin through 1 ohm of route. Driven straight from an ideal
+* source, co-simulated runs stopped with "timestep too small" at vddc#branch.
+rvddc vddc_src vddc 1
 vref vref_src 0 0.6
 rref vref_src vref 10k
 

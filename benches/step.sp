@@ -8,7 +8,10 @@
 
 * Supplies: VIN ramps from 0 V, VDDC is up first
 vin vin 0 pwl(0 0 20u {vdd})
-vddc vddc 0 {vddc}
+vddc vddc_src 0 {vddc}
+* VDDC reaches its pin through 1 ohm of route. Driven straight from an ideal
+* source, co-simulated runs stopped with "timestep too small" at vddc#branch.
+rvddc vddc_src vddc 1
 vref vref_src 0 0.6
 rref vref_src vref 10k
 

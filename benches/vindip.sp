@@ -9,7 +9,10 @@
 
 * Supplies: VIN ramps from 0 V, then falls to 0.6 V in 1 us with EN high
 vin vin 0 pwl(0 0 20u {vdd} {tdip} {vdd} {tdip+1u} 0.6)
-vddc vddc 0 {vddc}
+vddc vddc_src 0 {vddc}
+* VDDC reaches its pin through 1 ohm of route. Driven straight from an ideal
+* source, co-simulated runs stopped with "timestep too small" at vddc#branch.
+rvddc vddc_src vddc 1
 vref vref_src 0 0.6
 rref vref_src vref 10k
 

@@ -5,15 +5,14 @@
 .include ../spice/carrierrail.spice
 
 .param vdd=3.3 vddc=1.2 iload=1m
-
-* EN edges come 10 ns after a CLK rising edge. An EN edge on the clock edge
-* itself stopped the run with "timestep too small" at tt as the synchroniser
-* saw both in one instant, and it hides nothing: the sync delay is then longest.
-.param ten1=25.01u ten0=235.01u ten2=265.01u
+.param ten1=25u ten0=235u ten2=265u
 
 * Supplies: VIN ramps from 0 V, VDDC is up first
 vin vin 0 pwl(0 0 20u {vdd})
-vddc vddc 0 {vddc}
+vddc vddc_src 0 {vddc}
+* VDDC reaches its pin through 1 ohm of route. Driven straight from an ideal
+* source, co-simulated runs stopped with "timestep too small" at vddc#branch.
+rvddc vddc_src vddc 1
 vref vref_src 0 0.6
 rref vref_src vref 10k
 

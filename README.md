@@ -233,6 +233,6 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. The review case on gate stress (erramp's enables from the clamped and VDDC-level signals, cascodes against gate-to-drain stress) is not built.
+`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area.
 
 The datasheet is doc/datasheet.md.

@@ -108,7 +108,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 ## Benches
 
-**The wake run stopped at tt as EN rose on a clock edge.** The re-wake's EN edge started at 265 us, exactly on a CLK rising edge, and ngspice stopped at 265.005 us with "timestep too small" at node vddc#branch once erramp's enables had changed. Moved by 100 ns, the same run went through. Every EN edge of the wake bench now comes 10 ns after a CLK rising edge, where the synchroniser's delay is longest.
+**Co-simulated runs stopped at vddc#branch.** After erramp's enables changed, the wake run at tt stopped with "timestep too small" at 265.005 us, as EN and CLK rose together, and the overload run at ss_cold at 115.255 us, on a CLK falling edge where no other node moved (clean-clone CI at commit dcbaa9e and a hand rerun of each deck). Both named the branch current of the ideal VDDC source that drove the pin. The same decks ran through with that source 1 ohm away from the pin, and also with any of several unrelated small changes (an EN edge 100 ns later, 4 ns clock edges, 0.1 ns bridge delays, abstol of 10 pA), so these stops come from where the time steps happen to fall, not from the circuit. Every bench that co-simulates the sequencer now feeds VDDC through 1 ohm, the order of its route's resistance.
 
 **The highest PGOOD after a fall read 9% of VDDC on the old cell.** The first sample after the 10% crossing was still on the falling edge. The measurement now starts where that edge ends.
 

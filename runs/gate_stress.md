@@ -10,5 +10,6 @@ Rows `gate_stress_wake` and `gate_stress_shutdown`: the largest |V(gate) - V(cha
 | 3: a clamped PMOS-side enable for ibias and passdev, VDDC-level enables for ibias M14 and sdbuf_fb MEN | 3.75, lshv M5 | 2.07 | 4.07, lshv M5 |
 | 4: lshv's full-swing output from the clamped latch through a cascoded stage | 3.39, erramp MEP | 1.86 | 3.70, erramp MEP |
 | 5: lshv's vlo sink as one 300 um device | 3.39 / 3.39, erramp MEP | 1.86 / 1.86 | 3.70 / 3.69, erramp MEP |
+| 6: erramp on en_loop_p and en_loop_b, lshv's full-swing stage removed (extracted core, clean-clone CI at dcbaa9e) | 3.34 / 3.34, sdbuf_fb MD | 1.86 / 1.85 | 3.64 / 3.64, lshv XM31 |
 
-The first figure came from nodes between series devices with no capacitance of their own, which the model's charge partition drove far past the rails. After step 5 only erramp's enable devices (MEP, MPE, MEN, MNE) exceed 3.3 V to their physical source, because they still take the full-swing en_loop_h. Moving MEP and MPE to en_loop_p and driving MNE from a VDDC-level disable would clear them, after which lshv's full-swing output can go. Off devices with VIN between gate and drain (bias mirrors, MP before VOUT rises, MD and MB in current limit) still count under the row's definition, so the figure cannot fall below about 3.6 V at ff_hot until every such branch is cascoded.
+The first figure came from nodes between series devices with no capacitance of their own, which the model's charge partition drove far past the rails. Steps 1 to 5 were run on the schematic, before erramp and sdbuf_fb were drawn. After step 6 no device holds more than 3.3 V to its physical source (3.13 V at ff_hot on ibias XM13, 3.05 V at tt, runs/gate_stress_step_6.md). Off devices with VIN between gate and drain (bias mirrors, lshv's pull-downs, MP before VOUT rises, MD and MB in current limit) still count under these rows' definition, so the figure cannot fall below about 3.6 V at ff_hot until every such branch is cascoded, and MP cannot be at its area.
