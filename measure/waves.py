@@ -12,7 +12,8 @@ class MeasureError(Exception):
 def read_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    A name that appears twice in a row is a complex vector (real, then imaginary part)."""
+    A name that appears twice in a row is a complex vector (real, then imaginary part).
+    Rows whose scale repeats the row before keep only the last of them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
@@ -26,6 +27,16 @@ def read_table(path):
         raise MeasureError(f"{path}: unreadable number ({error})") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise MeasureError(f"{path}: rows do not match the header {names}")
+
+    # Keep the last of repeated scale values
+    # Where ngspice cuts its step far below a femtosecond at a breakpoint, the
+    # printed times of successive points can be equal.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: the scale {names[0]} does not rise")
+    data = data[np.append(step > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two distinct points of {names[0]}")
     table, column = {names[0]: data[:, 0]}, 1
     while column < len(names):
         name = names[column]
@@ -35,8 +46,6 @@ def read_table(path):
         else:
             table[name] = data[:, column]
             column += 1
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the scale {names[0]} does not rise")
     return table
 
 

@@ -71,6 +71,20 @@ def test_missing_or_garbled_table_fails(tmp_path):
         waves.read_table(tmp_path / "short.data")
 
 
+def test_table_keeps_the_last_of_repeated_times(tmp_path):
+    print("three points printed at one time, then a time that falls back")
+    (tmp_path / "t.data").write_text("time v(a)\n0 1\n1e-6 2\n1e-6 3\n1e-6 4\n2e-6 5\n")
+    table = waves.read_table(tmp_path / "t.data")
+    assert list(table["time"]) == [0, 1e-6, 2e-6]
+    assert list(table["v(a)"]) == [1, 4, 5]
+    (tmp_path / "back.data").write_text("time v(a)\n0 1\n2e-6 2\n1e-6 3\n")
+    with pytest.raises(MeasureError, match="does not rise"):
+        waves.read_table(tmp_path / "back.data")
+    (tmp_path / "flat.data").write_text("time v(a)\n1e-6 1\n1e-6 2\n1e-6 3\n")
+    with pytest.raises(MeasureError, match="distinct"):
+        waves.read_table(tmp_path / "flat.data")
+
+
 # Loop gain and phase margin
 
 def two_pole(frequency, gain, first, second):

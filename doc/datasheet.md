@@ -155,7 +155,7 @@ erramp and sdbuf_fb are drawn by the Magic scripts in layout/, signed off alone 
 
 | Block | Area |
 |---|---|
-| erramp | 5295 um2 |
+| erramp | 4837 um2 |
 | sdbuf_fb | 10366 um2 |
 
 ![erramp layout](erramp_layout.png)
@@ -167,7 +167,7 @@ The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow
 ## Not met, and not run
 
 - VOUT's sigma over mismatch at 1 mA is 8.4 mV at tt in the CI run at commit 881b726 (8.7 mV at ss_cold and 8.1 mV at ff_hot in the earlier run of runs/corner_mismatch.md) against the project's 6 mV target (runs/vout_sigma.md). Every sample of that CI run still falls inside 1.164 V to 1.236 V, the lowest at 1.1697 V (tt, sample 7).
-- The largest HV gate-source voltage reaches 3.7 V at 3.6 V of VIN against the kit's 3.3 V, on erramp's enable devices and on off devices with VIN between gate and drain (runs/gate_stress.md).
+- No HV gate holds more than 3.3 V to its physical source, the kit's rule (3.13 V at most, at ff_hot). Counted from gate to drain, off devices with VIN between gate and drain reach 3.64 V at 3.6 V of VIN, and the project's rows that count the drain stay unmet (runs/gate_stress.md).
 - No noise analysis, no trim, no ESD, no layout of the top level and no post-layout resistance (the extraction is capacitance only) were run.
 - The curves were drawn at tt only, not at the other corners or over mismatch.
 - Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm, and VREF sources other than 0.6 V through 10 kohm were not run.
