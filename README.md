@@ -42,54 +42,56 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit 881b726, 1294 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the three rows of signoff/pending open (spec 39 of 42 items, 1090 s; faults 3 of 3, 161 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
+Run: `bash .ci/run` on a clean clone at commit 5fbe15b, 2390 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the three rows of signoff/pending open (spec 41 of 44 items, 2096 s; faults 3 of 3, 217 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1969 | V | tt | 1.1969 | 1.1969 | met on the schematic |
 | Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1958 | V | ss_cold | 1.1958 | 1.197 | met on the schematic |
 | VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1957 | V | ff_hot vdd=1.8 | 1.1957 | 1.2018 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1697 | V | tt sample 7 | 1.1697 | 1.2158 | met on the schematic |
-| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.559 | uA | tt | 2.559 | 2.559 | met on the schematic |
-| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.559 | uA | tt | 2.559 | 2.559 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.074297 | uA | ff_hot | 0.005154 | 0.074297 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 49.314 | deg | ff_hot | 49.314 | 86.253 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1815 | V | tt sample 1 | 1.1815 | 1.216 | met on the schematic |
+| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.5585 | uA | tt | 2.5585 | 2.5585 | met on the schematic |
+| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.5585 | uA | tt | 2.5585 | 2.5585 | met on the schematic (stretch) |
+| VIN supply current with EN low | at most 0.5 | 0.073318 | uA | ff_hot | 0.0047163 | 0.073318 | met on the schematic |
+| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 49.505 | deg | ff_hot | 49.505 | 86.275 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 8.4019 | mV | ff_hot | 6.6324 | 8.4019 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 8.3509 | mV | ff_hot | 6.5906 | 8.3509 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 113.5 | us | ss_cold | 70.003 | 113.5 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 113.5 | us | ss_cold | 70.004 | 113.5 | met on the schematic |
 | Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.197 | V | ff_hot | 1.1958 | 1.197 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 56.202 | dB | ff_hot | 56.202 | 57.837 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2196 | % | tt | 1.2196 | 1.2196 | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 56.534 | dB | ff_hot | 56.534 | 58.212 | met on the schematic (stretch) |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.218 | % | tt | 1.218 | 1.218 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.298 | ns | tt | 0.298 | 0.298 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
-| Highest en_bias_h or en_loop_h from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at most 0.1 | 1.605e-06 | V | ss_cold | 1.4423e-08 | 1.605e-06 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019369 | V | ff_hot | 9.632e-07 | 0.0019369 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.040837 | uA | ff_hot | 0.004939 | 0.040837 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 121 | us | ss_cold | 70.003 | 121 | met on the schematic |
+| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.97757 | V | ff_hot | 0.97757 | 1.9684 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019202 | V | tt | 9.7625e-07 | 0.0019202 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.069862 | uA | ff_hot | 0.0045045 | 0.069862 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 122.5 | us | ss_cold | 70.003 | 122.5 | met on the schematic |
 | VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1949 | V | ss_cold | 1.1949 | 1.197 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.5453 | us | ff_hot | 2.103 | 2.5453 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 7.1685e-05 |  | ss_cold | 4.4687e-05 | 7.1685e-05 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.9328 | us | ss_cold | -10.809 | -1.9328 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.5437 | us | ff_hot | 2.1023 | 2.5437 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 7.3734e-05 |  | ss_cold | 4.5694e-05 | 7.3734e-05 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.7651 | us | ss_cold | -10.2 | -1.7651 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -5.7816 | us | tt | -10.643 | -5.7816 | met on the schematic |
-| VOUT drift in the 100 us before the load step | at most 0.1 | 0.045918 | mV | ff_hot | 0.043429 | 0.045918 | met on the schematic |
+| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -5.7882 | us | tt | -10.654 | -5.7882 | met on the schematic |
+| VOUT drift in the 100 us before the load step | at most 0.1 | 0.049562 | mV | ss_cold | 0.043429 | 0.049562 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1367 | V | ff_hot | 1.1367 | 1.1375 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0792 | V | ff_hot | 1.0792 | 1.0801 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1341 | V | tt sample 1 | 1.1341 | 1.1418 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0841 | V | tt sample 12 | 1.0764 | 1.0841 | met on the schematic |
 | Edges of pg_raw over a slow VOUT ramp through both thresholds and back | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Edges of pg_raw over the slow ramp, mismatch samples | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0084384 | V | tt, sigma of 30 samples | 0.0084384 | 0.0084384 | missed on the schematic |
+| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0082765 | V | tt, sigma of 30 samples | 0.0082765 | 0.0082765 | missed on the schematic |
 | Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6519 | mA | ss_cold | 8.6519 | 18.101 | met on the schematic |
-| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.906 | mA | tt sample 6 | 11.906 | 15.065 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.7093 | V | ff_hot | 1.8538 | 3.7093 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6929 | V | ff_hot | 1.8527 | 3.6929 | missed on the schematic |
+| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 12.303 | mA | tt sample 3 | 12.303 | 15.779 | met on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6428 | V | ff_hot | 1.8547 | 3.6428 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6428 | V | ff_hot | 1.8546 | 3.6428 | missed on the schematic |
+| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1353 | V | ff_hot | 1.8547 | 3.1353 | met on the schematic |
+| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1349 | V | ff_hot | 1.8546 | 3.1349 | met on the schematic |
 | Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6451 | mA | ss_cold | 8.6451 | 18.128 | met on the schematic |
-| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.4939 | uA | tt | 2.4939 | 2.4939 | met on the schematic |
+| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.4937 | uA | tt | 2.4937 | 2.4937 | met on the schematic |
 
 <!-- end of results table -->
 
@@ -213,26 +215,30 @@ The model's limit run and the climit bench agree once the climit bench reads its
 
 The enables are judged on the PMOS side, because lshv's only VIN-domain output is en_*_p, which stands at VIN when enabled and a few diode drops below it when not. The switches that it drives (ibias M6 and M11, erramp XMPE, passdev XMSP) need 0.71 V of gate drive for 100 nA in 1 um by 0.5 um at ss, -20 C, so the row asks for 0.9 V. The enables are judged from 1.8 V of VIN, the lowest supply of the specification, because lshv's hold devices have no headroom on the first volt of a VIN ramp. They are also judged only from 50 us after VDDC is lost. The hold node is pulled up by a few nA, and at ss_cold the enables stay high for 36 us to 38 us after VDDC falls (hand runs), while the regulator goes on as if VDDC were there.
 
-The figures below come from `signoff sim signoff/carrierrail.toml powerup shutdown --corner tt,ss_cold,ff_hot` at commit d696d09, on the extracted erramp and sdbuf_fb with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
+The figures below come from the clean-clone CI run at commit 5fbe15b, on the extracted erramp and sdbuf_fb with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| en_h_max_v, uV | 0.79, 0.014 | 1.6, 0.79 | 0.98, 0.073 |
-| vout_off_v, mV | 0.002, 1.92 | 0.001, 1.89 | 0.002, 1.89 |
-| ivin_off_ua | 0.013, 0.012 | 0.005, 0.005 | 0.041, 0.040 |
-| t_en_to_pgood_us | 86.5, 89.5 | 120.5, 127.5 | 73.5, 79.5 |
-| vout_v, V | 1.1969, 1.1969 | 1.1950, 1.1950 | 1.1970, 1.1970 |
+| en_p_gap_v, V | 1.93, 1.20 | 0.99, 1.07 | 1.97, 0.98 |
+| vout_off_v, mV | 0.002, 1.92 | 0.001, 1.88 | 0.002, 1.88 |
+| ivin_off_ua | 0.013, 0.011 | 0.005, 0.005 | 0.046, 0.070 |
+| t_en_to_pgood_us | 82.0, 86.0 | 113.5, 122.5 | 70.0, 76.5 |
+| vout_v, V | 1.1969, 1.1969 | 1.1950, 1.1949 | 1.1970, 1.1970 |
+
+The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans.
 
 The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes on one core, above the 90 s budget for a whole-circuit transient. Each clock edge costs the simulator about 23 time points.
 
 ## Runs outside CI
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are runs/crossings.md and runs/corner_mismatch.md, each naming the commit that made it. Every crossing and every sample converged. At the crossings every row held except the two gate-stress rows at 3.6 V (3.78 V at ss, -20 C), and over mismatch at ss_cold and ff_hot VOUT stayed inside its window while its sigma (8.1 mV to 8.7 mV) missed the 6 mV target, and EN to PGOOD ran from 104.5 us to 145.0 us at ss_cold.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are runs/crossings.md and runs/corner_mismatch.md, each naming the commit that made it. Every crossing and every sample converged. At the crossings every row held except the two gate-stress rows at 3.6 V (3.78 V at ss, -20 C), and over mismatch at ss_cold and ff_hot VOUT stayed inside its window while its sigma (8.1 mV to 8.7 mV) missed the 6 mV target, and EN to PGOOD ran from 104.5 us to 145.0 us at ss_cold. Both records were made before MT grew to 110 units and before erramp's enables were reworked, and neither has been run again since.
 
 `make curves` runs the wake, step, loop, psrr, overload and climit benches and the regulation bench of `curves/carrierrail.toml` at tt into `build/curves`, and `doc/curves.py` then draws the datasheet curves `doc/curve_*.png` from their tables. The regulation bench holds the core at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, then sweeps VIN from 1.8 V to 3.6 V at 1 mA and back at 1 uA. Each plot names its run folder, its corner and whether erramp and sdbuf_fb were extracted. The script stops with an error when a table or a printed figure is missing.
 
 ## Not done yet
 
 `signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area.
+
+CI took 2390 s in the run named under Results, over the 30 minutes aimed at. The same benches took 1294 s on an earlier machine of this kind, and the iq bench alone took 52 s on this machine before erramp's enables changed and 51 s after, so the time is the machine's. The summed run time of the spec phase is about 15,300 s by the file times of its run folders, and the whole-circuit transients take 320 s to 560 s each with eight runs at once.
 
 The datasheet is doc/datasheet.md.

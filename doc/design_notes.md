@@ -100,7 +100,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **ibias did not start at ss_cold on the VDDC-level enable.** M14's source was nbias, which sits at 0.45 V while the injection runs, so 1.08 V on its gate left it nearly off and Iref stayed at 0.04 nA. The injection now sinks to VSS, where M14 has all of VDDC. The nbias pull-down and its enable inverter (M7 to M9) are gone, because nbias falls through M1 once M6 has cut the reference.
 
-**erramp's enable devices held all of VIN.** XMEP, XMEN, XMPE and XMNE took the full-swing en_loop_h, 3.70 V to their physical source at ff_hot, where en_loop_h dipped 0.1 V below VSS as it rose, and 3.39 V at tt. XMPE, which ties erramp's bias to VIN when disabled, now takes en_loop_p, and XMNE, which holds ea_out low, takes en_loop_b, the VDDC-level complement of en_loop from lshv's own input inverter. The inverter XMEP and XMEN is gone, and so is lshv's full-swing output stage (M34 to M38), which nothing else used. In the wake and shutdown runs the largest voltage from a gate to its physical source is now 3.14 V at ff_hot, on ibias XM13 as the kick capacitor lifts its gate while ibias starts (hand runs of `signoff sim` at the three corners on the extracted core). Without VDDC, en_loop_b is low and XMNE is off, so ea_out is then held by nothing. The amplifier is unbiased then and pgate is tied to VIN, so VOUT and the VIN current stay as they were (power-up rows).
+**erramp's enable devices held all of VIN.** XMEP, XMEN, XMPE and XMNE took the full-swing en_loop_h, 3.70 V to their physical source at ff_hot, where en_loop_h dipped 0.1 V below VSS as it rose, and 3.39 V at tt. XMPE, which ties erramp's bias to VIN when disabled, now takes en_loop_p, and XMNE, which holds ea_out low, takes en_loop_b, the VDDC-level complement of en_loop from lshv's own input inverter. The inverter XMEP and XMEN is gone, and so is lshv's full-swing output stage (M34 to M38), which nothing else used. In the wake and shutdown runs the largest voltage from a gate to its physical source is now 3.14 V at ff_hot, on ibias XM13 as the kick capacitor lifts its gate while ibias starts, and 3.05 V at tt (clean-clone CI at commit 5fbe15b, erramp and sdbuf_fb extracted). Without VDDC, en_loop_b is low and XMNE is off, so ea_out is then held by nothing. The amplifier is unbiased then and pgate is tied to VIN, so VOUT and the VIN current stay as they were (power-up rows). With en_bias_h and en_loop_h gone, the power-up row `powerup_enables_low` reads the gate drive that en_bias_p and en_loop_p give their PMOS switches, at least 0.9 V, in place of the full-swing enables' level. It is least, 0.98 V, at ff_hot as VIN is removed without VDDC (clean-clone CI at commit 5fbe15b).
 
 **ea_out rose to 1.7 V as ibias started at ss_cold.** On en_loop_p, the 0.3 um XMPE has only about 1 V of gate drive at VIN 1.8 V, because en_loop_p stops a threshold above vlo. When en_bias rose, nbias overshot to 1.18 V and XMN0 pulled boost down to 0.62 V, the PMOS mirrors woke with pm floating, and ea_out rose to 1.70 V for 150 ns against the 0.3 um XMNE on 1.08 V of gate drive (wake run at ss_cold). The loop was still disabled, so pgate stayed at VIN, but the glitch read as ea_out leaving its rail 98 us before VOUT reached 1.14 V. XMPE is now 2 um and XMNE 1 um. boost then dips only to 1.37 V, ea_out stays at 0 V until en_loop rises, and ea_leaves_rail reads -10.7 us at ss_cold as before.
 
