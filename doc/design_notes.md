@@ -108,7 +108,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 ## Benches
 
-**Co-simulated runs stopped at vddc#branch.** After erramp's enables changed, the wake run at tt stopped with "timestep too small" at 265.005 us, as EN and CLK rose together, and the overload run at ss_cold at 115.255 us, on a CLK falling edge where no other node moved (clean-clone CI at commit dcbaa9e and a hand rerun of each deck). Both named the branch current of the ideal VDDC source that drove the pin. The same decks ran through with that source 1 ohm away from the pin, and also with any of several unrelated small changes (an EN edge 100 ns later, 4 ns clock edges, 0.1 ns bridge delays, abstol of 10 pA), so these stops come from where the time steps happen to fall, not from the circuit. Every bench that co-simulates the sequencer now feeds VDDC through 1 ohm, the order of its route's resistance.
+**Co-simulated runs stopped at vddc#branch.** After erramp's enables changed, the wake run at tt stopped with "timestep too small" at 265.005 us, as EN and CLK rose together (a hand run of `signoff sim`), and the overload run at ss_cold at 115.255 us, on a CLK falling edge where no other node moved (clean-clone CI at commit dcbaa9e). A rerun of each deck stopped at the same point, and both named the branch current of the ideal VDDC source that drove the pin. Both decks ran through with that source 1 ohm away from the pin. The wake deck also ran through with its EN edge 100 ns later, and the overload deck with 4 ns clock edges, with 0.1 ns bridge delays or with an abstol of 10 pA, so these stops come from where the time steps happen to fall, not from the circuit. Every bench that co-simulates the sequencer now feeds VDDC through 1 ohm, the order of its route's resistance.
 
 **The model bench read its own wake-up table as garbled.** In the clean-clone CI at commit 8616724 the transistor wake-up of the model bench at ff_hot ran to PGOOD, but three successive points at 16.255 us, where ngspice cut its step below a femtosecond at a clock edge, were printed with one time, and the table reader refused a scale that does not rise. The reader now keeps the last of a run of equal times and still refuses a time that falls back.
 
