@@ -239,6 +239,6 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 `signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area.
 
-CI took 2390 s in the run named under Results, over the 30 minutes aimed at. The same benches took 1294 s on an earlier machine of this kind, and the iq bench alone took 52 s on this machine before erramp's enables changed and 51 s after, so the time is the machine's. The summed run time of the spec phase is about 15,300 s by the file times of its run folders, and the whole-circuit transients take 320 s to 560 s each with eight runs at once.
+CI took 2390 s in the run named under Results, over the 30 minutes aimed at, and 2258 s at commit 2ae368d, which changed only documents and gave the same values. The same benches took 1294 s on an earlier machine of this kind, and the iq bench alone took 52 s on this machine before erramp's enables changed and 51 s after, so the time is the machine's. On a machine with 2 cores the same run would take about four times as long, past the 2 hours after which a submission does not land. The summed run time of the spec phase is about 15,300 s by the file times of its run folders, and the whole-circuit transients take 320 s to 560 s each with eight runs at once.
 
 The datasheet is doc/datasheet.md.
