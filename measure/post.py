@@ -14,18 +14,25 @@ from .waves import MeasureError
 
 
 def loop_figures(folder):
-    """Phase margin and unity-gain frequency of each load, from loop1.data, loop2.data and so on."""
-    tables = sorted(folder.glob("loop*.data"), key=lambda path: int(re.sub(r"\D", "", path.stem) or 0))
-    if not tables:
-        raise MeasureError(f"{folder}: no loop*.data table")
+    """Phase margin and unity-gain frequency of each load, from loop1-v.data and loop1-i.data, loop2-v.data and
+    so on: the voltage run's two sides of the series source and the current run's current through it."""
+    voltage_runs = sorted(folder.glob("loop*-v.data"), key=lambda path: int(re.sub(r"\D", "", path.stem) or 0))
+    if not voltage_runs:
+        raise MeasureError(f"{folder}: no loop*-v.data table")
     figures = []
-    for path in tables:
-        table = waves.read_table(path)
-        gain = loop.loop_gain(table["v(xv.fbx)"], table["v(xv.fby)"], table["v.xi.vz#branch"])
+    for voltage_path in voltage_runs:
+        current_path = voltage_path.with_name(voltage_path.name.replace("-v.data", "-i.data"))
+        if not current_path.exists():
+            raise MeasureError(f"{folder}: {voltage_path.name} has no current run {current_path.name}")
+        voltages, currents = waves.read_table(voltage_path), waves.read_table(current_path)
+        if len(voltages["frequency"]) != len(currents["frequency"]) or \
+                not np.allclose(voltages["frequency"], currents["frequency"], rtol=1e-9):
+            raise MeasureError(f"{voltage_path.name} and {current_path.name} do not share their frequencies")
+        gain = loop.loop_gain(voltages["v(fbx)"], voltages["v(fby)"], currents["vz#branch"])
         try:
-            margin, unity = loop.phase_margin(table["frequency"], gain)
+            margin, unity = loop.phase_margin(voltages["frequency"], gain)
         except MeasureError as error:
-            raise MeasureError(f"{path.name}: {error}") from None
+            raise MeasureError(f"{voltage_path.name}: {error}") from None
         figures += [("pm_deg", margin), ("ugf_khz", unity / 1e3)]
     return figures
 

@@ -130,23 +130,52 @@ def test_double_injection_in_ngspice(tmp_path):
     deck = (tmp_path / "loop.sp")
     deck.write_text((__import__("pathlib").Path(__file__).parent / "cases" / "tian_known_loop.sp").read_text())
     subprocess.run(["ngspice", "-b", "loop.sp"], cwd=tmp_path, check=True, capture_output=True)
-    table = waves.read_table(tmp_path / "loop.data")
-    gain = loop.loop_gain(table["v(xv1.fbx)"], table["v(xv1.fby)"], table["v.xi1.vz#branch"])
-    assert gain[0].real == pytest.approx(31.25, rel=1e-3)
+    # Amplifier gain 100, then 200, into 5 kohm of a 16 kohm path: T = 31.25, then 62.5
+    for run, want in ((1, 31.25), (2, 62.5)):
+        voltages = waves.read_table(tmp_path / f"loop{run}-v.data")
+        currents = waves.read_table(tmp_path / f"loop{run}-i.data")
+        gain = loop.loop_gain(voltages["v(fbx)"], voltages["v(fby)"], currents["vz#branch"])
+        assert gain[0].real == pytest.approx(want, rel=1e-3)
+
+
+def write_loop_run(folder, run, frequency, gain):
+    write_table(folder / f"loop{run}-v.data", {"frequency": frequency, "v(fbx)": -gain, "v(fby)": np.ones_like(gain)})
+    write_table(folder / f"loop{run}-i.data", {"frequency": frequency, "vz#branch": -np.full_like(gain, 1e-15)})
 
 
 def test_loop_figures_read_every_load(tmp_path):
     frequency = np.logspace(-2, 8, 201)
     for load, second in ((1, 1e5), (2, 2e4), (10, 3e5)):
-        gain = two_pole(frequency, 1000, 10.0, second)
-        write_table(tmp_path / f"loop{load}.data", {"frequency": frequency, "v(xv.fbx)": -gain,
-                                                    "v(xv.fby)": np.ones_like(gain), "v.xi.vz#branch": -np.full_like(gain, 1e-15)})
+        write_loop_run(tmp_path, load, frequency, two_pole(frequency, 1000, 10.0, second))
     margins = [value for name, value in post.loop_figures(tmp_path) if name == "pm_deg"]
     assert margins == [pytest.approx(expected_margin(1000, 10.0, second)[0], abs=0.5) for second in (1e5, 2e4, 3e5)]
 
 
 def test_loop_figures_fail_without_tables(tmp_path):
     with pytest.raises(MeasureError):
+        post.loop_figures(tmp_path)
+
+
+def test_loop_figures_fail_without_the_current_run(tmp_path):
+    frequency = np.logspace(-2, 8, 201)
+    write_loop_run(tmp_path, 1, frequency, two_pole(frequency, 1000, 10.0, 1e5))
+    (tmp_path / "loop1-i.data").unlink()
+    with pytest.raises(MeasureError):
+        post.loop_figures(tmp_path)
+
+
+def test_loop_figures_fail_when_the_two_runs_differ_in_frequency(tmp_path):
+    frequency = np.logspace(-2, 8, 201)
+    write_loop_run(tmp_path, 1, frequency, two_pole(frequency, 1000, 10.0, 1e5))
+    write_table(tmp_path / "loop1-i.data", {"frequency": frequency * 2, "vz#branch": -np.full(201, 1e-15 + 0j)})
+    with pytest.raises(MeasureError):
+        post.loop_figures(tmp_path)
+
+
+def test_loop_figures_fail_on_a_loop_negative_at_dc(tmp_path):
+    frequency = np.logspace(-2, 8, 201)
+    write_loop_run(tmp_path, 1, frequency, -two_pole(frequency, 1000, 10.0, 1e5))
+    with pytest.raises(MeasureError, match="not positive"):
         post.loop_figures(tmp_path)
 
 

@@ -1,0 +1,78 @@
+* carrierrail loop gain with the smallest and largest output capacitor
+
+.include ../build/kit_tt.inc
+.include cells.inc
+
+.param vdd=3.3 vddc=1.2
+
+* Supplies and reference
+vin vin 0 {vdd}
+vddc vddc 0 {vddc}
+vref vref_src 0 0.6
+
+* One copy of the loop, broken at fb between the divider and the amplifier. The
+* voltage injection (vz) and the current injection (iz) run in two AC analyses in
+* turn on this one copy: under mismatch every device instance draws its own
+* offset, so two copies would sit at two operating points and the loop gain
+* combined from them would not be the loop's. alter changes only the AC
+* magnitudes, with no reset between the two analyses, so both see the same
+* devices and the same operating point. The load folds back below 50 mV so that
+* the operating point has no solution with VOUT below 0 V.
+rref vref_src vref 10k
+xbias vin 0 vin vin nbias pbias ibias_pg ibias
+xpgload ibias_pg ibias_pg 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+xamp vin 0 vin 0 vref fby nbias boost ea_out erramp
+xbuf vin 0 vin ea_out pgate vout nbias boost sdbuf_fb
+xpass vin vout pgate vin passdev
+xdiv vout 0 fbx pg_hi pg_lo divider
+vz fby fbx dc 0 ac 1
+iz 0 fbx dc 0 ac 0
+cload vout esr 330n
+resr esr 0 0.1
+vload iset 0 dc 1u
+bload vout 0 i=v(iset)*min(1, max(v(vout), 0)/0.05)
+
+* Each operating point comes from a transient with the supplies ramped over
+* 20 us: Newton's method alone can land on a state that a VIN ramp never reaches,
+* and it does at 1 mA. ngspice takes the transient's last state as the operating
+* point without refining it, so the span must settle the loop: 2 ms at 1 uA, and
+* 200 us from 10 uA up with 470 nF, where both give the same margin to 0.01
+* degree; the spans here scale with the capacitor. The load and the capacitor
+* change by alter, with no reset, so every analysis sees the same devices. Runs 1
+* to 5 take 330 nF and runs 6 to 10 take 2.2 uF, each with 0.1 ohm of ESR.
+* For load N, loopN-v.data holds the voltage run's two sides of vz and
+* loopN-i.data the current run's current through vz.
+.control
+set wr_singlescale
+set wr_vecnames
+let n = 0
+foreach cap 330n 2.2u
+foreach load 1u 10u 100u 300u 1m
+  let n = n + 1
+  alter cload capacitance = $cap
+  alter vload dc = $load
+  if $cap = 330n
+    if $load = 1u
+      optran 0 0 0 2u 2m 20u
+    else
+      optran 0 0 0 2u 200u 20u
+    end
+  else
+    if $load = 1u
+      optran 0 0 0 2u 10m 20u
+    else
+      optran 0 0 0 2u 1m 20u
+    end
+  end
+  alter vz acmag = 1
+  alter iz acmag = 0
+  ac dec 20 0.01 100meg
+  wrdata loop{$&n}-v.data v(fbx) v(fby)
+  alter vz acmag = 0
+  alter iz acmag = 1
+  ac dec 20 0.01 100meg
+  wrdata loop{$&n}-i.data vz#branch
+end
+end
+.endc
+.end
