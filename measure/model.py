@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from . import waves
+from . import loop, waves
 from .waves import MeasureError
 
 
@@ -13,6 +13,16 @@ def _column(table, name):
         return np.asarray(table[name], float)
     except KeyError:
         raise MeasureError(f"no column {name} in the table") from None
+
+
+def _phasor(table, name):
+    try:
+        value = np.asarray(table[name])
+    except KeyError:
+        raise MeasureError(f"no column {name} in the table") from None
+    if not np.iscomplexobj(value):
+        raise MeasureError(f"column {name} holds no imaginary part, so it is not from an AC run")
+    return value
 
 
 def _deficit(time, value, start, stop, final):
@@ -109,6 +119,16 @@ def power_good(table, top, bottom, fast):
     if not delay > 0:
         raise MeasureError(f"pg_raw rose {-delay:g} s before VOUT reached {v_rise:g} V")
     return {"v_rise": v_rise, "v_fall": v_fall, "pg_delay": delay, "t_pg": delay / math.log(2)}
+
+
+def unity_gain(voltages, currents):
+    """Unity-gain frequency and phase margin of the loop from the voltage run and the current run of one load."""
+    frequency = _column(voltages, "frequency")
+    if not np.array_equal(frequency, _column(currents, "frequency")):
+        raise MeasureError("the voltage run and the current run do not share their frequencies")
+    gain = loop.loop_gain(_phasor(voltages, "v(fbx)"), _phasor(voltages, "v(fby)"), _phasor(currents, "vz#branch"))
+    margin, unity = loop.phase_margin(frequency, gain)
+    return {"ugf": unity, "pm": margin}
 
 
 def wake_time(table):

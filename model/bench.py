@@ -16,13 +16,18 @@ SEQUENCER = ROOT / "build" / "wake_seq.vvp"
 VREF = 0.6
 RATIO = 2.0
 
+# Heavy load of model/loop.sp, at which ugf_heavy is taken
+I_HEAVY = 1e-3
+
 # Timing of each deck, in seconds
 TIMES = {
     "regulation": {"t_bias_on": 25e-6, "t_loop_on": 41e-6, "t_step": 250e-6, "t_stop": 330e-6},
     "limit": {"t_bias_on": 25e-6, "t_loop_on": 41e-6, "t_raise": 70e-6, "t_stop": 110e-6},
     "pg": {"t_up": 100e-6, "t_top": 700e-6, "t_down": 750e-6, "t_bottom": 1350e-6, "t_fast": 1400e-6, "t_stop": 1450e-6},
     "wake": {"t_enable": 25e-6, "t_stop": 200e-6},
+    "loop": {},
 }
+LOADS = ("light", "heavy")
 
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
                     r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
@@ -72,8 +77,8 @@ def top_level(folder):
     return sequencer + "\n" + re.sub(r"(?im)^\.include\s.*$", "", macro)
 
 
-def simulate(name, core, places, top=False, run=None):
-    """Write a deck of one body from model/ around the given core, run it, and read its table."""
+def simulate(name, core, places, top=False, run=None, tables=None):
+    """Write a deck of one body from model/ around the given core, run it, and read its table, or the named tables."""
     run = run or name
     body = (ROOT / "model" / f"{name}.sp").read_text().split("\n", 1)
     times = "\n".join(f".param {key}={value:.6g}" for key, value in TIMES[name].items())
@@ -88,7 +93,9 @@ def simulate(name, core, places, top=False, run=None):
     if done.returncode or (failed := FAILED.search(text)):
         reason = f"exit code {done.returncode}" if done.returncode else failed.group(0).strip()
         raise BenchError(f"{run} failed ({reason}); see {log_path}")
-    return waves.read_table(places["dir"] / f"{run}.data")
+    if tables is None:
+        return waves.read_table(places["dir"] / f"{run}.data")
+    return {table: waves.read_table(places["dir"] / f"{table}.data") for table in tables}
 
 
 def main():
@@ -106,12 +113,15 @@ def main():
                               timing["t_bias_on"], timing["t_loop_on"], timing["t_raise"], timing["t_stop"])
         timing = TIMES["pg"]
         power_good = extract.power_good(simulate("pg", "", places), timing["t_top"], timing["t_bottom"], timing["t_fast"])
+        tables = simulate("loop", "", places, tables=[f"loop-{load}-{run}" for load in LOADS for run in "vi"])
+        loop = {load: extract.unity_gain(tables[f"loop-{load}-v"], tables[f"loop-{load}-i"]) for load in LOADS}
 
         # Build the model from them
         parameters = {"ratio": RATIO, "offset": regulation["offset"], "gm_dc": regulation["gm_dc"],
                       "ilim": limit["ilim"], "ilim_slope": limit["ilim_slope"], "t_loop": limit["t_loop"],
                       "t_bias": limit["t_bias"], "iq": regulation["iq"], "k_gnd": regulation["k_gnd"],
-                      "v_rise": power_good["v_rise"], "v_fall": power_good["v_fall"], "t_pg": power_good["t_pg"]}
+                      "v_rise": power_good["v_rise"], "v_fall": power_good["v_fall"], "t_pg": power_good["t_pg"],
+                      "ugf_light": loop["light"]["ugf"], "ugf_heavy": loop["heavy"]["ugf"], "i_heavy": I_HEAVY}
         say("parameters " + " ".join(f"{name}={value:.4g}" for name, value in parameters.items()))
 
         # Wake the model and the transistors in one testbench
@@ -130,6 +140,8 @@ def main():
         ("loop_delay_us", 1e6 * limit["t_loop"]), ("bias_settling_us", 1e6 * limit["bias_settling"]),
         ("pg_rise_v", power_good["v_rise"]), ("pg_fall_v", power_good["v_fall"]),
         ("pg_delay_us", 1e6 * power_good["pg_delay"]),
+        ("ugf_light_khz", loop["light"]["ugf"] / 1e3), ("pm_light_deg", loop["light"]["pm"]),
+        ("ugf_heavy_khz", loop["heavy"]["ugf"] / 1e3), ("pm_heavy_deg", loop["heavy"]["pm"]),
         ("t_wake_model_us", 1e6 * model_time), ("t_wake_transistor_us", 1e6 * transistor_time),
         ("wake_error_pct", error)]
     for name, value in figures:

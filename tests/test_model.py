@@ -165,6 +165,99 @@ def test_tables_from_files(tmp_path):
         waves.read_table(tmp_path / "bad.data")
 
 
+# Unity-gain frequency from double injection
+
+def injection_runs(frequency, gain=3200.0, first=10.0, second=1e6):
+    """Voltage and current runs on an amplifier of two poles behind 11 kohm, into 10 kohm at fbx and 10 kohm at fby."""
+    amplifier = gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+    source, lower, return_load = 11e3, 10e3, 10e3
+    total = (amplifier + 1) / source + 1 / lower + 1 / return_load
+    runs = []
+    for voltage, current in ((1.0, 0.0), (0.0, 1.0)):
+        fby = (voltage * (1 / source + 1 / lower) + current) / total
+        runs.append({"frequency": frequency, "v(fbx)": fby - voltage, "v(fby)": fby, "vz#branch": -fby / return_load})
+    voltages = {name: runs[0][name] for name in ("frequency", "v(fbx)", "v(fby)")}
+    currents = {name: runs[1][name] for name in ("frequency", "vz#branch")}
+    shunt = lower * return_load / (lower + return_load)
+    return voltages, currents, amplifier * shunt / (source + shunt)
+
+
+def expected_unity(frequency, loop_gain):
+    fine = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]), 200001)
+    magnitude = np.interp(np.log10(fine), np.log10(frequency), np.abs(loop_gain))
+    return fine[np.argmin(np.abs(magnitude - 1))]
+
+
+def write_ac_table(path, columns):
+    names, values = [], []
+    for name, column in columns.items():
+        if np.iscomplexobj(column):
+            names += [name, name]
+            values += [column.real, column.imag]
+        else:
+            names.append(name)
+            values.append(column)
+    rows = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.array(values).T]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("gain", [3200.0, 32000.0])
+def test_unity_gain_known_answer(gain):
+    frequency = np.logspace(1, 7, 61)
+    exact = np.logspace(1, 7, 60001)
+    voltages, currents, _ = injection_runs(frequency, gain)
+    _, _, loop_gain = injection_runs(exact, gain)
+    found = model.unity_gain(voltages, currents)
+
+    # Unity gain near gain times 10 Hz over 3.2, with the second pole far above it
+    assert found["ugf"] == pytest.approx(expected_unity(exact, loop_gain), rel=0.02)
+    assert found["ugf"] == pytest.approx(gain * 10 / 3.2, rel=0.05)
+    unity = found["ugf"]
+    want_margin = 180 - np.degrees(np.arctan(unity / 10) + np.arctan(unity / 1e6))
+    assert found["pm"] == pytest.approx(want_margin, abs=1)
+
+
+def test_unity_gain_refuses_positive_feedback():
+    voltages, currents, _ = injection_runs(np.logspace(1, 7, 61), gain=-3200.0)
+    with pytest.raises(MeasureError):
+        model.unity_gain(voltages, currents)
+
+
+def test_unity_gain_needs_both_runs_on_one_scale():
+    frequency = np.logspace(1, 7, 61)
+    voltages, currents, _ = injection_runs(frequency)
+    with pytest.raises(MeasureError):
+        model.unity_gain(voltages, {"frequency": frequency})
+    with pytest.raises(MeasureError):
+        model.unity_gain(voltages, {"frequency": frequency * 1.01, "vz#branch": currents["vz#branch"]})
+    with pytest.raises(MeasureError):
+        model.unity_gain({**voltages, "v(fby)": voltages["v(fby)"].real}, currents)
+
+
+def test_unity_gain_from_files(tmp_path):
+    frequency = np.logspace(1, 7, 61)
+    voltages, currents, _ = injection_runs(frequency)
+    write_ac_table(tmp_path / "loop-light-v.data", voltages)
+    write_ac_table(tmp_path / "loop-light-i.data", currents)
+    found = model.unity_gain(waves.read_table(tmp_path / "loop-light-v.data"), waves.read_table(tmp_path / "loop-light-i.data"))
+    assert found["ugf"] == pytest.approx(10e3, rel=0.05)
+
+    # Cut the current run short
+    lines = (tmp_path / "loop-light-i.data").read_text().splitlines()
+    (tmp_path / "loop-light-i.data").write_text("\n".join(lines[:2]) + "\n")
+    with pytest.raises(MeasureError):
+        model.unity_gain(waves.read_table(tmp_path / "loop-light-v.data"), waves.read_table(tmp_path / "loop-light-i.data"))
+    with pytest.raises(MeasureError):
+        waves.read_table(tmp_path / "loop-heavy-v.data")
+
+
+def test_loop_deck_writes_the_tables_the_bench_reads():
+    deck = (ROOT / "model" / "loop.sp").read_text()
+    for load in bench.LOADS:
+        assert f"wrdata loop-{load}-v.data v(fbx) v(fby)" in deck
+        assert f"wrdata loop-{load}-i.data vz#branch" in deck
+
+
 # Bench and compiled model
 
 def test_bench_fails_outside_signoff(monkeypatch, capsys):
