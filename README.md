@@ -97,7 +97,7 @@ Run: `bash .ci/run` on a clean clone at commit 5fbe15b, 2390 s on 8 cores; `sign
 
 Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order and the model's parameters.
 
-In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench about 3 minutes per corner. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
+In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench 4 to 5 minutes per corner. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
 
 ## Build and test
 
@@ -175,15 +175,26 @@ A planted logic fault, `tests/faults/seq_hold_no_restart.patch`, keeps the pg_ra
 - The ground current is `iq` plus `k_gnd` times the pass current, and the divider draws VOUT over 2.4 Mohm.
 - pg_raw is a latch state that chooses its own threshold (`v_rise` while low, `v_fall` while high) and follows with the time constant `t_pg`. It is held low without bias and below 0.9 V.
 
-The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at each corner. It simulates three short block runs on the transistor core, at that corner, takes the model's parameters from them (`measure/model.py`), and then runs the model and the transistors in one wake-up testbench (VIN ramp, VDDC, EN, 2 MHz CLK, the sequencer in Icarus, 1 mA load, 470 nF with 0.1 ohm).
+The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at each corner. It simulates four short block runs on the transistor core, at that corner, takes the model's parameters from them (`measure/model.py`), and then runs the model and the transistors in one wake-up testbench (VIN ramp, VDDC, EN, 2 MHz CLK, the sequencer in Icarus, 1 mA load, 470 nF with 0.1 ohm).
 
 | Block run | Circuit | Parameters |
 |---|---|---|
 | regulation | core and level shifters, 1 uA until 250 us, then 1 mA | `offset` and `gm_dc` from VOUT at both loads, `iq` and `k_gnd` from VIN current less VOUT current |
 | limit | core and level shifters, VOUT held at 0.1 V, then raised to 1 V over 30 us | `ilim` and `ilim_slope`, `t_loop` as the charge-equivalent delay after en_loop, `t_bias` from the reference current settling within 10% after en_bias |
 | pg | ibias, divider and pgcomp with the sequencer's AND gate, VOUT ramped at 0.1 V/ms up and down, then at 23 mV/us | `v_rise`, `v_fall`, `t_pg` from the delay on the fast ramp |
+| loop | core broken at fb, enables at their enabled levels, 1 uA and then 1 mA, 470 nF with 0.1 ohm, AC from 10 Hz to 10 MHz at 10 points a decade | `ugf_light` at 1 uA and `ugf_heavy` at 1 mA (`i_heavy`), by double injection |
 
-The unity-gain frequencies are not extracted. They keep the values of the first cut's double-injection run (1 kHz at 1 uA, 138 kHz at 1 mA), which bear on load steps but hardly on the wake-up.
+The loop run (`model/loop.sp`) injects the voltage and the current in two AC runs in turn on one copy of the loop, because under mismatch two copies would sit at two operating points, and combines them with `measure/loop.py`. Every operating point comes from a 1 ms `optran` with the supplies ramped over 20 us. ngspice takes the end of that transient as the operating point, so a shorter one leaves the output capacitor charging at 1 uA and raises the light-load figure (doc/design_notes.md). The Verilog-A defaults (1 kHz and 138 kHz) are never used by the bench. Note that the model's line through `ugf_light` at zero load reaches `ugf_light` plus 0.1% of the span at 1 uA, about 8% above the figure measured there at tt. The unity-gain frequencies bear on load steps and on the end of the wake-up, and the wake-up figures moved by less than 0.01 us when they were first taken from the loop run.
+
+| Figure, extracted core, `signoff sim signoff/carrierrail.toml model --corner C` at 24cfcca | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| unity-gain frequency at 1 uA, kHz | 1.295 | 1.466 | 1.031 |
+| phase margin at 1 uA, deg | 84.6 | 85.5 | 86.2 |
+| unity-gain frequency at 1 mA, kHz | 103.7 | 105.4 | 88.9 |
+| phase margin at 1 mA, deg | 76.2 | 80.9 | 71.4 |
+| EN to PGOOD, model and transistors, us | 83.0, 82.0 | 116.0, 113.5 | 71.0, 70.0 |
+| wake_error_pct | 1.22 | 2.20 | 1.43 |
+| loop run, s | 39 | 42 | 29 |
 
 The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long, which leaves VOUT but raises the ground current that the model takes from its regulation run to 6.91 uA at tt (a `signoff sim` of the model bench with the patch applied to a copy), and must fail `model_ground_current`. It replaced a fault that doubled the pass device's units and failed `model_current_limit`: that row runs at every corner, and its fault run, which signoff gives two jobs, took 499 s of CI's time.
 
@@ -197,7 +208,7 @@ The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transisto
 | ground current at 1 uA, uA | 2.49 | 1.86 | 3.40 |
 | pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0799 | 1.1369, 1.0790 |
 
-The bench takes about 3 minutes at each corner on one core, two thirds of it in the two wake-up runs.
+The bench takes about 4 to 5 minutes at each corner on one core, about 40 s of it in the loop run and half of it in the two wake-up runs.
 
 The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, that earlier fault failed `model_current_limit`, as it had to.
 

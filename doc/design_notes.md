@@ -112,6 +112,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **The model bench read its own wake-up table as garbled.** In the clean-clone CI at commit 8616724 the transistor wake-up of the model bench at ff_hot ran to PGOOD, but three successive points at 16.255 us, where ngspice cut its step below a femtosecond at a clock edge, were printed with one time, and the table reader refused a scale that does not rise. The reader now keeps the last of a run of equal times and still refuses a time that falls back.
 
+**The model's loop run gave 2.8 kHz at 1 uA where the loop bench gave 1.2 kHz.** The first cut of `model/loop.sp` took its operating points from a 100 us `optran`, which is as long as the load step needs at 1 mA. ngspice keeps the state at the end of that transient as the operating point, and at 1 uA the output capacitor was still being charged by about as much current again as the load, so the pass device sat at twice its current. The unity-gain frequency at 1 uA was 2.78 kHz after 100 us, 1.41 kHz after 300 us, 1.31 kHz after 500 us and 1.295 kHz after 1 ms and 2 ms (hand runs at tt). The deck now ramps for 1 ms with a 2 us step, which gives the 2 ms figures at tt, ss_cold and ff_hot (1.295, 1.466 and 1.031 kHz) in a third of the time. A 30 us transient was worse still, because it left VOUT at 1.05 V with erramp at its rail and gave 475 Hz at 1 mA.
+
 **The highest PGOOD after a fall read 9% of VDDC on the old cell.** The first sample after the 10% crossing was still on the falling edge. The measurement now starts where that edge ends.
 
 **Whole-circuit runs stopped with "timestep too small" once the core was extracted.** The extracted erramp and sdbuf_fb add a few hundred small capacitors, and the wake, accuracy and overload runs then failed at one corner or another. A 100 Gohm shunt on every node (`rshunt=1e11`) runs them all. It draws 36 pA per node at 3.6 V from whatever drives that node, so it can only add to the supply currents that the rows read, and in shutdown it adds a few nA at most against the 0.5 uA limit.
