@@ -17,12 +17,13 @@ vref vref_src 0 0.6
 * combined from them would not be the loop's. alter changes only the AC
 * magnitudes, with no reset between the two analyses, so both see the same
 * devices and the same operating point. The load folds back below 50 mV so that
-* the operating point has no solution with VOUT below 0 V.
+* the operating point has no solution with VOUT below 0 V. The enables sit at
+* their enabled levels, the NMOS-side ones at VDDC as lshv drives them.
 rref vref_src vref 10k
-xbias vin 0 vin vin nbias pbias ibias_pg ibias
+xbias vin 0 vddc vin nbias pbias ibias_pg ibias
 xpgload ibias_pg ibias_pg 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xamp vin 0 vin 0 vref fby nbias boost ea_out erramp
-xbuf vin 0 vin ea_out pgate vout nbias boost sdbuf_fb
+xbuf vin 0 vddc ea_out pgate vout nbias boost sdbuf_fb
 xpass vin vout pgate vin passdev
 xdiv vout 0 fbx pg_hi pg_lo divider
 vz fby fbx dc 0 ac 1

@@ -12,9 +12,9 @@ set size(M7)  {w 8.0  l 2.0 nf 1 units 1}
 set size(M7C) {w 8.0  l 1.0 nf 1 units 1}
 set size(M8)  {w 8.0  l 2.0 nf 1 units 1}
 set size(M8C) {w 8.0  l 1.0 nf 1 units 1}
-set size(MN0) {w 2.0  l 4.0 nf 1 units 1}
+set size(MN0) {w 2.0  l 8.0 nf 1 units 1}
 set size(MPB) {w 4.0  l 2.0 nf 1 units 1}
-set size(MPT) {w 4.0  l 2.0 nf 1 units 2}
+set size(MPT) {w 4.0  l 2.0 nf 1 units 6}
 set size(MPK) {w 4.0  l 2.0 nf 1 units 1}
 set size(MK1) {w 10.0 l 1.2 nf 4 units 1}
 set size(MK2) {w 4.0  l 1.0 nf 1 units 1}

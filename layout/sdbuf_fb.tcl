@@ -13,7 +13,6 @@ set limit_rows 4
 set drive_finger_w 0.3
 set drive_l 0.6
 set md_fingers 5
-set mb_fingers 2
 set mds_fingers 10
 
 # Limit bias mirror
@@ -42,6 +41,9 @@ set mpu_fingers 1
 set mcl_w 0.5
 set mcl_l 0.5
 set mcl_fingers 1
+set mb_w 0.3
+set mb_l 1.8
+set mb_fingers 1
 
 # Dummies at each end of a matched row
 set row_dummies 1
@@ -180,7 +182,7 @@ snap internal
 # Plan the fingers of every cell
 set limit_plan [plan_rows [dict create MT $mt_units MTB $mtb_units MSK $msk_units] \
     MLD $mld_units $limit_rows $row_dummies]
-set drive_order [interleave [dict create MD $md_fingers MB $mb_fingers MDS $mds_fingers]]
+set drive_order [interleave [dict create MD $md_fingers MDS $mds_fingers]]
 set drive_fingers [concat [lrepeat $row_dummies dummy] $drive_order [lrepeat $row_dummies dummy]]
 set mirror_plan [plan_rows [dict create MPC2 $mpc2_units] MPC $mpc_units 1 0]
 set replica_fingers [concat [lrepeat $row_dummies dummy] MR [lrepeat $row_dummies dummy]]
@@ -194,6 +196,7 @@ lappend cells [list mn1 lower nmos [finger_width $mn1_w $mn1_fingers] $mn1_l [lr
 lappend cells [list men lower nmos [finger_width $men_w $men_fingers] $men_l [lrepeat $men_fingers MEN]]
 lappend cells [list msw lower nmos [finger_width $msw_w $msw_fingers] $msw_l [lrepeat $msw_fingers MSW]]
 lappend cells [list drive lower nmos $drive_finger_w $drive_l $drive_fingers]
+lappend cells [list mb lower nmos [finger_width $mb_w $mb_fingers] $mb_l [lrepeat $mb_fingers MB]]
 lappend cells [list replica upper pmos $mr_w $mr_l $replica_fingers]
 lappend cells [list mirror upper pmos $mirror_unit_w $mirror_unit_l [lindex $mirror_plan 0]]
 lappend cells [list mpu upper pmos [finger_width $mpu_w $mpu_fingers] $mpu_l [lrepeat $mpu_fingers MPU]]

@@ -176,13 +176,13 @@ N 40 0 2340 0 {}
 N 40 680 2340 680 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 100 0 0 {name=MPE l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 100 0 0 {name=MPB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 580 0 0 {name=MN0 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 580 0 0 {name=MN0 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 100 0 0 {name=MPK l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 460 0 0 {name=MK2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 580 0 0 {name=MK1 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 100 0 0 {name=M9 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 580 0 0 {name=M10 l=1.2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 100 0 0 {name=MPT l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 100 0 0 {name=MPT l=2u w=4u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 340 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 340 0 1 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 580 0 0 {name=M4 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -224,8 +224,8 @@ while ibias starts} 350 145 0 0 0.2 0.2 {}
 T {enable} 40 -110 0 0 0.3 0.3 {}
 T {bias diode, also takes
 the boost current} 550 145 0 0 0.2 0.2 {}
-T {one nbias unit,
-100 nA base bias} 550 625 0 0 0.2 0.2 {}
+T {long, about 85 nA
+of base bias} 550 625 0 0 0.2 0.2 {}
 T {one bias current
 into the stack} 750 145 0 0 0.2 0.2 {}
 T {copy of M5C} 770 380 0 0 0.2 0.2 {}
@@ -238,8 +238,9 @@ T {quarter of MK1, so the
 cascode bias never waits
 on the input pair} 950 625 0 0 0.2 0.2 {}
 T {bias} 520 -110 0 0 0.3 0.3 {}
-T {tail, twice the
-bias current} 1530 145 0 0 0.2 0.2 {}
+T {tail, six times the
+bias current, the
+boost a small share} 1530 145 0 0 0.2 0.2 {}
 T {M1, M2: four
 units in a common
 centroid, 40 um2,
