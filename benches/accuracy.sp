@@ -30,8 +30,10 @@ xmirror iref_meter nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 viref vin iref_meter 0
 
 * Settle at 1 uA, then at 1 mA
+* Let the step grow to 1 us once VOUT has settled. A 100 ns ceiling only
+* added points to flat stretches and tripled the time of a mismatch sample.
 .save v(vout) i(viref)
-.tran 100n 500u
+.tran 100n 500u 0 1u
 
 .control
 run
