@@ -118,6 +118,12 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK now enters the sequencer model directly with its 5 fF pin load. The 330 us wake run takes about 63 s at each corner.
 
+**The accuracy run spent most of its points on flat stretches.** With a 100 ns step ceiling, 5,300 of its points were spread over 500 us, about 4,000 of them after VOUT had settled. The deck now lets the step grow to 1 us. At tt the figures are unchanged to five digits (mismatch samples 1 to 3 included) and each run takes about a third of its former time. The same ceiling in the current-limit deck kept the limit within 1 uA, but moved the overload current read 15 us to 25 us after the 40 ohm step by 1% at ss_cold (15.92 mA to 15.77 mA), because that window is still in the transient. That deck keeps its 100 ns step.
+
+**A co-simulated run spends about 50 time points on every clock period.** ngspice restarts its step near 10 ps after each of the four corners of the CLK pulse and doubles it from there, whatever the circuit does. Two other clock sources were tried on hand runs at tt and dropped. A behavioural source with the same 5 ns edges and no corners made the VIN-dip run slower (over 570 s against 351 s), and a triangle clock with 250 ns edges stopped the wake run with "timestep too small" at vddc#branch at 97 us. The benches keep the 5 ns pulse clock.
+
+**The shutdown bench without the sequencer read lower gate stress.** Driven through the level shifters with the enables at the sequencer's times (the current-limit pattern), the run took 35 s instead of 250 s to 280 s and the shutdown current held within 0.01 nA. The gate stress at ss_cold read 1.8448 V against 1.8546 V. That figure is the peak of a spike under 100 ps long in lshv (XM28) at the enable edge, and the co-simulated run samples it finely because the clock's breakpoints fall on the same edge. With PWL corners every 20 ps across each enable edge it read 1.8547 V, but the peak to the physical source at ff_hot (ibias XM13, 68 ns after the edge) stayed 2.4 mV low (3.1325 V against 3.1349 V) with every step placement tried. There en_bias_p rose slightly faster in the plain run (3.135 V against 3.076 V at 45 ns after the edge), and the co-simulated run took 214 points over those 200 ns against 966, so which run is nearer the truth is open. The shutdown bench therefore still co-simulates the sequencer.
+
 **CI took 1966 s against its 30 minutes.** In that clean-clone run, the spec took 1420 s and the faults 500 s. signoff started the benches in the order of their first rows, so the three 340 s power-up runs began only after 1046 s and ran on three cores at the end; and the fault on the model's current limit re-ran the whole model bench at all three corners on the two jobs that signoff gives a fault run, 499 s. The rows of the power-up, overload and vindip benches now come first among the project's rows, the model's wake-up runs end once PGOOD has risen, and the model fault is aimed at `model_ground_current`, which runs at tt alone.
 
 **The double-injection bench read a loop gain of -1 over decades.** Its ten copies shared one nbias line and one VREF resistor, which coupled them. Every copy now has its own bias cell and resistor, and each load is a separate operating point with two copies.
