@@ -12,7 +12,7 @@
 * match the .tran line.
 .param vddc_up1=60u rst_off1=66u en_on1=67u vddc_lost=250u
 .param vin_off=900u vddc_up3=930u rst_off3=936u en_on3=937u vin_up3=957u tstop=1120u
-.param clk_on1={vddc_up1+2.4u} clk_off1={vddc_lost-100n} clk_on3={vddc_up3+2.4u}
+.param cycles1={(vddc_lost-vddc_up1)/500n} cycles3={(tstop-vddc_up3)/500n}
 
 * Supplies
 vin vin 0 pwl(0 0 20u {vdd} {vin_off} {vdd} {vin_off+20u} 0 {vin_up3} 0 {vin_up3+20u} {vdd})
@@ -24,24 +24,14 @@ rvddc vddc_src vddc 1
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
-* Clock: 2 MHz on a digital node, gated while VDDC is up
-* d_osc takes a DC control, which sets no breakpoints, and its phase puts each
-* rising edge 3.5 ns after a multiple of 500 ns. The clock driver sits in the
-* VDDC domain, so the gate opens in the low phase before the first edge after
-* VDDC passes half its level (62.5 us) and closes in the low phase before
-* VDDC is lost.
-vclkfreq clk_freq 0 0
-.model clk_2mhz d_osc cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=177.48
-aclkfree clk_freq clk_free clk_2mhz
-vclkon clk_on_unit 0 pwl(0 0 {clk_on1} 0 {clk_on1+5n} 1 {clk_off1} 1 {clk_off1+5n} 0 {clk_on3} 0 {clk_on3+5n} 1)
-.model clk_on_in adc_bridge in_low=0.5 in_high=0.5
-aclkon [clk_on_unit] [clk_on] clk_on_in
-.model clk_gate d_and rise_delay=1p fall_delay=1p
-aclkgate [clk_free clk_on] clk clk_gate
-
 * Control pins through 1 kohm with 5 ns edges
 * Their drivers sit in the VDDC domain, so each pin is VDDC times a unit
-* waveform and falls with VDDC.
+* waveform and falls with VDDC. The clock exists only while VDDC is up,
+* to keep its edges out of the long discharge.
+vclk1 clk_unit1 0 pulse(0 1 {vddc_up1} 5n 5n 245n 500n {cycles1})
+vclk3 clk_unit3 0 pulse(0 1 {vddc_up3} 5n 5n 245n 500n {cycles3})
+bclk clk_src 0 v=v(vddc)*(v(clk_unit1)+v(clk_unit3))
+rclk clk_src clk 1k
 vrst rst_unit 0 pwl(0 0 {rst_off1} 0 {rst_off1+5n} 1 {vddc_lost} 1 {vddc_lost+5n} 0 {rst_off3} 0 {rst_off3+5n} 1)
 brst rst_src 0 v=v(vddc)*v(rst_unit)
 rrst rst_src rst_n 1k

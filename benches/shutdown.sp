@@ -15,15 +15,9 @@ rvddc vddc_src vddc 1
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
-* Clock: 2 MHz on a digital node
-* d_osc takes a DC control, which sets no breakpoints. Its phase puts each
-* rising edge 3.5 ns after a multiple of 500 ns, where a 5 ns pulse from 0 V
-* crosses half of VDDC and passes the 1 ns input bridge.
-vclkfreq clk_freq 0 0
-.model clk_2mhz d_osc cntl_array=[-1 1] freq_array=[2e6 2e6] duty_cycle=0.5 init_phase=177.48
-aclk clk_freq clk clk_2mhz
-
 * Control pins through 1 kohm with 5 ns edges; EN is high from 60 us to 180 us
+vclk clk_src 0 pulse(0 {vddc} 0 5n 5n 245n 500n)
+rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddc})
 rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 60u 0 60.005u {vddc} 180u {vddc} 180.005u 0)

@@ -3,10 +3,10 @@
 .subckt sequencer VDDC VSS CLK RST_N EN pg_raw en_bias en_loop PGOOD
 
 * Buffer the inputs
-* CLK is a digital node from the testbench into the model, with no bridge or
-* pin load. An analog clock restarts the time step near 10 ps at each of its
-* corners, which took most of every whole-circuit run, and the pin shows
-* nothing that EN and RST_N don't.
+* CLK goes straight to the model with its pin load. A kit buffer on CLK
+* switches four million times per simulated second and took four fifths of
+* the wake bench's run time, while it shows nothing that EN and RST_N don't.
+xclkload CLK VSS cparasitic C=5f
 xrst rst_b RST_N VDDC VSS sg13g2_buf_1 ; smallest buffer, gate load only
 xen en_b EN VDDC VSS sg13g2_buf_1 ; smallest buffer, gate load only
 
@@ -17,11 +17,12 @@ xpg pg_b pg_raw en_bias VDDC VSS sg13g2_and2_1 ; smallest gate, gate load only
 
 * Sense buffered inputs at half of VDDC
 .model seq_in adc_bridge in_low={vddc/2} in_high={vddc/2}
-ain [%vd(rst_b VSS) %vd(en_b VSS) %vd(pg_b VSS)] [d_rst_n d_en d_pg_raw] seq_in
+ain [%vd(CLK VSS) %vd(rst_b VSS) %vd(en_b VSS) %vd(pg_b VSS)]
++ [d_clk d_rst_n d_en d_pg_raw] seq_in
 
 * Run the RTL in Icarus
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/wake_seq.vvp"]
-aseq [CLK d_rst_n d_en d_pg_raw] [d_en_bias d_en_loop d_pgood] seq_rtl
+aseq [d_clk d_rst_n d_en d_pg_raw] [d_en_bias d_en_loop d_pgood] seq_rtl
 
 * Drive outputs through kit buffers
 * dac_bridge levels cannot follow a supply, so they are fixed at 0 V and
