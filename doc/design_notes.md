@@ -122,6 +122,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **A co-simulated run spends about 50 time points on every clock period.** ngspice restarts its step near 10 ps after each of the four corners of the CLK pulse and doubles it from there, whatever the circuit does. Two other clock sources were tried on hand runs at tt and dropped. A behavioural source with the same 5 ns edges and no corners made the VIN-dip run slower (over 570 s against 351 s), and a triangle clock with 250 ns edges stopped the wake run with "timestep too small" at vddc#branch at 97 us. The benches keep the 5 ns pulse clock.
 
+**A digital clock stopped co-simulated runs with "time reversal".** CLK was tried as an XSPICE digital node from a d_osc source with a DC control, straight into the d_cosim instance, with no bridge or pin load (commit a69f1ed). The wake run at tt then took 126 s against 455 s and every figure held (`signoff sim signoff/carrierrail.toml wake --corner tt`, at a69f1ed against ddafc12). The wake, step and shutdown runs and the model bench also ran at ss_cold and ff_hot, but the power-up runs at all three corners, the VIN-dip run at tt and the overload run at ss_cold stopped with "time reversal" in the Icarus shim (`signoff sim` at a69f1ed). Every stop fell on a clock edge at which a sequencer output changed, for example 68.0035 us in the power-up run, two edges after EN. The likely cause is that XSPICE hands the events up to the projected end of an analog step to the models before it solves that step. Without the analog clock the step across an edge is long, and when the output's edge makes ngspice reject it, the analog time falls back behind the time Icarus has already reached, which Icarus cannot undo. With the pulse clock that step is a few picoseconds long. The benches are back on the 5 ns pulse clock.
+
 **The shutdown bench without the sequencer read lower gate stress.** Driven through the level shifters with the enables at the sequencer's times (the current-limit pattern), the run took 35 s instead of 250 s to 280 s and the shutdown current held within 0.01 nA. The gate stress at ss_cold read 1.8448 V against 1.8546 V. That figure is the peak of a spike under 100 ps long in lshv (XM28) at the enable edge, and the co-simulated run samples it finely because the clock's breakpoints fall on the same edge. With PWL corners every 20 ps across each enable edge it read 1.8547 V, but the peak to the physical source at ff_hot (ibias XM13, 68 ns after the edge) stayed 2.4 mV low (3.1325 V against 3.1349 V) with every step placement tried. There en_bias_p rose slightly faster in the plain run (3.135 V against 3.076 V at 45 ns after the edge), and the co-simulated run took 214 points over those 200 ns against 966, so which run is nearer the truth is open. The shutdown bench therefore still co-simulates the sequencer.
 
 **CI took 1966 s against its 30 minutes.** In that clean-clone run, the spec took 1420 s and the faults 500 s. signoff started the benches in the order of their first rows, so the three 340 s power-up runs began only after 1046 s and ran on three cores at the end; and the fault on the model's current limit re-ran the whole model bench at all three corners on the two jobs that signoff gives a fault run, 499 s. The rows of the power-up, overload and vindip benches now come first among the project's rows, the model's wake-up runs end once PGOOD has risen, and the model fault is aimed at `model_ground_current`, which runs at tt alone.
