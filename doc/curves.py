@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from measure import loop, post, waves  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
-# Loads of loop1.data to loop5.data, in the order the loop bench runs them
+# Loads of loop runs 1 to 5, in the order the loop bench runs them
 LOOP_LOADS = ("1 uA", "10 uA", "100 uA", "300 uA", "1 mA")
 LOAD_POINTS = (("vout_1u", 1e-6), ("vout_10u", 10e-6), ("vout_100u", 100e-6), ("vout_300u", 300e-6), ("vout_1m", 1e-3))
 WIDTH, HEIGHT, DPI = 6.4, 4.0, 100
@@ -129,13 +129,13 @@ def gather(run):
     data["step"] = (step, figures, run.footnote("step"))
 
     # Take the loop gain at each load
-    tables = [run.bench("loop") / f"loop{index}.data" for index in range(1, len(LOOP_LOADS) + 1)]
     curves = []
-    for label, path in zip(LOOP_LOADS, tables):
-        table = waves.read_table(path)
-        gain = loop.loop_gain(table["v(xv.fbx)"], table["v(xv.fby)"], table["v.xi.vz#branch"])
-        margin, unity = loop.phase_margin(table["frequency"], gain)
-        curves.append((label, table["frequency"], gain, margin, unity))
+    for index, label in enumerate(LOOP_LOADS, start=1):
+        voltages = waves.read_table(run.bench("loop") / f"loop{index}-v.data")
+        currents = waves.read_table(run.bench("loop") / f"loop{index}-i.data")
+        gain = loop.loop_gain(voltages["v(fbx)"], voltages["v(fby)"], currents["vz#branch"])
+        margin, unity = loop.phase_margin(voltages["frequency"], gain)
+        curves.append((label, voltages["frequency"], gain, margin, unity))
     data["loop"] = (curves, run.footnote("loop"))
 
     # Read the supply rejection

@@ -5,9 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and
 who had only the requirements and the plan. They worked concrete cases by hand
 and reported faults that they could show. A second reading of the plan and the
 specification added cases C1 to C3, a review of the first cut D1 to D6, and a
-review of the drawn core E3, the one case of that review built so far. The table
-keeps each case, its severity, the fix and the test or run that covers it. "Open" means the covering run is not
-built yet and the item stands in ``signoff/pending``.
+review of the drawn core E1 to E7. The table
+keeps each case, its severity, the fix and the test or run that covers it. "Open" means the fix is not
+complete yet. A row that is not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,24 @@ built yet and the item stands in ``signoff/pending``.
      - moderate
      - None; the budget is restated. The undershoot is under 7 mV.
      - step (``pgood_held``) on the extracted core
+   * - E1
+     - Over 30 mismatch samples the loop gain is negative at DC at 100 uA or
+       300 uA in several samples at tt and ff_hot, and low in others. erramp's
+       boost closes a second loop through the tail and the fb side's mirror
+       M4, M5.
+     - serious
+     - MPT six units on an 85 nA base bias and MB a long 0.3 um device, so MB
+       supplies a tenth of the tail at 100 uA (design notes, regulation loop).
+     - loop_weak over 30 samples at ff_hot (``phase_margin_mismatch``); tt and
+       ss_cold in ``runs/loop_mismatch.md``; fault ``sdbuf_fb_short_boost``
+   * - E2
+     - The loop bench's two copies draw their mismatch apart, so the combined
+       loop gain is not the loop's under mismatch.
+     - moderate
+     - One copy, the voltage and current injections in two AC runs in turn,
+       the load changed by ``alter``.
+     - loop, loop_weak and loop_cap themselves; the corner comparison in
+       ``runs/loop_mismatch.md``
    * - E3
      - On the drawn core, erramp's enable devices still take the full-swing
        en_loop_h, 3.71 V at ff_hot. Off devices hold VIN from gate to drain
@@ -177,3 +195,29 @@ built yet and the item stands in ``signoff/pending``.
        the drain stay as measured.
      - wake and shutdown (``gate_source_wake``, ``gate_source_shutdown``;
        ``gate_stress_wake``, ``gate_stress_shutdown`` out of reach)
+   * - E4
+     - CI takes 2185 s to 2666 s on this kind of machine, over its 30 minutes.
+     - serious
+     - The loop benches on one copy with a 2 us ``optran`` step, the accuracy
+       runs with a 1 us step ceiling once settled. A digital sequencer clock was
+       tried and stopped co-simulated runs with "time reversal" in Icarus.
+     - Open. The CI run's own time, in the README. The whole-circuit
+       transients still co-simulate the 2 MHz clock.
+   * - E5
+     - The model's unity-gain frequencies are constants in its source.
+     - moderate
+     - The model bench takes them from a short AC block run at its corner.
+     - model (``ugf_light_khz``, ``ugf_heavy_khz``; ``model_agreement``)
+   * - E6
+     - MR, the replica of a pass unit, is drawn in sdbuf_fb, apart from the
+       pass array it must match.
+     - moderate
+     - MR moves into passdev as one unit of the pass array.
+     - Open. passdev is not drawn yet, and MR moves with its layout.
+   * - E7
+     - The crossing record came before the last circuit change and claimed
+       that the three corners bound every row.
+     - moderate
+     - The crossings are run again on the final circuit, with each row's
+       worst crossing.
+     - ``runs/crossings.md``

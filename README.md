@@ -124,7 +124,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | Cell | Supply | Function |
 |---|---|---|
 | ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
-| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; 200 nA base bias plus the boost; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
+| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; its tail six times an 85 nA base bias plus the boost, which MB keeps to a tenth of the tail at 100 uA; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
@@ -139,8 +139,8 @@ erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, 
 
 | Block | Area | Matching |
 |---|---|---|
-| erramp | 4837 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 16 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
-| sdbuf_fb | 10366 um2 | MR as one pass unit between two dummies; MD, MB and MDS interleaved from one 0.3 um finger; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
+| erramp | 5703 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 16 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
+| sdbuf_fb | 10366 um2 | MR as one pass unit between two dummies; MD and MDS interleaved from one 0.3 um finger, MB a single 1.8 um long finger beside them; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
 
 signoff/erramp.toml and signoff/sdbuf_fb.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap). signoff/carrierrail.toml then simulates both blocks from their extracted layouts (capacitance only) in every bench, while the other five cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png` and `doc/sdbuf_fb_layout.png` from the built GDS.
 

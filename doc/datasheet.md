@@ -2,7 +2,7 @@
 
 carrierrail is a 1.2 V, 1 mA low-dropout regulator hard macro on IHP SG13G2 for the always-on domain of a low-power radio SoC. It runs from 1.8 V to 3.6 V, draws about 2.5 uA of ground current at light load, shuts down to tens of nanoamps, and is woken by EN through a clocked sequencer that asserts PGOOD once the output has held good for 32 clock cycles.
 
-The pass gate is driven by a strong-drive buffer. A replica of one pass-device unit is diode-connected on the pass gate and carries the driver current, so the gate impedance falls and the gate pole rises with the load current, at no cost in quiescent current. A copy of the driver current is added to the error amplifier's bias, so the amplifier's own pole follows the load too. The loop is output-pole dominant on the 470 nF output capacitor.
+The pass gate is driven by a strong-drive buffer. A replica of one pass-device unit is diode-connected on the pass gate and carries the driver current, so the gate impedance falls and the gate pole rises with the load current, at no cost in quiescent current. A small copy of the driver current is added to the error amplifier's bias, so the amplifier's own pole rises at heavy load. It is kept to about a tenth of the bias at 100 uA, because a larger share closes a second loop through the amplifier's mirrors that mismatch can make positive. The loop is output-pole dominant on the 470 nF output capacitor.
 
 Every figure in this datasheet comes from a simulation with the kit's models. Nothing here was measured on silicon.
 
@@ -46,13 +46,13 @@ Every figure in this datasheet comes from a simulation with the kit's models. No
 | VDDC | 1.08 | 1.2 | 1.32 | V |
 | Junction temperature | -20 | 27 | 85 | C |
 | Load current | 0.001 | | 1 | mA |
-| Output capacitor | | 470 | | nF |
+| Output capacitor | 330 | 470 | 2200 | nF |
 | Output capacitor ESR | | 0.1 | | ohm |
 | VREF | | 0.6 | | V |
 | VREF source resistance | | 10 | | kohm |
 | CLK frequency | | 2 | | MHz |
 
-The output capacitor and its ESR are the only ones simulated. The loop is output-pole dominant, so a smaller capacitor or a larger ESR moves the unity-gain frequency up and costs phase margin, and neither has been run.
+The loop is output-pole dominant, so a smaller capacitor moves the unity-gain frequency up and costs phase margin, and a larger one slows the load-step recovery. The loop was run with 330 nF and with 2.2 uF, each with 0.1 ohm of ESR, at tt, ss_cold and ff_hot on the nominal devices and at all five loads: the least margin was 57.6 degrees, with 330 nF at ff_hot (`signoff sim signoff/carrierrail.toml loop_cap` at commit 747ee79, erramp and sdbuf_fb extracted). Other ESR values have not been run. Only 470 nF is used by the transient rows.
 
 ## Sequencing
 
@@ -149,7 +149,7 @@ The regulation points come from held loads and slow VIN ramps in one transient, 
 
 ## Application circuit
 
-Connect 470 nF with about 0.1 ohm ESR from VOUT to VSS, close to the macro. Drive VREF with 0.6 V through no more than about 10 kohm; the input is MOS gates and a 12 um by 12 um MIM capacitor inside pgcomp. EN, RST_N and CLK come from the VDDC domain. PGOOD is a registered VDDC-level output for the SoC's power manager.
+Connect 470 nF with about 0.1 ohm ESR from VOUT to VSS, close to the macro. Any capacitor from 330 nF to 2.2 uF with 0.1 ohm ESR keeps at least 45 degrees of phase margin (Operating conditions). Drive VREF with 0.6 V through no more than about 10 kohm; the input is MOS gates and a 12 um by 12 um MIM capacitor inside pgcomp. EN, RST_N and CLK come from the VDDC domain. PGOOD is a registered VDDC-level output for the SoC's power manager.
 
 ## Layout
 
@@ -172,4 +172,4 @@ The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow
 - No HV gate holds more than 3.3 V to its physical source, the kit's rule (3.13 V at most, at ff_hot). Counted from gate to drain, off devices with VIN between gate and drain reach 3.64 V at 3.6 V of VIN, and the project's rows that count the drain stay unmet (runs/gate_stress.md).
 - No noise analysis, no trim, no ESD, no layout of the top level and no post-layout resistance (the extraction is capacitance only) were run.
 - The curves were drawn at tt only, not at the other corners or over mismatch.
-- Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm, and VREF sources other than 0.6 V through 10 kohm were not run.
+- Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm (330 nF and 2.2 uF only in the loop bench), and VREF sources other than 0.6 V through 10 kohm were not run.

@@ -46,6 +46,22 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 
 **The AC operating point failed at tt after the reference was lengthened.** The 2 ms source ramp of `optran` stopped with "timestep too small" at tt with a 1 us step and at ff_hot with 500 ns in the supply-rejection bench. A 250 ns step runs at the three corners in both benches.
 
+**The loop turned conditionally stable over mismatch through erramp's boost.** Over 30 mismatch samples at tt on the schematic, the loop gain at 100 uA or 300 uA was negative at DC in 6 samples, and the least margin of the others was 49.9 degrees against 64.3 degrees on the nominal devices (the weak-load loop bench at commit ea707c2, by hand). In such a sample the return ratio sits at 180 degrees at DC and its phase climbs toward +90 degrees within a few hundred hertz, so a pole of the loop has moved into the right half-plane. The cause is a second loop: ea_out drives MB, MB's current joins the bias diode MPB, and MPT turns it into more tail current, which reaches ea_out again unless the two mirror paths to ea_out scale exactly alike. One device group's mismatch at a time located it (same bench, 30 samples, every other device at `mm_ok=0`):
+
+| Group with mismatch | Samples negative at DC | Least margin of the rest |
+|---|---|---|
+| every device | 6 | 49.9 degrees |
+| M3 to M6 | 5 | 48.6 degrees |
+| M4, M5 | 4 | 53.5 degrees |
+| M3, M6 | 0 | 50.6 degrees |
+| M7, M8 | 0 | 55.6 degrees |
+| M1, M2 | 0 | 62.6 degrees |
+| cascodes M5C, M7C, M8C | 0 | 63.6 degrees |
+| bias devices of erramp | 0 | 63.3 degrees |
+| sdbuf_fb | 0 | 62.5 degrees |
+
+In one failing sample, holding MB's gate at its operating voltage with a DC source made the loop gain positive again (52.5 degrees at 100 uA on the extracted core at tt). Holding only MPT's gate did too, while holding only MPK's gate (the cascode bias stack) did not, so the path runs through the tail and the fb side's mirror M4 and M5. The gain of that loop goes with the share of the tail that MB supplies and with MB's gm over its current. Halving MB alone still left 5 samples negative, and removing the boost dropped the margin at 1 mA to 25 degrees, so the boost stays and its share shrinks instead. MPT is now six units on a base bias that MN0 lengthened to 8 um sets at about 85 nA, and MB is one 0.3 um finger 1.8 um long, a seventy-fifth of MD. At 100 uA MB then supplies about a tenth of the tail instead of half, and the gate pole still follows the load through MD and MR, which did not change. Over 30 samples on the extracted core at ff_hot, every loop gain is positive at DC and the least margin is 48.9 degrees, and the nominal margin is at least 62.3 degrees at every corner and load (`signoff sim` of loop_weak and loop at commit 747ee79). The ground current rose from 2.56 uA to 2.80 uA at tt. A base bias of 110 nA (MN0 6 um long) gave 3.20 uA, over the 3 uA stretch row, and its least margin at ff_hot was 42.6 degrees.
+
 ## Bias and start-up
 
 **iref low at the first try.** The reference NMOS runs in moderate inversion, so the weak-inversion formula underestimated the voltage across the rppd resistor. The resistor was tuned by simulation to 325 um for 100 nA at tt.
@@ -123,6 +139,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 **The accuracy run spent most of its points on flat stretches.** With a 100 ns step ceiling, 5,300 of its points were spread over 500 us, about 4,000 of them after VOUT had settled. The deck now lets the step grow to 1 us. At tt the figures are unchanged to five digits (mismatch samples 1 to 3 included) and each run takes about a third of its former time. The same ceiling in the current-limit deck kept the limit within 1 uA, but moved the overload current read 15 us to 25 us after the 40 ohm step by 1% at ss_cold (15.92 mA to 15.77 mA), because that window is still in the transient. That deck keeps its 100 ns step.
 
 **A co-simulated run spends about 50 time points on every clock period.** ngspice restarts its step near 10 ps after each of the four corners of the CLK pulse and doubles it from there, whatever the circuit does. Two other clock sources were tried on hand runs at tt and dropped. A behavioural source with the same 5 ns edges and no corners made the VIN-dip run slower (over 570 s against 351 s), and a triangle clock with 250 ns edges stopped the wake run with "timestep too small" at vddc#branch at 97 us. The benches keep the 5 ns pulse clock.
+
+**The loop bench combined two copies of the loop.** The voltage injection and the current injection each had their own copy, which is exact on nominal devices but not under mismatch, where each copy draws its own devices and sits at its own operating point. One copy now takes both injections in two AC runs, with only `alter` between them. A first form changed the load with `alterparam` and `reset`, after which ngspice took a plain Newton operating point: at 1 mA it failed over to a transient operating point that returned every node at 0 V, and the margin read 101 degrees at 280 kHz against 76.2 degrees at 107 kHz. The load is now a source altered between runs, and every operating point comes from `optran` with the supplies ramped. ngspice uses the end of that transient as the operating point without refining it, so it must be settled: 200 us left the 1 uA point charging (84.7 degrees at 1.57 kHz against 84.1 degrees at 1.20 kHz) but gave the 2 ms figures to 0.01 degree from 10 uA up. A 2 us step gave the figures of a 250 ns step. At tt the one-copy bench gives the two-copy figures to 0.01 degree at every load and takes 56 s against about 370 s (hand runs at commit ea707c2 against 39b0374). Its enables now sit at the levels lshv gives them, en_bias and en_loop at VDDC instead of VIN.
 
 **A digital clock stopped co-simulated runs with "time reversal".** CLK was tried as an XSPICE digital node from a d_osc source with a DC control, straight into the d_cosim instance, with no bridge or pin load (commit a69f1ed). The wake run at tt then took 126 s against 455 s and every figure held (`signoff sim signoff/carrierrail.toml wake --corner tt`, at a69f1ed against ddafc12). The wake, step and shutdown runs and the model bench also ran at ss_cold and ff_hot, but the power-up runs at all three corners, the VIN-dip run at tt and the overload run at ss_cold stopped with "time reversal" in the Icarus shim (`signoff sim` at a69f1ed). Every stop fell on a clock edge at which a sequencer output changed, for example 68.0035 us in the power-up run, two edges after EN. The likely cause is that XSPICE hands the events up to the projected end of an analog step to the models before it solves that step. Without the analog clock the step across an edge is long, and when the output's edge makes ngspice reject it, the analog time falls back behind the time Icarus has already reached, which Icarus cannot undo. With the pulse clock that step is a few picoseconds long. The benches are back on the 5 ns pulse clock.
 
