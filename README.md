@@ -95,7 +95,7 @@ Run: `bash .ci/run` on a clean clone at commit 5fbe15b, 2390 s on 8 cores; `sign
 
 <!-- end of results table -->
 
-Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order and the model's parameters.
+Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance.
 
 In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench 4 to 5 minutes per corner. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
 
@@ -117,7 +117,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um, in the schematic and the layout, and must fail `phase_margin_mismatch`.
 
 ## Design
 
@@ -242,7 +242,7 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 ## Runs outside CI
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Their records are runs/crossings.md and runs/corner_mismatch.md, each naming the commit that made it. Every crossing and every sample converged. At the crossings every row held except the two gate-stress rows at 3.6 V (3.78 V at ss, -20 C), and over mismatch at ss_cold and ff_hot VOUT stayed inside its window while its sigma (8.1 mV to 8.7 mV) missed the 6 mV target, and EN to PGOOD ran from 104.5 us to 145.0 us at ss_cold. Both records were made before MT grew to 110 units and before erramp's enables were reworked, and neither has been run again since.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. Its record is runs/crossings.md, with each row's worst crossing. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Its record, runs/corner_mismatch.md, was made before MT grew to 110 units and before erramp's enables and bias were reworked, and has not been run again since. The weak-load loop bench over 30 samples at tt and ss_cold, which CI runs only at ff_hot, is recorded in runs/loop_mismatch.md.
 
 `make curves` runs the wake, step, loop, psrr, overload and climit benches and the regulation bench of `curves/carrierrail.toml` at tt into `build/curves`, and `doc/curves.py` then draws the datasheet curves `doc/curve_*.png` from their tables. The regulation bench holds the core at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, then sweeps VIN from 1.8 V to 3.6 V at 1 mA and back at 1 uA. Each plot names its run folder, its corner and whether erramp and sdbuf_fb were extracted. The script stops with an error when a table or a printed figure is missing.
 
