@@ -13,3 +13,26 @@ The weak-load loop bench (`benches/loop_weak.sp`) measures the loop gain at 100 
 Sample 13 has the least margin at every corner. A sample number names a draw only within this bench and this circuit.
 
 On the nominal devices the least margin over the five loads is 62.3 degrees at ff_hot (100 uA), 63.3 degrees at tt and 72.4 degrees at ss_cold (`signoff sim signoff/carrierrail.toml loop` at the same commit).
+
+## Circuit before the boost was cut, commit ea707c2
+
+The same bench on the circuit with MPT at two units on a 163 nA base bias and MB two 0.6 um fingers 0.6 um long (its enables then at VIN, which moves the nominal figures by under 3 degrees).
+
+| Corner | Loop gain negative at DC | Least margin of the rest | Samples under 45 degrees |
+|---|---|---|---|
+| tt | 4 of 30 (samples 7, 15, 18, 21) | 40.5 degrees | 7 |
+| ff_hot | 2 of 30 (samples 7, 18) | 32.4 degrees | 11 |
+
+The cause and the fix are in doc/design_notes.md, under the regulation loop.
+
+## One copy against two, at the corners
+
+On the nominal devices the one-copy bench gives the figures of the former two-copy bench, both run on the circuit of commit 39b0374 (`signoff sim signoff/carrierrail.toml loop --corner ...`, the two-copy deck at 39b0374 and the one-copy deck at ea707c2). Phase margin in degrees at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA:
+
+| Corner | Two copies | One copy |
+|---|---|---|
+| tt | 84.09, 71.78, 54.34, 64.22, 76.21 | 84.09, 71.78, 54.34, 64.23, 76.21 |
+| ss_cold | 85.81, 68.94, 62.23, 71.46, 80.47 | 85.81, 68.93, 62.27, 71.47, 80.47 |
+| ff_hot | 86.27, 76.56, 49.50, 57.00, 72.00 | 86.27, 76.56, 49.50, 57.00, 72.00 |
+
+The tt figures come from hand runs of the same decks (the one-copy deck in its form with the load changed by `alter` and `optran` per load).
