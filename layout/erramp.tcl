@@ -18,7 +18,7 @@ set size(MPT) {w 4.0  l 2.0 nf 1 units 6}
 set size(MPK) {w 4.0  l 2.0 nf 1 units 1}
 set size(MK1) {w 10.0 l 1.2 nf 4 units 1}
 set size(MK2) {w 4.0  l 1.0 nf 1 units 1}
-set size(M10) {w 4.0  l 1.2 nf 1 units 1}
+set size(M10) {w 4.0  l 1.2 nf 1 units 3}
 set size(M9)  {w 0.5  l 8.0 nf 1 units 1}
 set size(MPE) {w 2.0  l 0.5 nf 1 units 1}
 set size(MNE) {w 1.0  l 0.6 nf 1 units 1}

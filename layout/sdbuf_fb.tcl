@@ -4,7 +4,7 @@
 set limit_unit_w 4.0
 set limit_unit_l 1.2
 set mt_units 110
-set mtb_units 33
+set mtb_units 11
 set msk_units 33
 set mld_units 1
 set limit_rows 4

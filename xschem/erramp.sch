@@ -181,7 +181,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 720 100 0 0 {name=MPK l=2u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 460 0 0 {name=MK2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 580 0 0 {name=MK1 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 100 0 0 {name=M9 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 580 0 0 {name=M10 l=1.2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 580 0 0 {name=M10 l=1.2u w=4u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 100 0 0 {name=MPT l=2u w=4u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 340 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 340 0 1 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -234,9 +234,9 @@ is two gate voltages up} 770 630 0 0 0.2 0.2 {}
 T {weak diode, about
 0.15 V across
 the mirror} 950 145 0 0 0.2 0.2 {}
-T {quarter of MK1, so the
-cascode bias never waits
-on the input pair} 950 625 0 0 0.2 0.2 {}
+T {three units, so the PMOS
+cascodes pass the whole
+six-unit tail} 950 625 0 0 0.2 0.2 {}
 T {bias} 520 -110 0 0 0.3 0.3 {}
 T {tail, six times the
 bias current, the

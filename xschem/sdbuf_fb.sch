@@ -115,7 +115,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 780 580 2 1 {name=MCL l=0.5u w=0.5u ng=1 m=1 mode
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 340 0 0 {name=MSW l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 580 0 0 {name=MSK l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 340 0 0 {name=MB l=1.8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 580 0 0 {name=MTB l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 580 0 0 {name=MTB l=1.2u w=44u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 340 0 0 {name=MD l=0.6u w=1.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 580 0 0 {name=MT l=1.2u w=440u ng=110 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -158,8 +158,9 @@ near 20 uA} 1010 625 0 0 0.2 0.2 {}
 T {overshoot sink} 560 -110 0 0 0.3 0.3 {}
 T {MD / 75, long, so the
 boost loop gain stays low} 1270 380 0 0 0.2 0.2 {}
-T {caps the boost
-near 20 uA} 1270 625 0 0 0.2 0.2 {}
+T {caps the boost near
+6 uA, so the six-unit
+tail stays near 40 uA} 1270 625 0 0 0.2 0.2 {}
 T {boost copy} 1180 -110 0 0 0.3 0.3 {}
 T {one unit of the
 pass device} 1550 145 0 0 0.2 0.2 {}
