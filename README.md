@@ -95,7 +95,7 @@ Run: `bash .ci/run` on a clean clone at commit 5fbe15b, 2390 s on 8 cores; `sign
 
 <!-- end of results table -->
 
-Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance.
+Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance. The mismatch row is not met yet (`signoff/pending`).
 
 In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench 4 to 5 minutes per corner. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
 
@@ -117,7 +117,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um, in the schematic and the layout, and must fail `phase_margin_mismatch`.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS. The patch `tests/faults/sdbuf_fb_short_boost.patch` draws the boost copy MB 0.6 um long instead of 1.8 um, in the schematic and the layout, and is meant to fail `phase_margin_mismatch`. Its row is still open in `signoff/pending`, so the fault is not listed in the configuration yet. Applied by hand to the circuit of commit 747ee79, it gave 39.1 degrees at ff_hot with 2 of 60 margins under 45 (`signoff sim` of loop_weak on a patched copy).
 
 ## Design
 

@@ -2,7 +2,7 @@
 
 The weak-load loop bench (`benches/loop_weak.sp`) measures the loop gain at 100 uA and 300 uA by double injection on one copy of the loop, the voltage and current injections in two AC runs in turn, so both see one draw of mismatch. Each run below is `signoff sim signoff/carrierrail.toml loop_weak --corner CORNER` with its 30 fixed-seed samples, erramp and sdbuf_fb extracted (capacitance only), the other cells from their schematics. The row `phase_margin_mismatch` runs the ff_hot samples in CI; tt and ss_cold were run by hand.
 
-## Final circuit, commit 747ee79
+## Circuit of commit 747ee79
 
 | Corner | Loop gain negative at DC | Least margin, 100 uA | Least margin, 300 uA | Mean and sigma, 100 uA | Mean and sigma, 300 uA |
 |---|---|---|---|---|---|
@@ -13,6 +13,18 @@ The weak-load loop bench (`benches/loop_weak.sp`) measures the loop gain at 100 
 Sample 13 has the least margin at every corner. A sample number names a draw only within this bench and this circuit.
 
 On the nominal devices the least margin over the five loads is 62.3 degrees at ff_hot (100 uA), 63.3 degrees at tt and 72.4 degrees at ss_cold (`signoff sim signoff/carrierrail.toml loop` at the same commit).
+
+## Final circuit, commit 3fb5fd6
+
+After commit 747ee79, M10 became three units and MTB eleven, to keep erramp's PMOS mirror out of gate stress at wake-up (doc/design_notes.md). The extra devices change the order of the instances, so the 30 samples are another draw. At ff_hot 1 of 30 samples (sample 8) has a loop gain negative at DC at 300 uA, and the row `phase_margin_mismatch` stands open in `signoff/pending`. tt and ss_cold were not run again on this circuit.
+
+| Attempt | Change from the final circuit | Negative at DC at ff_hot | Least margin of the rest | Nominal least margin |
+|---|---|---|---|---|
+| 1 | none | 1 of 30 | 36.2 degrees, 3 of 58 under 45 | 61.3 degrees (ff_hot) |
+| 2 | MB 3.6 um long | 0 of 30 | 37.0 degrees, 3 of 60 under 45 | 54.9 degrees (tt, 1 mA) |
+| 3 | MPT four units on a 127 nA base bias (MN0 5.4 um), M10 two units | 0 of 30 | 38.1 degrees, 2 of 60 under 45 | 56.1 degrees (ff_hot) |
+
+Each attempt is `signoff sim signoff/carrierrail.toml loop_weak --corner ff_hot` and `loop` on the extracted core, with the change built from the schematic and the layout script. None meets the row. The final circuit is attempt 1.
 
 ## Circuit before the boost was cut, commit ea707c2
 
