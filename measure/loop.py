@@ -5,6 +5,10 @@ import numpy as np
 from .waves import MeasureError
 
 
+class NotNegativeFeedback(MeasureError):
+    """A loop gain above unity that is not positive at the lowest frequency."""
+
+
 def loop_gain(return_voltage, forward_voltage, injector_current):
     """Loop gain T from Middlebrook's double injection, in the form of Tian and co-workers.
 
@@ -31,7 +35,7 @@ def phase_margin(frequency, gain):
         raise MeasureError(f"the loop gain crosses unity {len(falls) + len(rises)} times")
     phase = np.unwrap(np.angle(gain))
     if abs(phase[0]) > np.pi / 2:
-        raise MeasureError("the loop gain is not positive at the lowest frequency, so the loop is not a negative feedback loop")
+        raise NotNegativeFeedback("the loop gain is not positive at the lowest frequency, so the loop is not a negative feedback loop")
     index = falls[0]
     share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
     log_unity = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))

@@ -29,8 +29,14 @@ def loop_figures(folder):
                 not np.allclose(voltages["frequency"], currents["frequency"], rtol=1e-9):
             raise MeasureError(f"{voltage_path.name} and {current_path.name} do not share their frequencies")
         gain = loop.loop_gain(voltages["v(fbx)"], voltages["v(fby)"], currents["vz#branch"])
+        # Give a loop that is not negative feedback no margin, so its row fails as a circuit
+        # failure: its phase stands at -180 degrees at DC, where its gain is above unity.
         try:
             margin, unity = loop.phase_margin(voltages["frequency"], gain)
+        except loop.NotNegativeFeedback as error:
+            print(f"{voltage_path.name}: {error}; its phase margin is taken as 0 degrees", file=sys.stderr)
+            figures.append(("pm_deg", 0.0))
+            continue
         except MeasureError as error:
             raise MeasureError(f"{voltage_path.name}: {error}") from None
         figures += [("pm_deg", margin), ("ugf_khz", unity / 1e3)]

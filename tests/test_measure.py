@@ -172,10 +172,21 @@ def test_loop_figures_fail_when_the_two_runs_differ_in_frequency(tmp_path):
         post.loop_figures(tmp_path)
 
 
-def test_loop_figures_fail_on_a_loop_negative_at_dc(tmp_path):
+@pytest.mark.parametrize("negative", [1, 2])
+def test_a_loop_negative_at_dc_has_no_margin(tmp_path, negative):
     frequency = np.logspace(-2, 8, 201)
-    write_loop_run(tmp_path, 1, frequency, -two_pole(frequency, 1000, 10.0, 1e5))
-    with pytest.raises(MeasureError, match="not positive"):
+    for run in (1, 2):
+        gain = two_pole(frequency, 1000, 10.0, 1e5)
+        write_loop_run(tmp_path, run, frequency, -gain if run == negative else gain)
+    margins = [value for name, value in post.loop_figures(tmp_path) if name == "pm_deg"]
+    healthy = pytest.approx(expected_margin(1000, 10.0, 1e5)[0], abs=0.5)
+    assert margins == ([0.0, healthy] if negative == 1 else [healthy, 0.0])
+
+
+def test_a_loop_below_unity_still_fails(tmp_path):
+    frequency = np.logspace(-2, 8, 201)
+    write_loop_run(tmp_path, 1, frequency, np.full(201, 0.5 + 0j))
+    with pytest.raises(MeasureError, match="below unity"):
         post.loop_figures(tmp_path)
 
 
