@@ -41,3 +41,27 @@ def phase_margin(frequency, gain):
     log_unity = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
     phase_at_unity = phase[index] + share * (phase[index + 1] - phase[index])
     return 180 + np.degrees(phase_at_unity), 10 ** log_unity
+
+
+def _phasor(table, name):
+    try:
+        value = np.asarray(table[name])
+    except KeyError:
+        raise MeasureError(f"no column {name} in the table") from None
+    if not np.iscomplexobj(value):
+        raise MeasureError(f"column {name} holds no imaginary part, so it is not from an AC run")
+    return value
+
+
+def runs_margin(voltages, currents):
+    """Phase margin and unity-gain frequency from the voltage run (v(fbx), v(fby)) and the current run (vz#branch)
+    of one load, both tables as waves.read_table gives them."""
+    try:
+        frequency = np.asarray(voltages["frequency"], float)
+        other = np.asarray(currents["frequency"], float)
+    except KeyError:
+        raise MeasureError("a loop run has no frequency column") from None
+    if len(frequency) != len(other) or not np.allclose(frequency, other, rtol=1e-9):
+        raise MeasureError("the voltage run and the current run do not share their frequencies")
+    gain = loop_gain(_phasor(voltages, "v(fbx)"), _phasor(voltages, "v(fby)"), _phasor(currents, "vz#branch"))
+    return phase_margin(frequency, gain)

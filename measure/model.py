@@ -15,16 +15,6 @@ def _column(table, name):
         raise MeasureError(f"no column {name} in the table") from None
 
 
-def _phasor(table, name):
-    try:
-        value = np.asarray(table[name])
-    except KeyError:
-        raise MeasureError(f"no column {name} in the table") from None
-    if not np.iscomplexobj(value):
-        raise MeasureError(f"column {name} holds no imaginary part, so it is not from an AC run")
-    return value
-
-
 def _deficit(time, value, start, stop, final):
     """Charge-equivalent delay: the time by which a rise to final falls short of a step at start."""
     inside = (time >= start) & (time <= stop)
@@ -123,11 +113,7 @@ def power_good(table, top, bottom, fast):
 
 def unity_gain(voltages, currents):
     """Unity-gain frequency and phase margin of the loop from the voltage run and the current run of one load."""
-    frequency = _column(voltages, "frequency")
-    if not np.array_equal(frequency, _column(currents, "frequency")):
-        raise MeasureError("the voltage run and the current run do not share their frequencies")
-    gain = loop.loop_gain(_phasor(voltages, "v(fbx)"), _phasor(voltages, "v(fby)"), _phasor(currents, "vz#branch"))
-    margin, unity = loop.phase_margin(frequency, gain)
+    margin, unity = loop.runs_margin(voltages, currents)
     return {"ugf": unity, "pm": margin}
 
 

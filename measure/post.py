@@ -25,14 +25,11 @@ def loop_figures(folder):
         if not current_path.exists():
             raise MeasureError(f"{folder}: {voltage_path.name} has no current run {current_path.name}")
         voltages, currents = waves.read_table(voltage_path), waves.read_table(current_path)
-        if len(voltages["frequency"]) != len(currents["frequency"]) or \
-                not np.allclose(voltages["frequency"], currents["frequency"], rtol=1e-9):
-            raise MeasureError(f"{voltage_path.name} and {current_path.name} do not share their frequencies")
-        gain = loop.loop_gain(voltages["v(fbx)"], voltages["v(fby)"], currents["vz#branch"])
+
         # Give a loop that is not negative feedback no margin, so its row fails as a circuit
         # failure: its phase stands at -180 degrees at DC, where its gain is above unity.
         try:
-            margin, unity = loop.phase_margin(voltages["frequency"], gain)
+            margin, unity = loop.runs_margin(voltages, currents)
         except loop.NotNegativeFeedback as error:
             print(f"{voltage_path.name}: {error}; its phase margin is taken as 0 degrees", file=sys.stderr)
             figures.append(("pm_deg", 0.0))
