@@ -175,8 +175,10 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - serious
      - MPT six units on an 85 nA base bias and MB a long 0.3 um device, so MB
        supplies a tenth of the tail at 100 uA (design notes, regulation loop).
-     - loop_weak over 30 samples at ff_hot (``phase_margin_mismatch``); tt and
-       ss_cold in ``runs/loop_mismatch.md``; fault ``sdbuf_fb_short_boost``
+     - Open. loop_weak over 30 samples at ff_hot (``phase_margin_mismatch``,
+       in ``signoff/pending``: one sample of 30 is still negative at DC); tt
+       and ss_cold in ``runs/loop_mismatch.md``; the fault patch
+       ``sdbuf_fb_short_boost`` waits for the row
    * - E2
      - The loop bench's two copies draw their mismatch apart, so the combined
        loop gain is not the loop's under mismatch.

@@ -52,7 +52,7 @@ Every figure in this datasheet comes from a simulation with the kit's models. No
 | VREF source resistance | | 10 | | kohm |
 | CLK frequency | | 2 | | MHz |
 
-The loop is output-pole dominant, so a smaller capacitor moves the unity-gain frequency up and costs phase margin, and a larger one slows the load-step recovery. The loop was run with 330 nF and with 2.2 uF, each with 0.1 ohm of ESR, at tt, ss_cold and ff_hot on the nominal devices and at all five loads: the least margin was 57.6 degrees, with 330 nF at ff_hot (`signoff sim signoff/carrierrail.toml loop_cap` at commit 747ee79, erramp and sdbuf_fb extracted). Other ESR values have not been run. Only 470 nF is used by the transient rows.
+The loop is output-pole dominant, so a smaller capacitor moves the unity-gain frequency up and costs phase margin, and a larger one slows the load-step recovery. The loop was run with 330 nF and with 2.2 uF, each with 0.1 ohm of ESR, at tt, ss_cold and ff_hot on the nominal devices and at all five loads: the least margin was 56.8 degrees, with 330 nF at ff_hot (clean-clone CI at commit 3fb5fd6, erramp and sdbuf_fb extracted). Other ESR values have not been run. Only 470 nF is used by the transient rows.
 
 ## Sequencing
 

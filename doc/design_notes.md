@@ -60,7 +60,7 @@ The NMOS mirrors run in weak inversion, so their offset goes with the square roo
 | bias devices of erramp | 0 | 63.3 degrees |
 | sdbuf_fb | 0 | 62.5 degrees |
 
-In one failing sample, holding MB's gate at its operating voltage with a DC source made the loop gain positive again (52.5 degrees at 100 uA on the extracted core at tt). Holding only MPT's gate did too, while holding only MPK's gate (the cascode bias stack) did not, so the path runs through the tail and the fb side's mirror M4 and M5. The gain of that loop goes with the share of the tail that MB supplies and with MB's gm over its current. Halving MB alone still left 5 samples negative, and removing the boost dropped the margin at 1 mA to 25 degrees, so the boost stays and its share shrinks instead. MPT is now six units on a base bias that MN0 lengthened to 8 um sets at about 85 nA, and MB is one 0.3 um finger 1.8 um long, a seventy-fifth of MD. At 100 uA MB then supplies about a tenth of the tail instead of half, and the gate pole still follows the load through MD and MR, which did not change. Over 30 samples on the extracted core at ff_hot, every loop gain is positive at DC and the least margin is 48.9 degrees, and the nominal margin is at least 62.3 degrees at every corner and load (`signoff sim` of loop_weak and loop at commit 747ee79). The ground current rose from 2.56 uA to 2.80 uA at tt. A base bias of 110 nA (MN0 6 um long) gave 3.20 uA, over the 3 uA stretch row, and its least margin at ff_hot was 42.6 degrees.
+In one failing sample, holding MB's gate at its operating voltage with a DC source made the loop gain positive again (52.5 degrees at 100 uA on the extracted core at tt). Holding only MPT's gate did too, while holding only MPK's gate (the cascode bias stack) did not, so the path runs through the tail and the fb side's mirror M4 and M5. The gain of that loop goes with the share of the tail that MB supplies and with MB's gm over its current. Halving MB alone still left 5 samples negative, and removing the boost dropped the margin at 1 mA to 25 degrees, so the boost stays and its share shrinks instead. MPT is now six units on a base bias that MN0 lengthened to 8 um sets at about 85 nA, and MB is one 0.3 um finger 1.8 um long, a seventy-fifth of MD. At 100 uA MB then supplies about a tenth of the tail instead of half, and the gate pole still follows the load through MD and MR, which did not change. Over 30 samples on the extracted core at ff_hot, every loop gain is positive at DC and the least margin is 48.9 degrees, and the nominal margin is at least 62.3 degrees at every corner and load (`signoff sim` of loop_weak and loop at commit 747ee79). The ground current rose from 2.56 uA to 2.80 uA at tt. A base bias of 110 nA (MN0 6 um long) gave 3.20 uA, over the 3 uA stretch row, and its least margin at ff_hot was 42.6 degrees. On the final circuit, with M10 at three units and MTB at eleven (below), the row is not met: in another draw of 30 samples at ff_hot, sample 8 has a loop gain negative at DC at 300 uA, and two further attempts did worse (runs/loop_mismatch.md).
 
 **The six-unit tail pulled erramp's PMOS mirror gate to VSS as the loop woke.** With MPT at six units, the wake run put 3.58 V from gate to physical source on M7 and M8 at the 3.6 V crossings and 3.28 V at tt, against 3.14 V before (`make crossings` and `signoff sim signoff/carrierrail.toml wake`, at the circuit of commit 747ee79). As en_loop rose with VOUT at 0 V, the whole tail flowed through M5 into pm, but the PMOS cascode M7C could pass only what its gate bias vcp allowed, and vcp came from M10 on a current that was still the bias diode's, a sixth of the tail instead of a half. pm fell to 0.04 V and ea_out jumped to 2.4 V. M10 is now three units, so vcp follows the tail as before, and the wake run gives 3.14 V at ff_hot and 2.95 V at tt (`signoff sim` of wake after the change). MTB, which caps MB's current, went from 33 units to 11 at the same time, so that the tail stays near 40 uA when erramp sits at its high rail in current limit, as it did with two units. That change alone did not move the stress.
 
