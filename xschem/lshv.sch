@@ -263,3 +263,10 @@ below v3 when the cascode leaks} 2860 30 0 0 0.2 0.2 {}
 T {latch node} 2080 190 0 1 0.2 0.2 {}
 T {out_p route} 2940 190 0 0 0.2 0.2 {}
 T {PMOS-side output, low level clamped near VIN minus four diodes} 2200 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 820 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 2400 790 0 0 {name=l23 lab=r_b}
+C {devices/lab_pin.sym} 2400 850 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2680 820 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 2680 790 0 0 {name=l25 lab=r}
+C {devices/lab_pin.sym} 2680 850 0 0 {name=l26 lab=VSS}
+T {cascode node routes} 2420 880 0 0 0.2 0.2 {}
