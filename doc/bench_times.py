@@ -6,12 +6,11 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    # Time a run from its deck to the last file it wrote
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise SystemExit(f"error: {folder} holds no run.sp")
-    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
-    return max(stamps) - deck.stat().st_mtime
+    # Time a run from the first file its bench wrote (the deck, or a command's log) to the last
+    stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
+    if not stamps:
+        raise SystemExit(f"error: {folder} holds no files")
+    return max(stamps) - min(stamps)
 
 
 def bench_times(spec_folder):

@@ -29,9 +29,8 @@ def test_runs_are_summed_per_bench(tmp_path):
     assert lines[2] == "| wake | 1 | 400 |" and lines[3] == "| loop | 2 | 90 |" and lines[-1] == "| all | 3 | 490 |"
 
 
-def test_a_run_without_its_deck_fails(tmp_path):
-    make_run(tmp_path / "loop" / "tt", 1000, 1060)
-    (tmp_path / "loop" / "tt" / "run.sp").unlink()
+def test_an_empty_run_folder_fails(tmp_path):
+    (tmp_path / "loop" / "tt").mkdir(parents=True)
     with pytest.raises(SystemExit):
         bench_times.bench_times(tmp_path)
 
@@ -39,3 +38,13 @@ def test_a_run_without_its_deck_fails(tmp_path):
 def test_a_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         bench_times.bench_times(tmp_path / "absent")
+
+
+def test_links_to_built_files_do_not_count(tmp_path):
+    make_run(tmp_path / "wake" / "tt", 1000, 1400)
+    built = tmp_path / "built.vvp"
+    built.write_text("model\n")
+    os.utime(built, (10, 10))
+    (tmp_path / "wake" / "tt" / "cosim").symlink_to(built)
+    times = bench_times.bench_times(tmp_path)
+    assert ("wake", 1, 400) in times
