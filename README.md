@@ -42,62 +42,65 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit 5fbe15b, 2390 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the three rows of signoff/pending open (spec 41 of 44 items, 2096 s; faults 3 of 3, 217 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
+Run: `bash .ci/run` on a clean clone at commit 2fc36a5, 2326 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the rows of signoff/pending open (spec 43 of 47 items, 1984 s; faults 3 of 3, 274 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1969 | V | tt | 1.1969 | 1.1969 | met on the schematic |
-| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1958 | V | ss_cold | 1.1958 | 1.197 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1957 | V | ff_hot vdd=1.8 | 1.1957 | 1.2018 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1815 | V | tt sample 1 | 1.1815 | 1.216 | met on the schematic |
-| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.5585 | uA | tt | 2.5585 | 2.5585 | met on the schematic |
-| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.5585 | uA | tt | 2.5585 | 2.5585 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.073318 | uA | ff_hot | 0.0047163 | 0.073318 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 49.505 | deg | ff_hot | 49.505 | 86.275 | met on the schematic |
+| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1955 | V | tt | 1.1955 | 1.1955 | met on the schematic |
+| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1944 | V | ss_cold | 1.1944 | 1.1955 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.194 | V | ff_hot vdd=1.8 | 1.194 | 1.2009 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.184 | V | tt sample 2 | 1.184 | 1.211 | met on the schematic |
+| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.8233 | uA | tt | 2.8233 | 2.8233 | met on the schematic |
+| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.8233 | uA | tt | 2.8233 | 2.8233 | met on the schematic (stretch) |
+| VIN supply current with EN low | at most 0.5 | 0.074293 | uA | ff_hot | 0.0050935 | 0.074293 | met on the schematic |
+| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 61.283 | deg | ff_hot | 61.283 | 87.513 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 8.3509 | mV | ff_hot | 6.5906 | 8.3509 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 7.3853 | mV | ff_hot | 5.8303 | 7.3853 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 113.5 | us | ss_cold | 70.004 | 113.5 | met on the schematic |
-| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.197 | V | ff_hot | 1.1958 | 1.197 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 56.534 | dB | ff_hot | 56.534 | 58.212 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.218 | % | tt | 1.218 | 1.218 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 113 | us | ss_cold | 70.504 | 113 | met on the schematic |
+| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1955 | V | tt | 1.1944 | 1.1955 | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 53.661 | dB | ff_hot | 53.661 | 56.99 | met on the schematic (stretch) |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2112 | % | tt | 1.2112 | 1.2112 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.298 | ns | tt | 0.298 | 0.298 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
-| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.97757 | V | ff_hot | 0.97757 | 1.9684 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019202 | V | tt | 9.7625e-07 | 0.0019202 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.069862 | uA | ff_hot | 0.0045045 | 0.069862 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 122.5 | us | ss_cold | 70.003 | 122.5 | met on the schematic |
-| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1949 | V | ss_cold | 1.1949 | 1.197 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.5437 | us | ff_hot | 2.1023 | 2.5437 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 7.3734e-05 |  | ss_cold | 4.5694e-05 | 7.3734e-05 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.7651 | us | ss_cold | -10.2 | -1.7651 | met on the schematic |
+| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.99107 | V | ss_cold | 0.99107 | 1.9705 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019383 | V | ff_hot | 9.8975e-07 | 0.0019383 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.078644 | uA | ff_hot | 0.0048765 | 0.078644 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123 | us | ss_cold | 70.503 | 123 | met on the schematic |
+| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1935 | V | ss_cold | 1.1935 | 1.1955 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.6595 | us | ff_hot | 2.3421 | 2.6595 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 6.7082e-05 |  | ss_cold | 4.6705e-05 | 6.7082e-05 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.5035 | us | ss_cold | -11.266 | -1.5035 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -5.7882 | us | tt | -10.654 | -5.7882 | met on the schematic |
-| VOUT drift in the 100 us before the load step | at most 0.1 | 0.049562 | mV | ss_cold | 0.043429 | 0.049562 | met on the schematic |
+| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -7.5624 | us | tt | -11.916 | -7.5624 | met on the schematic |
+| VOUT drift in the 100 us before the load step | at most 0.1 | 0.084963 | mV | ff_hot | 0.062256 | 0.084963 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1367 | V | ff_hot | 1.1367 | 1.1375 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0792 | V | ff_hot | 1.0792 | 1.0801 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1341 | V | tt sample 1 | 1.1341 | 1.1418 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0841 | V | tt sample 12 | 1.0764 | 1.0841 | met on the schematic |
 | Edges of pg_raw over a slow VOUT ramp through both thresholds and back | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Edges of pg_raw over the slow ramp, mismatch samples | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0082765 | V | tt, sigma of 30 samples | 0.0082765 | 0.0082765 | missed on the schematic |
-| Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6519 | mA | ss_cold | 8.6519 | 18.101 | met on the schematic |
-| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 12.303 | mA | tt sample 3 | 12.303 | 15.779 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6428 | V | ff_hot | 1.8547 | 3.6428 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6428 | V | ff_hot | 1.8546 | 3.6428 | missed on the schematic |
-| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1353 | V | ff_hot | 1.8547 | 3.1353 | met on the schematic |
-| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1349 | V | ff_hot | 1.8546 | 3.1349 | met on the schematic |
-| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6451 | mA | ss_cold | 8.6451 | 18.128 | met on the schematic |
-| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.4937 | uA | tt | 2.4937 | 2.4937 | met on the schematic |
+| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0070348 | V | tt, sigma of 30 samples | 0.0070348 | 0.0070348 | missed on the schematic |
+| Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6548 | mA | ss_cold | 8.6548 | 17.906 | met on the schematic |
+| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.338 | mA | tt sample 4 | 11.338 | 15.489 | met on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6368 | V | ff_hot | 1.8456 | 3.6368 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6369 | V | ff_hot | 1.8459 | 3.6369 | missed on the schematic |
+| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1413 | V | ff_hot | 1.8456 | 3.1413 | met on the schematic |
+| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1407 | V | ff_hot | 1.8459 | 3.1407 | met on the schematic |
+| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 61.283 | deg | ff_hot | 61.283 | 87.513 | met on the schematic |
+| Loop phase margin at 100 uA and 300 uA over mismatch samples; a sample whose loop gain is not positive at DC fails | at least 45 | 0 | deg | ff_hot sample 8 | 0 | 76.166 | missed on the schematic |
+| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 56.782 | deg | ff_hot | 56.782 | 92.37 | met on the schematic |
+| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.648 | mA | ss_cold | 8.648 | 17.935 | met on the schematic |
+| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.7391 | uA | tt | 2.7391 | 2.7391 | met on the schematic |
 
 <!-- end of results table -->
 
 Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance. The mismatch row is not met yet (`signoff/pending`).
 
-In hand runs of the first cut at tt on one core, the whole-circuit transients took 62 s (wake, 330 us), 71 s (load step, 430 us) and 43 s (shutdown, 240 us). The power-up run (1120 us) takes about 4 minutes and the model bench 4 to 5 minutes per corner. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
+The run times of each bench in the last CI run are under Not done yet. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
 
 ## Build and test
 
@@ -250,6 +253,28 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 `signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area.
 
-CI took 2390 s in the run named under Results, over the 30 minutes aimed at, and 2258 s at commit 2ae368d, which changed only documents and gave the same values. The same benches took 1294 s on an earlier machine of this kind, and the iq bench alone took 52 s on this machine before erramp's enables changed and 51 s after, so the time is the machine's. On a machine with 2 cores the same run would take about four times as long, past the 2 hours after which a submission does not land. The summed run time of the spec phase is about 15,300 s by the file times of its run folders, and the whole-circuit transients take 320 s to 560 s each with eight runs at once.
+CI took 2326 s on a clean clone with an empty HOME at commit 2fc36a5 (the run named under Results), over the 30 minutes aimed at. The spec phase summed 14,204 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against about 15,300 s at commit 5fbe15b, while it gained the loop_weak and loop_cap benches. On a machine with 2 cores that run would take about two hours for the spec phase alone, so it would not land. The whole-circuit transients still co-simulate the 2 MHz sequencer clock at 450 s to 550 s a run. A digital clock cut them three to eight times but stopped some runs with "time reversal" in Icarus (doc/design_notes.md). `signoff/pending` lists the CI time as open.
+
+| Bench | Runs | Summed run time, s |
+|---|---|---|
+| step | 3 | 1643 |
+| powerup | 3 | 1633 |
+| overload | 3 | 1543 |
+| wake | 3 | 1391 |
+| vindip | 3 | 1366 |
+| climit | 33 | 1231 |
+| shutdown | 3 | 1003 |
+| model | 3 | 988 |
+| psrr | 3 | 706 |
+| accuracy | 36 | 661 |
+| loop_weak | 30 | 578 |
+| loop_cap | 3 | 539 |
+| pgcomp | 33 | 524 |
+| loop | 3 | 213 |
+| flow | 1 | 117 |
+| iq | 1 | 62 |
+| bias_startup | 3 | 7 |
+| sequencer | 1 | 0 |
+| all | 168 | 14204 |
 
 The datasheet is doc/datasheet.md.

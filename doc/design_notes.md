@@ -144,7 +144,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **The loop bench combined two copies of the loop.** The voltage injection and the current injection each had their own copy, which is exact on nominal devices but not under mismatch, where each copy draws its own devices and sits at its own operating point. One copy now takes both injections in two AC runs, with only `alter` between them. A first form changed the load with `alterparam` and `reset`, after which ngspice took a plain Newton operating point: at 1 mA it failed over to a transient operating point that returned every node at 0 V, and the margin read 101 degrees at 280 kHz against 76.2 degrees at 107 kHz. The load is now a source altered between runs, and every operating point comes from `optran` with the supplies ramped. ngspice uses the end of that transient as the operating point without refining it, so it must be settled: 200 us left the 1 uA point charging (84.7 degrees at 1.57 kHz against 84.1 degrees at 1.20 kHz) but gave the 2 ms figures to 0.01 degree from 10 uA up. A 2 us step gave the figures of a 250 ns step. At tt the one-copy bench gives the two-copy figures to 0.01 degree at every load and takes 56 s against about 370 s (hand runs at commit ea707c2 against 39b0374). Its enables now sit at the levels lshv gives them, en_bias and en_loop at VDDC instead of VIN.
 
-**The power-up run at ss_cold stopped as lshv let go of en_bias_p.** After erramp's bias changed, the power-up run at ss_cold stopped with "timestep too small" at 284.2 us, 34 us after VDDC was lost, as en_bias_p fell through 1.3 V (clean-clone CI at commit 3fb5fd6). A hand run with the step ceiling at 0.5 us stopped at the same point, 284.18 us, so the stop was tied to that edge and not to where the steps fell. The latch's cascode nodes r and r_b carried no wire load, so the latch flipped through nodes with only junction capacitance. Each now has 1 fF for its route, and the power-up run passes at tt, ss_cold and ff_hot with every power-up row met (`signoff sim signoff/carrierrail.toml powerup` after the change).
+**The power-up run at ss_cold stopped as lshv let go of en_bias_p.** After erramp's bias changed, the power-up run at ss_cold stopped with "timestep too small" at 284.2 us, 34 us after VDDC was lost, as en_bias_p fell through 1.3 V (clean-clone CI at commit 3fb5fd6). A hand run with the step ceiling at 0.5 us stopped at the same point, 284.18 us, so the stop was tied to that edge and not to where the steps fell. The latch's cascode nodes r and r_b carried no wire load. Each now has 1 fF for its route, and the power-up run passes at tt, ss_cold and ff_hot with every power-up row met (`signoff sim signoff/carrierrail.toml powerup` after the change, and the clean-clone CI at commit 2fc36a5). Why the stop needed that load was not found.
 
 **A digital clock stopped co-simulated runs with "time reversal".** CLK was tried as an XSPICE digital node from a d_osc source with a DC control, straight into the d_cosim instance, with no bridge or pin load (commit a69f1ed). The wake run at tt then took 126 s against 455 s and every figure held (`signoff sim signoff/carrierrail.toml wake --corner tt`, at a69f1ed against ddafc12). The wake, step and shutdown runs and the model bench also ran at ss_cold and ff_hot, but the power-up runs at all three corners, the VIN-dip run at tt and the overload run at ss_cold stopped with "time reversal" in the Icarus shim (`signoff sim` at a69f1ed). Every stop fell on a clock edge at which a sequencer output changed, for example 68.0035 us in the power-up run, two edges after EN. The likely cause is that XSPICE hands the events up to the projected end of an analog step to the models before it solves that step. Without the analog clock the step across an edge is long, and when the output's edge makes ngspice reject it, the analog time falls back behind the time Icarus has already reached, which Icarus cannot undo. With the pulse clock that step is a few picoseconds long. The benches are back on the 5 ns pulse clock.
 
