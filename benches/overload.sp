@@ -17,7 +17,11 @@ vref vref_src 0 0.6
 rref vref_src vref 10k
 
 * Control pins through 1 kohm with 5 ns edges
-vclk clk_src 0 pulse(0 {vddc} 0 5n 5n 245n 500n)
+* CLK is a B source with no breakpoints. A pulse source sets four a period,
+* and the steps after them took most of the run. The sequencer sees each edge
+* at the first time point past half of VDDC, within one step ceiling.
+.func clock(t) {max(0, min(1, min((t - 500n*floor(t/500n))/5n, (255n - t + 500n*floor(t/500n))/5n)))}
+bclk clk_src 0 v={vddc}*clock(time)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 2u 0 2.005u {vddc})
 rrst rst_src rst_n 1k

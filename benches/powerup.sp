@@ -12,7 +12,6 @@
 * match the .tran line.
 .param vddc_up1=60u rst_off1=66u en_on1=67u vddc_lost=250u
 .param vin_off=900u vddc_up3=930u rst_off3=936u en_on3=937u vin_up3=957u tstop=1120u
-.param cycles1={(vddc_lost-vddc_up1)/500n} cycles3={(tstop-vddc_up3)/500n}
 
 * Supplies
 vin vin 0 pwl(0 0 20u {vdd} {vin_off} {vdd} {vin_off+20u} 0 {vin_up3} 0 {vin_up3+20u} {vdd})
@@ -26,11 +25,12 @@ rref vref_src vref 10k
 
 * Control pins through 1 kohm with 5 ns edges
 * Their drivers sit in the VDDC domain, so each pin is VDDC times a unit
-* waveform and falls with VDDC. The clock exists only while VDDC is up,
-* to keep its edges out of the long discharge.
-vclk1 clk_unit1 0 pulse(0 1 {vddc_up1} 5n 5n 245n 500n {cycles1})
-vclk3 clk_unit3 0 pulse(0 1 {vddc_up3} 5n 5n 245n 500n {cycles3})
-bclk clk_src 0 v=v(vddc)*(v(clk_unit1)+v(clk_unit3))
+* waveform and falls with VDDC. The clock exists only while VDDC is up.
+* CLK is a B source with no breakpoints. A pulse source sets four a period,
+* and the steps after them took most of the run. The sequencer sees each edge
+* at the first time point past half of VDDC, within one step ceiling.
+.func clock(t) {max(0, min(1, min((t - 500n*floor(t/500n))/5n, (255n - t + 500n*floor(t/500n))/5n)))}
+bclk clk_src 0 v=v(vddc)*clock(time)*(u(time - {vddc_up1})*u({vddc_lost} - time) + u(time - {vddc_up3}))
 rclk clk_src clk 1k
 vrst rst_unit 0 pwl(0 0 {rst_off1} 0 {rst_off1+5n} 1 {vddc_lost} 1 {vddc_lost+5n} 0 {rst_off3} 0 {rst_off3+5n} 1)
 brst rst_src 0 v=v(vddc)*v(rst_unit)
@@ -48,8 +48,8 @@ bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 
 .save v(vin) v(vddc) v(vout) v(pgood) v(en) i(vin) v(xdut.en_bias_p) v(xdut.en_loop_p)
 
-* Let the step grow to 1 us where nothing switches, in the discharge without VDDC
-.tran 100n 1120u 0 1u
+* The step ceiling stays at 100 ns, so that every phase of the clock is sampled
+.tran 100n 1120u
 
 .control
 set wr_singlescale

@@ -24,11 +24,11 @@ cload vout esr 470n
 resr esr 0 0.1
 bload vout 0 i=1m*min(1, max(v(vout), 0)/0.05)
 
-* The operating point comes from a 2 ms transient with the supplies ramped over
+* The operating point comes from a 200 us transient with the supplies ramped over
 * 20 us, long enough to charge the load: Newton's method alone can land on a
 * state that a VIN ramp never reaches.
 .control
-optran 0 0 0 250n 2m 20u
+optran 0 0 0 2u 200u 20u
 op
 if abs(v(vout) - 1.2) > 0.1
   echo Error: VOUT is not regulated at the operating point

@@ -92,9 +92,9 @@ def _rail_leave(time, vout, amplifier, start, threshold=1.14):
 
 
 def step_figures(folder):
-    """Drift before the load step, undershoot after it, and the lowest PGOOD during it."""
+    """Drift before the load step, undershoot after it, and the lowest gated pg_raw during it."""
     table = waves.read_table(folder / "step.data")
-    time, vout, pgood, load = table["time"], table["v(vout)"], table["v(pgood)"], table["v(load_ctl)"]
+    time, vout, pgood, load = table["time"], table["v(vout)"], table["v(pg_gated)"], table["v(load_ctl)"]
     step = waves.crossing(time, load, 0.5, True, 1)
     settled = waves.extreme(time, vout, step - 100e-6, step) - waves.extreme(time, vout, step - 100e-6, step, highest=False)
     before = waves.mean(time, vout, step - 10e-6, step)

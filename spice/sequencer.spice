@@ -3,10 +3,10 @@
 .subckt sequencer VDDC VSS CLK RST_N EN pg_raw en_bias en_loop PGOOD
 
 * Buffer the inputs
-* CLK goes straight to the model with its pin load. A kit buffer on CLK
-* switches four million times per simulated second and took four fifths of
-* the wake bench's run time, while it shows nothing that EN and RST_N don't.
-xclkload CLK VSS cparasitic C=5f
+* CLK goes straight to the model, with no buffer or pin load. A kit buffer on
+* CLK took four fifths of the wake bench's run time, and a 5 fF pin load alone
+* still held the time step to picoseconds after every clock edge. Neither
+* shows anything that EN and RST_N don't.
 xrst rst_b RST_N VDDC VSS sg13g2_buf_1 ; smallest buffer, gate load only
 xen en_b EN VDDC VSS sg13g2_buf_1 ; smallest buffer, gate load only
 

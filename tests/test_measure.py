@@ -230,7 +230,7 @@ def test_step_undershoot_drift_and_pgood(tmp_path):
     load = (time > 200e-6).astype(float)
     vout = 1.2 + 0.00005 * (time < 150e-6) - 0.04 * np.exp(-np.maximum(time - 200e-6, 0) / 5e-6) * load
     pgood = np.where((time > 210e-6) & (time < 211e-6), 1.0, 1.2)
-    write_table(tmp_path / "step.data", {"time": time, "v(vout)": vout, "v(pgood)": pgood, "v(load_ctl)": load,
+    write_table(tmp_path / "step.data", {"time": time, "v(vout)": vout, "v(pg_gated)": pgood, "v(load_ctl)": load,
                                          "v(vddc)": np.full_like(time, 1.2)})
     figures = dict(post.step_figures(tmp_path))
     assert figures["undershoot_mv"] == pytest.approx(40, abs=0.5)

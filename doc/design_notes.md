@@ -140,7 +140,11 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **The accuracy run spent most of its points on flat stretches.** With a 100 ns step ceiling, 5,300 of its points were spread over 500 us, about 4,000 of them after VOUT had settled. The deck now lets the step grow to 1 us. At tt the figures are unchanged to five digits (mismatch samples 1 to 3 included) and each run takes about a third of its former time. The same ceiling in the current-limit deck kept the limit within 1 uA, but moved the overload current read 15 us to 25 us after the 40 ohm step by 1% at ss_cold (15.92 mA to 15.77 mA), because that window is still in the transient. That deck keeps its 100 ns step.
 
-**A co-simulated run spends about 50 time points on every clock period.** ngspice restarts its step near 10 ps after each of the four corners of the CLK pulse and doubles it from there, whatever the circuit does. Two other clock sources were tried on hand runs at tt and dropped. A behavioural source with the same 5 ns edges and no corners made the VIN-dip run slower (over 570 s against 351 s), and a triangle clock with 250 ns edges stopped the wake run with "timestep too small" at vddc#branch at 97 us. The benches keep the 5 ns pulse clock.
+**A co-simulated run spent about 54 time points on every clock period.** With CLK from a 5 ns pulse source, the first 60 us of the VIN-dip run took 6,997 accepted points against the 1,200 that its 50 ns step ceiling asks (hand run at tt, `rusage`). After each corner of the pulse ngspice restarts its step at a tenth of the last one and doubles it from there, and the 5 fF pin load on CLK, whose charge sets the truncation error at each corner of the edge, held the restart to a few picoseconds. A small deck with only the clock, the bridges and the Icarus model showed the split: 54 points a period with the pulse source and the pin load, 31 without the load, and 13 for a behavioural source with the same 5 ns edges and no load. An earlier trial of a behavioural clock had kept the pin load and was slower than the pulse (over 570 s against 351 s for the VIN-dip run), and a triangle clock with 250 ns edges stopped the wake run with "timestep too small" at vddc#branch at 97 us. CLK now comes from a behavioural trapezoid with 5 ns edges through its 1 kohm, and the pin load is gone, since on a 5 ps time constant it moved no figure. The same 60 us then took 1,870 points and 37 s against 88 s. Without breakpoints the sequencer sees each edge at the first time point past half of VDDC, up to one step ceiling late, and the figures moved by about as much: the VIN-dip PGOOD delay at ss_cold went from -1.504 us to -1.477 us, the overload delay at tt from 2.628 us to 2.666 us, and EN to PGOOD in the wake run at tt from 82.503 us to 82.512 us (`signoff sim` of each bench at the three corners, against the clean-clone CI at commit 2fc36a5). The power-up run keeps a 100 ns ceiling throughout so that no clock phase falls between two points, where it had let the step grow to 1 us without VDDC. The finer steps read the least gate drive of the enables 76 mV lower at ff_hot (0.918 V against 0.994 V, as VIN falls without VDDC), a dip that the 1 us steps had stepped over, so `powerup_enables_low` now holds by 18 mV at ff_hot. No run stopped with "time reversal", because the clock still reaches Icarus through the bridge from an analog node.
+
+**The load-step run co-simulated the sequencer for 430 us, though no row on it judges the sequencer.** It took 468 s at tt on one core, most of it on the clock. The step bench now drives the analog top through the level shifters at the sequencer's enable times, as the current-limit bench does, and the row on PGOOD during the step takes the gated pg_raw that the sequencer samples, because PGOOD can fall only after the sequencer has sampled it low. The run takes 45 s at tt, and the figures moved by under 0.002 mV at the three corners (undershoot 6.3805 mV against 6.3838 mV at tt, 7.3850 mV against 7.3853 mV at ff_hot, drift 0.0616 mV against 0.0623 mV at tt), and the gated pg_raw stays at VDDC (`signoff sim signoff/carrierrail.toml step`, against the clean-clone CI at commit 2fc36a5).
+
+**The supply-rejection run spent 230 s on its operating point.** Its 2 ms transient had a 250 ns step ceiling. At 1 mA the output settles well within 200 us, so it now takes 200 us with a 2 us ceiling, as the loop bench does at its heavier loads. The rejection at 100 kHz is unchanged to 0.001 dB at the three corners, and the bench takes 33 s for all three.
 
 **The loop bench combined two copies of the loop.** The voltage injection and the current injection each had their own copy, which is exact on nominal devices but not under mismatch, where each copy draws its own devices and sits at its own operating point. One copy now takes both injections in two AC runs, with only `alter` between them. A first form changed the load with `alterparam` and `reset`, after which ngspice took a plain Newton operating point: at 1 mA it failed over to a transient operating point that returned every node at 0 V, and the margin read 101 degrees at 280 kHz against 76.2 degrees at 107 kHz. The load is now a source altered between runs, and every operating point comes from `optran` with the supplies ramped. ngspice uses the end of that transient as the operating point without refining it, so it must be settled: 200 us left the 1 uA point charging (84.7 degrees at 1.57 kHz against 84.1 degrees at 1.20 kHz) but gave the 2 ms figures to 0.01 degree from 10 uA up. A 2 us step gave the figures of a 250 ns step. At tt the one-copy bench gives the two-copy figures to 0.01 degree at every load and takes 56 s against about 370 s (hand runs at commit ea707c2 against 39b0374). Its enables now sit at the levels lshv gives them, en_bias and en_loop at VDDC instead of VIN.
 
