@@ -100,7 +100,7 @@ check: test
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_3v6,ss_hot_1v8,ff_hot_1v8,ss_fast_passives,ff_slow_passives
 crossings: all
-	signoff sim crossings/carrierrail.toml bias_startup pgcomp accuracy loop climit shutdown wake --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim crossings/carrierrail.toml bias_startup pgcomp accuracy loop climit shutdown wake loop_cap --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # Run the mismatch samples at the extreme corners, outside CI; vout_sigma is known to miss, so go on to the wake run
 corner-mismatch: all

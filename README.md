@@ -120,7 +120,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS. The patch `tests/faults/sdbuf_fb_short_boost.patch` draws the boost copy MB 0.6 um long instead of 1.8 um, in the schematic and the layout, and is meant to fail `phase_margin_mismatch`. Its row is still open in `signoff/pending`, so the fault is not listed in the configuration yet. Applied by hand to the circuit of commit 747ee79, it gave 39.1 degrees at ff_hot with 2 of 60 margins under 45 (`signoff sim` of loop_weak on a patched copy).
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and must fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, as the shutdown run wakes the regulator between its two shutdown reads, in a hand run of the patched copy; the wake run reads 3.57 V too). The patch `tests/faults/sdbuf_fb_short_boost.patch` draws the boost copy MB 0.6 um long instead of 1.8 um and is meant for `phase_margin_mismatch`, but that row fails without it, and the nominal margin rows do not catch it (62.7 degrees at ff_hot with the patch, against 61.3 without). It is therefore not listed in the configuration, and `signoff/pending` names it. Applied by hand to the circuit of commit 747ee79, it gave 39.1 degrees at ff_hot with 2 of 60 margins under 45 (`signoff sim` of loop_weak on a patched copy).
 
 ## Design
 

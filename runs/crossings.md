@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-`make crossings` runs the shortest bench of each block once, outside CI, at five crossings that the ranges of VIN, temperature and process allow. It uses crossings/carrierrail.toml, which includes the project configuration and adds these corners. The run below is `make crossings JOBS=3` at commit c686bc7, with erramp and sdbuf_fb extracted (capacitance only) and the other cells from their schematics, nominal devices (no mismatch samples). Every run converged.
+`make crossings` runs the shortest bench of each block once, outside CI, at five crossings that the ranges of VIN, temperature and process allow. It uses crossings/carrierrail.toml, which includes the project configuration and adds these corners. The run below is `make crossings JOBS=3` at commit d580490, whose circuit is that of the clean-clone CI at 2fc36a5, with erramp and sdbuf_fb extracted (capacitance only) and the other cells from their schematics, nominal devices (no mismatch samples). Every run converged. The whole-circuit benches then still drove CLK from a pulse source.
 
 | Corner | Process | VIN | Temperature | Passives | VDDC |
 |---|---|---|---|---|---|
@@ -10,30 +10,33 @@
 | ss_fast_passives | ss | 1.8 V | -20 C | fast | 1.08 V |
 | ff_slow_passives | ff | 3.6 V | 85 C | slow | 1.32 V |
 
-Figures are the row's figure as signoff printed it. Where a bench gives several values at one corner (VIN of 1.8 V and 3.6 V, or the five loads of the loop bench), the range is given.
+Figures are the row's figure as signoff printed it. Where a bench gives several values at one corner (VIN of 1.8 V and 3.6 V, the two reads of the shutdown bench, or the five loads of a loop bench), the range is given. The last two columns give the worst value over the three corners of the specification in the clean-clone CI at 2fc36a5, and the worst of the crossings.
 
-| Row | ss_cold_3v6 | ss_hot_1v8 | ff_hot_1v8 | ss_fast_passives | ff_slow_passives |
-|---|---|---|---|---|---|
-| regulates, V | 1.197 | 1.195 | 1.196 | 1.196 | 1.197 |
-| vout, V | 1.196 to 1.201 | 1.195 to 1.201 | 1.196 to 1.202 | 1.196 to 1.201 | 1.196 to 1.202 |
-| shutdown_current, uA | 0.017 to 0.021 | 0.0076 to 0.014 | 0.020 to 0.025 | 0.0054 to 0.0097 | 0.065 to 0.067 |
-| phase_margin, deg | 52.8 to 77.2 | 56.3 to 85.9 | 48.9 to 86.2 | 57.4 to 85.6 | 54.7 to 86.5 |
-| bias_starts, nA | 67.9 | 78.6 | 100.2 | 81.6 | 83.3 |
-| wake_time, us | 97.0 | 100.5 | 84.5 | 101.0 | 84.0 |
-| wake_peak, V | 1.197 | 1.195 | 1.196 | 1.196 | 1.197 |
-| ea_leaves_rail, us | -8.5 | -15.0 | -48.5 | -7.7 | -11.6 |
-| pg_rise, V | 1.138 | 1.137 | 1.137 | 1.137 | 1.137 |
-| pg_fall, V | 1.080 | 1.080 | 1.079 | 1.080 | 1.079 |
-| pg_edges | 2 | 2 | 2 | 2 | 2 |
-| current_limit, mA | 11.46 | 11.03 | 14.29 | 11.09 | 13.86 |
-| gate_stress_wake, V | **3.778** | 1.866 | 1.907 | 1.854 | **3.710** |
-| gate_stress_shutdown, V | **3.753** | 1.859 | 1.902 | 1.853 | **3.694** |
+| Row | ss_cold_3v6 | ss_hot_1v8 | ff_hot_1v8 | ss_fast_passives | ff_slow_passives | Worst at the corners | Worst crossing |
+|---|---|---|---|---|---|---|---|
+| regulates, V | 1.1959 | 1.1931 | 1.1940 | 1.1941 | 1.1958 | 1.1944 (ss_cold) | **1.1931 (ss_hot_1v8)** |
+| vout, V | 1.1944 to 1.2002 | 1.1931 to 1.2003 | 1.1940 to 1.2009 | 1.1941 to 1.2000 | 1.1942 to 1.2011 | 1.1940 to 1.2009 | **1.1931 (ss_hot_1v8), 1.2011 (ff_slow_passives)** |
+| shutdown_current, uA | 0.025 to 0.029 | 0.0074 to 0.014 | 0.019 to 0.025 | 0.0051 to 0.0095 | 0.073 to 0.074 | 0.0743 (ff_hot) | 0.0743 (ff_slow_passives) |
+| phase_margin and phase_margin_nominal, deg | 62.5 to 81.1 | 68.2 to 87.4 | 61.8 to 87.5 | 70.7 to 87.2 | 60.3 to 87.7 | 61.3 (ff_hot) | **60.3 (ff_slow_passives)** |
+| phase_margin_output_cap, deg | 57.9 to 89.3 | 64.1 to 90.5 | 58.1 to 89.5 | 67.7 to 89.7 | 54.1 to 89.5 | 56.8 (ff_hot) | **54.1 (ff_slow_passives)** |
+| bias_starts, nA | 67.9 | 78.6 | 100.2 | 81.6 | 83.3 | 60.2 (ss_cold) | 67.9 (ss_cold_3v6) |
+| wake_time, us | 92.5 | 96.0 | 80.5 | 95.5 | 80.5 | 113 (ss_cold) | 96.0 (ss_hot_1v8) |
+| wake_peak, V | 1.1959 | 1.1931 | 1.1940 | 1.1941 | 1.1958 | 1.1955 (tt) | **1.1959 (ss_cold_3v6)** |
+| ea_leaves_rail, us | -59.1 | -17.6 | -44.2 | -9.5 | -13.3 | -7.6 (tt) | -9.5 (ss_fast_passives) |
+| pg_rise, V | 1.1375 | 1.1374 | 1.1367 | 1.1373 | 1.1369 | 1.1367 (ff_hot) | 1.1367 (ff_hot_1v8) |
+| pg_fall, V | 1.0801 | 1.0799 | 1.0792 | 1.0799 | 1.0794 | 1.0792 (ff_hot) | 1.0792 (ff_hot_1v8) |
+| pg_edges | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| current_limit, mA | 11.43 | 11.03 | 14.48 | 11.12 | 13.92 | 8.65 (ss_cold), 17.9 (ff_hot) | 11.03, 14.48 |
+| gate_stress_wake, V | **3.636** | 1.832 | 1.846 | 1.848 | **3.634** | 3.637 (ff_hot) | 3.636 (ss_cold_3v6) |
+| gate_stress_shutdown, V | **3.636** | 1.828 | 1.846 | 1.848 | **3.634** | 3.637 (ff_hot) | 3.636 (ss_cold_3v6) |
+| gate_source_wake, V | 3.214 | 1.832 | 1.797 | 1.848 | 3.145 | 3.141 (ff_hot) | **3.214 (ss_cold_3v6)** |
+| gate_source_shutdown, V | 3.214 | 1.828 | 1.797 | 1.848 | 3.142 | 3.141 (ff_hot) | **3.214 (ss_cold_3v6)** |
 
-Every row holds at every crossing except the two gate-stress rows at 3.6 V, which miss at the three corners of the specification too and stand in signoff/pending (runs/gate_stress.md): erramp's enable devices take the full-swing en_loop_h. The worst is 3.78 V at ss_cold_3v6, above the 3.71 V at ff_hot.
+Every row holds at every crossing except the two gate-stress rows that take either channel terminal as the source, which miss at 3.6 V at the corners of the specification too and stand in signoff/pending (runs/gate_stress.md). In the five crossing columns a bold figure misses its limit, and in the last column a bold figure is worse than the worst of the three corners. The three corners therefore do not bound regulates, vout, the three phase-margin rows, wake_peak or the two gate_source rows: the least phase margin is at ff_slow_passives (fast transistors with slow passives at 3.6 V, 85 C), 1.0 degree below ff_hot on the nominal row and 2.7 degrees below on the output-capacitor row, and the largest gate-source voltage to the physical source is at ss_cold_3v6, 73 mV above ff_hot and 86 mV under its limit. The corners bound bias_starts, wake_time, ea_leaves_rail, pg_rise, pg_fall, current_limit and shutdown_current.
 
 ## Failures met at the crossings, and their fixes
 
 - Hand runs of the first cut stopped the wake bench with "timestep too small" within 20 ns of EN falling (node en_bias) at ss_hot_1v8 and ss_cold_3v6. At c686bc7 both run to the end. This record does not show which of the later changes (the level shifter and bias enable rework, or pgcomp's pull-up and output inverter) removed it.
 - The power-up bench, which is not among these short benches, was run by hand at ss_hot_1v8 at commit 385f101: en_bias_h crept to 0.11 V for about 10 us after VDDC was lost. The level shifter fault behind it is in doc/design_notes.md.
 
-No crossing is added to carrierrail.toml as a corner, because the three corners of the specification bound every row that these runs met, and the gate-stress miss is already listed.
+No crossing is added to carrierrail.toml as a corner. Every row met at the corners is met at every crossing, with the margins above, and the gate-stress miss is already listed. The mismatch rows were not run at the crossings.

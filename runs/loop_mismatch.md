@@ -16,7 +16,15 @@ On the nominal devices the least margin over the five loads is 62.3 degrees at f
 
 ## Final circuit, commit 3fb5fd6
 
-After commit 747ee79, M10 became three units and MTB eleven, to keep erramp's PMOS mirror out of gate stress at wake-up (doc/design_notes.md). The extra devices change the order of the instances, so the 30 samples are another draw. At ff_hot 1 of 30 samples (sample 8) has a loop gain negative at DC at 300 uA, and the row `phase_margin_mismatch` stands open in `signoff/pending`. tt and ss_cold were not run again on this circuit.
+After commit 747ee79, M10 became three units and MTB eleven, to keep erramp's PMOS mirror out of gate stress at wake-up (doc/design_notes.md). The extra devices change the order of the instances, so the 30 samples are another draw. At ff_hot 1 of 30 samples (sample 8) has a loop gain negative at DC at 300 uA, and the row `phase_margin_mismatch` stands open in `signoff/pending`. The same circuit, run by hand at tt and ss_cold at commit d580490 (`signoff sim signoff/carrierrail.toml loop_weak --corner tt,ss_cold`), does worse there than at ff_hot. The ff_hot line is from the clean-clone CI at 2fc36a5.
+
+| Corner | Loop gain negative at DC | Least margin of the rest | Margins of the rest under 45 degrees |
+|---|---|---|---|
+| tt | 2 of 30 (sample 1 at 100 uA and 300 uA, sample 8 at 300 uA) | 39.5 degrees (sample 5, 300 uA) | 3 of 56 |
+| ss_cold | 3 of 30 (samples 1 and 8 at both loads, sample 5 at 100 uA) | 45.1 degrees (sample 2, 100 uA) | 0 of 55 |
+| ff_hot | 1 of 30 (sample 8 at 300 uA) | 36.2 degrees | 3 of 58 |
+
+The three attempts below were run at ff_hot alone.
 
 | Attempt | Change from the final circuit | Negative at DC at ff_hot | Least margin of the rest | Nominal least margin |
 |---|---|---|---|---|
