@@ -175,10 +175,13 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - serious
      - MPT six units on an 85 nA base bias and MB a long 0.3 um device, so MB
        supplies a tenth of the tail at 100 uA (design notes, regulation loop).
-     - Open. loop_weak over 30 samples at ff_hot (``phase_margin_mismatch``,
-       in ``signoff/pending``: one sample of 30 is still negative at DC); tt
-       and ss_cold in ``runs/loop_mismatch.md``; the fault patch
-       ``sdbuf_fb_short_boost`` waits for the row
+     - Open, out of reach after three attempts. loop_weak over 30 samples at
+       ff_hot (``phase_margin_mismatch``, in ``signoff/pending``: one sample
+       of 30 is still negative at DC, two at tt and three at ss_cold in
+       ``runs/loop_mismatch.md``). The fault ``erramp_m10_one_unit`` guards
+       the changed bias through ``gate_source_shutdown``; the boost patch
+       ``sdbuf_fb_short_boost`` is not configured, since its row fails
+       without it
    * - E2
      - The loop bench's two copies draw their mismatch apart, so the combined
        loop gain is not the loop's under mismatch.
@@ -201,10 +204,12 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - CI takes 2185 s to 2666 s on this kind of machine, over its 30 minutes.
      - serious
      - The loop benches on one copy with a 2 us ``optran`` step, the accuracy
-       runs with a 1 us step ceiling once settled. A digital sequencer clock was
-       tried and stopped co-simulated runs with "time reversal" in Icarus.
-     - Open. The CI run's own time, in the README. The whole-circuit
-       transients still co-simulate the 2 MHz clock.
+       runs with a 1 us step ceiling once settled, the load step through the
+       level shifters, and CLK in the co-simulated benches from a behavioural
+       source with no breakpoints and no pin load. A digital sequencer clock
+       was tried and stopped co-simulated runs with "time reversal" in Icarus.
+     - The clean-clone CI at commit b1b9984, 1262 s, and its bench time
+       table in the README
    * - E5
      - The model's unity-gain frequencies are constants in its source.
      - moderate
@@ -221,5 +226,7 @@ complete yet. A row that is not met stands in ``signoff/pending``.
        that the three corners bound every row.
      - moderate
      - The crossings are run again on the final circuit, with each row's
-       worst crossing.
-     - ``runs/crossings.md``
+       worst crossing. The three corners do not bound the phase-margin rows
+       (least at ff_slow_passives), VOUT, the wake peak or the gate-source
+       rows (largest at ss_cold_3v6), and every met row still holds there.
+     - ``make crossings`` at commit d580490, in ``runs/crossings.md``

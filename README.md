@@ -42,7 +42,7 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit 2fc36a5, 2326 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the rows of signoff/pending open (spec 43 of 47 items, 1984 s; faults 3 of 3, 274 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
+Run: `bash .ci/run` on a clean clone at commit b1b9984, 1262 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the rows of signoff/pending open (spec 43 of 47 items, 979 s; faults 4 of 4, 201 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,31 +52,31 @@ Run: `bash .ci/run` on a clean clone at commit 2fc36a5, 2326 s on 8 cores; `sign
 | VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.184 | V | tt sample 2 | 1.184 | 1.211 | met on the schematic |
 | Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.8233 | uA | tt | 2.8233 | 2.8233 | met on the schematic |
 | Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.8233 | uA | tt | 2.8233 | 2.8233 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.074293 | uA | ff_hot | 0.0050935 | 0.074293 | met on the schematic |
+| VIN supply current with EN low | at most 0.5 | 0.074292 | uA | ff_hot | 0.0050935 | 0.074292 | met on the schematic |
 | Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 61.283 | deg | ff_hot | 61.283 | 87.513 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 7.3853 | mV | ff_hot | 5.8303 | 7.3853 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 7.385 | mV | ff_hot | 5.8319 | 7.385 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 113 | us | ss_cold | 70.504 | 113 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 113.04 | us | ss_cold | 70.523 | 113.04 | met on the schematic |
 | Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1955 | V | tt | 1.1944 | 1.1955 | met on the schematic |
 | Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 53.661 | dB | ff_hot | 53.661 | 56.99 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2112 | % | tt | 1.2112 | 1.2112 | met on the schematic |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.1931 | % | tt | 1.1931 | 1.1931 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.298 | ns | tt | 0.298 | 0.298 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
-| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.99107 | V | ss_cold | 0.99107 | 1.9705 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019383 | V | ff_hot | 9.8975e-07 | 0.0019383 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.078644 | uA | ff_hot | 0.0048765 | 0.078644 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123 | us | ss_cold | 70.503 | 123 | met on the schematic |
+| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91812 | V | ff_hot | 0.91812 | 1.9688 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019381 | V | tt | 9.8965e-07 | 0.0019381 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.078571 | uA | ff_hot | 0.0048894 | 0.078571 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123.01 | us | ss_cold | 70.553 | 123.01 | met on the schematic |
 | VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1935 | V | ss_cold | 1.1935 | 1.1955 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.6595 | us | ff_hot | 2.3421 | 2.6595 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 6.7082e-05 |  | ss_cold | 4.6705e-05 | 6.7082e-05 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.5035 | us | ss_cold | -11.266 | -1.5035 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.6912 | us | ff_hot | 2.3689 | 2.6912 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 8.8819e-05 |  | ss_cold | 4.6627e-05 | 8.8819e-05 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.4771 | us | ss_cold | -11.25 | -1.4771 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
 | Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -7.5624 | us | tt | -11.916 | -7.5624 | met on the schematic |
-| VOUT drift in the 100 us before the load step | at most 0.1 | 0.084963 | mV | ff_hot | 0.062256 | 0.084963 | met on the schematic |
+| VOUT drift in the 100 us before the load step | at most 0.1 | 0.084244 | mV | ff_hot | 0.061621 | 0.084244 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1367 | V | ff_hot | 1.1367 | 1.1375 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0792 | V | ff_hot | 1.0792 | 1.0801 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1341 | V | tt sample 1 | 1.1341 | 1.1418 | met on the schematic |
@@ -86,10 +86,10 @@ Run: `bash .ci/run` on a clean clone at commit 2fc36a5, 2326 s on 8 cores; `sign
 | Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0070348 | V | tt, sigma of 30 samples | 0.0070348 | 0.0070348 | missed on the schematic |
 | Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6548 | mA | ss_cold | 8.6548 | 17.906 | met on the schematic |
 | Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.338 | mA | tt sample 4 | 11.338 | 15.489 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6368 | V | ff_hot | 1.8456 | 3.6368 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6369 | V | ff_hot | 1.8459 | 3.6369 | missed on the schematic |
-| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1413 | V | ff_hot | 1.8456 | 3.1413 | met on the schematic |
-| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1407 | V | ff_hot | 1.8459 | 3.1407 | met on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6365 | V | ff_hot | 1.8461 | 3.6365 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6365 | V | ff_hot | 1.8459 | 3.6365 | missed on the schematic |
+| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1414 | V | ff_hot | 1.8461 | 3.1414 | met on the schematic |
+| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1406 | V | ff_hot | 1.8459 | 3.1406 | met on the schematic |
 | Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 61.283 | deg | ff_hot | 61.283 | 87.513 | met on the schematic |
 | Loop phase margin at 100 uA and 300 uA over mismatch samples; a sample whose loop gain is not positive at DC fails | at least 45 | 0 | deg | ff_hot sample 8 | 0 | 76.166 | missed on the schematic |
 | Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 56.782 | deg | ff_hot | 56.782 | 92.37 | met on the schematic |
@@ -98,9 +98,9 @@ Run: `bash .ci/run` on a clean clone at commit 2fc36a5, 2326 s on 8 cores; `sign
 
 <!-- end of results table -->
 
-Sign-off limits are the specification's. The three rows shown as missed (VOUT's sigma and the two gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance. The mismatch row is not met yet (`signoff/pending`).
+Sign-off limits are the specification's. The four rows shown as missed (VOUT's sigma, the two gate-stress rows that count the drain as a source, and the loop's margin over mismatch) stand in `signoff/pending` with their reasons and three recorded attempts each. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance. The mismatch row is not met after three attempts (runs/phase_margin_mismatch_attempt_1.md to _3.md).
 
-The run times of each bench in the last CI run are under Not done yet. The climit bench drives the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and takes about 15 s a run. With eight runs at once, as CI runs them, every run takes two to four times as long.
+The run times of each bench in the last CI run are under CI time. The step and climit benches drive the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and take 15 s to 45 s a run. The step bench's row on PGOOD during the step takes the gated pg_raw that the sequencer samples, because PGOOD can fall only after the sequencer has sampled it low. The benches that judge the sequencer or its PGOOD timing (wake, shutdown, powerup, overload, vindip, and the model's wake-up) co-simulate it, with CLK from a behavioural 5 ns trapezoid that sets no breakpoints (doc/design_notes.md). With eight runs at once, as CI runs them, every run takes longer than alone.
 
 ## Build and test
 
@@ -211,7 +211,7 @@ The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transisto
 | ground current at 1 uA, uA | 2.49 | 1.86 | 3.40 |
 | pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0799 | 1.1369, 1.0790 |
 
-The bench takes about 4 to 5 minutes at each corner on one core, about 40 s of it in the loop run and half of it in the two wake-up runs.
+The bench took 188 s to 218 s at each corner in the clean-clone CI at commit b1b9984, with eight runs at once, 56 s to 70 s of it in the two wake-up runs.
 
 The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, that earlier fault failed `model_current_limit`, as it had to.
 
@@ -241,7 +241,7 @@ The figures below come from the clean-clone CI run at commit 5fbe15b, on the ext
 
 The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans.
 
-The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes on one core, above the 90 s budget for a whole-circuit transient. Each clock edge costs the simulator about 23 time points.
+The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on one core (`signoff sim signoff/carrierrail.toml powerup --corner tt` at commit 2bc6843), above the 90 s budget for a whole-circuit transient. Its 100 ns step ceiling, which keeps every phase of the clock sampled, sets 11,200 of its 13,496 time points, and the clock adds about one point a period.
 
 ## Runs outside CI
 
@@ -251,30 +251,32 @@ The run is 1120 us long with 374 us of clocked time, and takes about 4 minutes o
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch and the two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area.
+`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch, the two gate-stress rows that take either channel terminal as the source, and the loop's phase margin over mismatch stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Over mismatch the loop gain at 100 uA or 300 uA is negative at DC in 1 of 30 samples at ff_hot, 2 at tt and 3 at ss_cold, and the least margin of the other samples is 36.2 degrees (runs/loop_mismatch.md). The cause found on an earlier cut is the boost, which closes a second loop through erramp's tail and its mirrors' mismatch (doc/design_notes.md). Cutting the boost's share of the tail helped, but none of the three attempts met the row, and the boost cannot go, because without it the margin at 1 mA falls to 25 degrees.
 
-CI took 2326 s on a clean clone with an empty HOME at commit 2fc36a5 (the run named under Results), over the 30 minutes aimed at. The spec phase summed 14,204 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against about 15,300 s at commit 5fbe15b, while it gained the loop_weak and loop_cap benches. On a machine with 2 cores that run would take about two hours for the spec phase alone, so it would not land. The whole-circuit transients still co-simulate the 2 MHz sequencer clock at 450 s to 550 s a run. A digital clock cut them three to eight times but stopped some runs with "time reversal" in Icarus (doc/design_notes.md). `signoff/pending` lists the CI time as open.
+## CI time
+
+CI took 1262 s on a clean clone with an empty HOME at commit b1b9984 (the run named under Results), within its 30 minutes. The spec phase took 979 s and summed 7,113 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 14,204 s at commit 2fc36a5 and about 15,300 s at commit 5fbe15b, before the loop_weak and loop_cap benches came in. The faults took 201 s. On a machine with 2 cores the spec phase would take about an hour.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
-| step | 3 | 1643 |
-| powerup | 3 | 1633 |
-| overload | 3 | 1543 |
-| wake | 3 | 1391 |
-| vindip | 3 | 1366 |
-| climit | 33 | 1231 |
-| shutdown | 3 | 1003 |
-| model | 3 | 988 |
-| psrr | 3 | 706 |
-| accuracy | 36 | 661 |
-| loop_weak | 30 | 578 |
-| loop_cap | 3 | 539 |
-| pgcomp | 33 | 524 |
-| loop | 3 | 213 |
-| flow | 1 | 117 |
-| iq | 1 | 62 |
+| climit | 33 | 1290 |
+| accuracy | 36 | 684 |
+| powerup | 3 | 652 |
+| model | 3 | 611 |
+| loop_weak | 30 | 592 |
+| loop_cap | 3 | 529 |
+| pgcomp | 33 | 527 |
+| wake | 3 | 489 |
+| overload | 3 | 471 |
+| vindip | 3 | 410 |
+| shutdown | 3 | 264 |
+| loop | 3 | 190 |
+| step | 3 | 147 |
+| flow | 1 | 103 |
+| psrr | 3 | 84 |
+| iq | 1 | 61 |
 | bias_startup | 3 | 7 |
 | sequencer | 1 | 0 |
-| all | 168 | 14204 |
+| all | 168 | 7113 |
 
 The datasheet is doc/datasheet.md.

@@ -136,7 +136,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **Whole-circuit runs stopped with "timestep too small" once the core was extracted.** The extracted erramp and sdbuf_fb add a few hundred small capacitors, and the wake, accuracy and overload runs then failed at one corner or another. A 100 Gohm shunt on every node (`rshunt=1e11`) runs them all. It draws 36 pA per node at 3.6 V from whatever drives that node, so it can only add to the supply currents that the rows read, and in shutdown it adds a few nA at most against the 0.5 uA limit.
 
-**The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK now enters the sequencer model directly with its 5 fF pin load. The 330 us wake run takes about 63 s at each corner.
+**The wake bench took 236 s at tt.** A kit buffer on CLK switched at every clock edge and took four fifths of the run. CLK then entered the sequencer model directly with its 5 fF pin load, which has gone since (below), and the 330 us wake run took about 63 s at each corner.
 
 **The accuracy run spent most of its points on flat stretches.** With a 100 ns step ceiling, 5,300 of its points were spread over 500 us, about 4,000 of them after VOUT had settled. The deck now lets the step grow to 1 us. At tt the figures are unchanged to five digits (mismatch samples 1 to 3 included) and each run takes about a third of its former time. The same ceiling in the current-limit deck kept the limit within 1 uA, but moved the overload current read 15 us to 25 us after the 40 ohm step by 1% at ss_cold (15.92 mA to 15.77 mA), because that window is still in the transient. That deck keeps its 100 ns step.
 
