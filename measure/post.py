@@ -94,14 +94,14 @@ def _rail_leave(time, vout, amplifier, start, threshold=1.14):
 def step_figures(folder):
     """Drift before the load step, undershoot after it, and the lowest gated pg_raw during it."""
     table = waves.read_table(folder / "step.data")
-    time, vout, pgood, load = table["time"], table["v(vout)"], table["v(pg_gated)"], table["v(load_ctl)"]
+    time, vout, gated, load = table["time"], table["v(vout)"], table["v(pg_gated)"], table["v(load_ctl)"]
     step = waves.crossing(time, load, 0.5, True, 1)
     settled = waves.extreme(time, vout, step - 100e-6, step) - waves.extreme(time, vout, step - 100e-6, step, highest=False)
     before = waves.mean(time, vout, step - 10e-6, step)
     lowest = waves.extreme(time, vout, step, time[-1], highest=False)
     vddc = float(table["v(vddc)"][-1])
     return [("drift_mv", 1e3 * settled), ("undershoot_mv", 1e3 * (before - lowest)),
-            ("pgood_min_ratio", waves.extreme(time, pgood, step, time[-1], highest=False) / vddc)]
+            ("pgood_min_ratio", waves.extreme(time, gated, step, time[-1], highest=False) / vddc)]
 
 
 def fault_figures(folder, bench, threshold=1.08):
