@@ -255,7 +255,7 @@ The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on on
 
 ## CI time
 
-CI took 1262 s on a clean clone with an empty HOME at commit b1b9984 (the run named under Results), within its 30 minutes. The spec phase took 979 s and summed 7,113 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 14,204 s at commit 2fc36a5 and about 15,300 s at commit 5fbe15b, before the loop_weak and loop_cap benches came in. The faults took 201 s. On a machine with 2 cores the spec phase would take about an hour.
+CI took 1262 s on a clean clone with an empty HOME at commit b1b9984 (the run named under Results), within its 30 minutes. The spec phase took 979 s and summed 7,113 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 14,204 s at commit 2fc36a5 and about 15,300 s at commit 5fbe15b, before the loop_weak and loop_cap benches came in. The faults took 201 s. On a machine with 2 cores the spec phase would take about an hour. The last clean-clone run, at commit 41aa730, which changed only documents and a variable name since, passed in 1205 s (spec 942 s, faults 191 s) with the same open rows.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
