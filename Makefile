@@ -44,6 +44,7 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl | tools
 	@mkdir -p build/gds build/mag
+	@rm -f $@
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@" >&2; exit 1; }
 

@@ -3,10 +3,10 @@
 # Device sizes, w per finger in um
 set size(M1)  {w 5.0  l 2.0 nf 1 units 4}
 set size(M2)  {w 5.0  l 2.0 nf 1 units 4}
-set size(M3)  {w 10.0 l 1.2 nf 1 units 4}
-set size(M4)  {w 10.0 l 1.2 nf 1 units 4}
-set size(M5)  {w 10.0 l 1.2 nf 1 units 4}
-set size(M6)  {w 10.0 l 1.2 nf 1 units 4}
+set size(M3)  {w 10.0 l 1.2 nf 1 units 12}
+set size(M4)  {w 10.0 l 1.2 nf 1 units 12}
+set size(M5)  {w 10.0 l 1.2 nf 1 units 12}
+set size(M6)  {w 10.0 l 1.2 nf 1 units 12}
 set size(M5C) {w 4.0  l 1.0 nf 1 units 1}
 set size(M7)  {w 8.0  l 2.0 nf 1 units 1}
 set size(M7C) {w 8.0  l 1.0 nf 1 units 1}

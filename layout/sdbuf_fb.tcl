@@ -13,7 +13,7 @@ set limit_rows 4
 set drive_finger_w 0.3
 set drive_l 0.6
 set md_fingers 5
-set mds_fingers 10
+set mds_fingers 40
 
 # Limit bias mirror
 set mirror_unit_w 4.0
@@ -36,7 +36,7 @@ set msw_w 2.0
 set msw_l 0.6
 set msw_fingers 1
 set mpu_w 0.3
-set mpu_l 32.0
+set mpu_l 64.0
 set mpu_fingers 1
 set mcl_w 0.5
 set mcl_l 0.5
@@ -44,6 +44,9 @@ set mcl_fingers 1
 set mb_w 0.3
 set mb_l 1.8
 set mb_fingers 1
+set ms_w 0.3
+set ms_l 18.0
+set ms_fingers 1
 
 # Dummies at each end of a matched row
 set row_dummies 1
@@ -82,6 +85,7 @@ set device_nets [dict create \
     MT   {sd vlim VSS} \
     MB   {boost ea_out sb} \
     MTB  {sb vlim VSS} \
+    MS   {ea_out ea_out VSS} \
     MDS  {det ea_out VSS} \
     MPU  {det pc VIN} \
     MSW  {vout det ss} \
@@ -197,6 +201,7 @@ lappend cells [list men lower nmos [finger_width $men_w $men_fingers] $men_l [lr
 lappend cells [list msw lower nmos [finger_width $msw_w $msw_fingers] $msw_l [lrepeat $msw_fingers MSW]]
 lappend cells [list drive lower nmos $drive_finger_w $drive_l $drive_fingers]
 lappend cells [list mb lower nmos [finger_width $mb_w $mb_fingers] $mb_l [lrepeat $mb_fingers MB]]
+lappend cells [list ms lower nmos [finger_width $ms_w $ms_fingers] $ms_l [lrepeat $ms_fingers MS]]
 lappend cells [list replica upper pmos $mr_w $mr_l $replica_fingers]
 lappend cells [list mirror upper pmos $mirror_unit_w $mirror_unit_l [lindex $mirror_plan 0]]
 lappend cells [list mpu upper pmos [finger_width $mpu_w $mpu_fingers] $mpu_l [lrepeat $mpu_fingers MPU]]
@@ -262,15 +267,32 @@ proc finger_nets {device type} {
 }
 
 set channel_nets [dict create]
+set terminal_count [dict create]
 foreach cell $cells {
     lassign $cell name band type
     set nets {}
     if {[dict exists $channel_nets $band]} {set nets [dict get $channel_nets $band]}
     foreach device [dict get $info $name fingers] {
         foreach net [finger_nets $device $type] {
-            if {$net ne [ring_net $type] && $net ni $nets} {lappend nets $net}
+            if {$net eq [ring_net $type]} continue
+            if {$net ni $nets} {lappend nets $net}
+            dict incr terminal_count "$band $net"
         }
     }
+    dict set channel_nets $band $nets
+}
+
+# Give the nets with the most terminals the tracks nearest their cells, which
+# sit below their channel except in the upper band.
+# Long parallel stubs of ea_out and det across the channel coupled them through
+# the Miller gain of det, which cost the loop several degrees of margin.
+proc by_terminals {band a b} {
+    global terminal_count
+    return [expr {[dict get $terminal_count "$band $b"] - [dict get $terminal_count "$band $a"]}]
+}
+dict for {band nets} $channel_nets {
+    set nets [lsort -command [list by_terminals $band] $nets]
+    if {$band eq "upper"} {set nets [lreverse $nets]}
     dict set channel_nets $band $nets
 }
 

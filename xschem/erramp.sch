@@ -185,10 +185,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 920 580 0 0 {name=M10 l=1.2u w=4u ng=1 m=3 model=
 C {sg13g2_pr/sg13_hv_pmos.sym} 1480 100 0 0 {name=MPT l=2u w=4u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 340 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 340 0 1 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 580 0 0 {name=M4 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 580 0 1 {name=M3 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 580 0 1 {name=M5 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 580 0 0 {name=M6 l=1.2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 580 0 0 {name=M4 l=1.2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 580 0 1 {name=M3 l=1.2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 580 0 1 {name=M5 l=1.2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 580 0 0 {name=M6 l=1.2u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 100 0 1 {name=M7 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 220 0 1 {name=M7C l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 100 0 0 {name=M8 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -245,7 +245,7 @@ T {M1, M2: four
 units in a common
 centroid, 40 um2,
 matched} 1430 390 0 0 0.2 0.2 {}
-T {M3, M4: four 10 um fingers, 48 um2 against offset,
+T {M3, M4: twelve 10 um fingers, 144 um2 against offset,
 M4 the fb side diode, as M3} 1260 700 0 0 0.2 0.2 {}
 T {copies the fb side
 to the PMOS mirror} 1100 700 0 1 0.2 0.2 {}

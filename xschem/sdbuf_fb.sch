@@ -104,13 +104,24 @@ N 1520 340 1540 340 {}
 N 1540 340 1540 580 {}
 N 40 0 1680 0 {}
 N 40 680 1680 680 {}
+N 1680 680 1840 680 {}
+N 1840 430 1840 400 {}
+N 1840 400 1840 340 {}
+N 1800 460 1780 460 {}
+N 1780 460 1780 400 {}
+N 1780 400 1840 400 {}
+N 1840 490 1840 520 {}
+N 1840 520 1840 680 {}
+N 1840 460 1860 460 {}
+N 1860 460 1860 520 {}
+N 1860 520 1840 520 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 160 100 0 1 {name=MPC l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 100 0 0 {name=MPC2 l=10u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 340 0 0 {name=MN1 l=12u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 120 580 0 0 {name=MEN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 580 0 0 {name=MLD l=1.2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 580 100 0 0 {name=MPU l=32u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 580 0 0 {name=MDS l=0.6u w=3u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 100 0 0 {name=MPU l=64u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 580 0 0 {name=MDS l=0.6u w=12u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 580 2 1 {name=MCL l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 340 0 0 {name=MSW l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 580 0 0 {name=MSK l=1.2u w=132u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -134,6 +145,8 @@ C {devices/lab_pin.sym} 1200 580 0 0 {name=l12 lab=vlim}
 C {devices/lab_pin.sym} 1480 340 0 0 {name=l13 lab=ea_out}
 C {devices/lab_wire.sym} 1520 460 0 0 {name=l14 lab=sd}
 C {devices/lab_pin.sym} 1480 580 0 0 {name=l15 lab=vlim}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 460 0 0 {name=MS l=18u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1840 340 0 1 {name=l16 lab=ea_out}
 T {long, 40 um2, so
 the limit follows
 nbias and not VIN
@@ -147,9 +160,9 @@ length} 150 630 0 0 0.2 0.2 {}
 T {one unit finger of
 the limit array} 340 630 0 0 0.2 0.2 {}
 T {limit bias} 40 -110 0 0 0.3 0.3 {}
-T {pull-up of
-a few nA} 610 145 0 0 0.2 0.2 {}
-T {MDS: twice MD, same finger, trips near 2 nA of driver current} 560 700 0 0 0.2 0.2 {}
+T {pull-up near
+1 nA} 610 145 0 0 0.2 0.2 {}
+T {MDS: eight times MD, same finger, so the sink stays off above 0.4 uA of pass current} 560 700 0 0 0.2 0.2 {}
 T {clamps det near 2 V so
 MSW never holds VIN} 830 625 0 0 0.2 0.2 {}
 T {sink switch} 1010 380 0 0 0.2 0.2 {}
@@ -169,3 +182,7 @@ level as MR} 1550 380 0 0 0.2 0.2 {}
 T {110 units, 1.2 um long against
 DIBL, limit 8 mA to 20 mA} 1550 625 0 0 0.2 0.2 {}
 T {replica driver} 1460 -110 0 0 0.3 0.3 {}
+T {ea_out shunt} 1760 -110 0 0 0.3 0.3 {}
+T {MB / 10, so the boost
+loop is negative in
+every mismatch draw} 1870 380 0 0 0.2 0.2 {}
