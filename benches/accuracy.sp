@@ -24,7 +24,7 @@ xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
 cload vout esr 470n
 resr esr 0 0.1
-vctl load_ctl 0 pwl(0 0 400u 0 400.1u 1)
+vctl load_ctl 0 pwl(0 0 900u 0 900.1u 1)
 bload vout 0 i=(1u + 999u*v(load_ctl))*min(1, max(v(vout), 0)/0.05)
 xmirror iref_meter nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 viref vin iref_meter 0
@@ -32,14 +32,16 @@ viref vin iref_meter 0
 * Settle at 1 uA, then at 1 mA
 * Let the step grow to 1 us once VOUT has settled. A 100 ns ceiling only
 * added points to flat stretches and tripled the time of a mismatch sample.
+* The shunt on ea_out lowers the loop gain at light load, and VOUT there is
+* within 0.01 mV of its final value only from about 800 us.
 .save v(vout) i(viref)
-.tran 100n 500u 0 1u
+.tran 100n 1000u 0 1u
 
 .control
 run
-meas tran vout_light avg v(vout) from=380u to=400u
-meas tran vout_heavy avg v(vout) from=480u to=500u
-meas tran iref avg i(viref) from=480u to=500u
+meas tran vout_light avg v(vout) from=880u to=900u
+meas tran vout_heavy avg v(vout) from=980u to=1000u
+meas tran iref avg i(viref) from=980u to=1000u
 let iref_na = 1e9*iref
 let vout_v = vout_light
 print vout_v

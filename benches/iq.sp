@@ -39,19 +39,19 @@ resr esr 0 0.1
 bload vout 0 i={iload}*min(1, max(v(vout), 0)/0.05)
 
 .save v(vout) i(vin) i(vmbias) i(vmamp) i(vmbuf) i(vmsink) i(vmpg) i(vmdiv)
-.tran 100n 600u
+.tran 100n 1100u 0 1u
 
 .control
 run
-meas tran iin avg i(vin) from=500u to=600u
-meas tran ibias avg i(vmbias) from=500u to=600u
-meas tran iamp avg i(vmamp) from=500u to=600u
-meas tran ibuf avg i(vmbuf) from=500u to=600u
-meas tran isink avg i(vmsink) from=500u to=600u
-meas tran ipg avg i(vmpg) from=500u to=600u
-meas tran idiv avg i(vmdiv) from=500u to=600u
-meas tran v500 find v(vout) at=500u
-meas tran v600 find v(vout) at=600u
+meas tran iin avg i(vin) from=1000u to=1100u
+meas tran ibias avg i(vmbias) from=1000u to=1100u
+meas tran iamp avg i(vmamp) from=1000u to=1100u
+meas tran ibuf avg i(vmbuf) from=1000u to=1100u
+meas tran isink avg i(vmsink) from=1000u to=1100u
+meas tran ipg avg i(vmpg) from=1000u to=1100u
+meas tran idiv avg i(vmdiv) from=1000u to=1100u
+meas tran vstart find v(vout) at=1000u
+meas tran vend find v(vout) at=1100u
 let ignd_ua = -1e6*iin - 1
 let ibias_ua = -1e6*ibias
 let erramp_ua = -1e6*iamp
@@ -59,7 +59,7 @@ let sdbuf_ua = -1e6*ibuf
 let sink_na = 1e9*isink
 let pgcomp_ua = 1e6*ipg
 let divider_ua = 1e6*idiv
-let drift_mv = 1e3*(v600 - v500)
+let drift_mv = 1e3*(vend - vstart)
 print ignd_ua ibias_ua erramp_ua sdbuf_ua sink_na pgcomp_ua divider_ua drift_mv
 .endc
 .end

@@ -36,8 +36,9 @@ bload vout 0 i=v(iset)*min(1, max(v(vout), 0)/0.05)
 * Each operating point comes from a transient with the supplies ramped over
 * 20 us: Newton's method alone can land on a state that a VIN ramp never reaches,
 * and it does at 1 mA. ngspice takes the transient's last state as the operating
-* point without refining it, so the span must settle the loop: 2 ms at 1 uA, and
-* 200 us from 10 uA up, where both give the same margin to 0.01 degree. The load
+* point without refining it, so the span must settle the loop: 2 ms at 1 uA,
+* 1 ms at 10 uA, where 200 us left the unity-gain frequency 2% high at ss_cold,
+* and 200 us from 100 uA up, where 1 ms gives the same figures. The load
 * changes by alter, with no reset, so every analysis sees the same devices.
 * For load N, loopN-v.data holds the voltage run's two sides of vz and
 * loopN-i.data the current run's current through vz.
@@ -51,7 +52,11 @@ foreach load 1u 10u 100u 300u 1m
   if $load = 1u
     optran 0 0 0 2u 2m 20u
   else
-    optran 0 0 0 2u 200u 20u
+    if $load = 10u
+      optran 0 0 0 2u 1m 20u
+    else
+      optran 0 0 0 2u 200u 20u
+    end
   end
   alter vz acmag = 1
   alter iz acmag = 0

@@ -7,7 +7,7 @@
 .include cells.inc
 .include ../spice/ldo_core.spice
 
-.param vdd=3.3 vddc=1.2 tstep=400u
+.param vdd=3.3 vddc=1.2 tstep=900u
 
 * Supplies: VIN ramps from 0 V
 vin vin 0 pwl(0 0 20u {vdd})
@@ -36,7 +36,7 @@ vctl load_ctl 0 pwl(0 0 {tstep} 0 {tstep+100n} 1)
 bload vout 0 i=(1u + 999u*v(load_ctl))*min(1, max(v(vout), 0)/0.05)
 
 .save v(vout) v(pg_gated) v(load_ctl) v(vddc)
-.tran 100n 430u
+.tran 100n 1000u
 
 .control
 set wr_singlescale

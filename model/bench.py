@@ -21,7 +21,7 @@ I_HEAVY = 1e-3
 
 # Timing of each deck, in seconds
 TIMES = {
-    "regulation": {"t_bias_on": 25e-6, "t_loop_on": 41e-6, "t_step": 250e-6, "t_stop": 330e-6},
+    "regulation": {"t_bias_on": 25e-6, "t_loop_on": 41e-6, "t_step": 900e-6, "t_stop": 980e-6},
     "limit": {"t_bias_on": 25e-6, "t_loop_on": 41e-6, "t_raise": 70e-6, "t_stop": 110e-6},
     "pg": {"t_up": 100e-6, "t_top": 700e-6, "t_down": 750e-6, "t_bottom": 1350e-6, "t_fast": 1400e-6, "t_stop": 1450e-6},
     "wake": {"t_enable": 25e-6, "t_stop": 200e-6},

@@ -26,7 +26,7 @@ vctl load_ctl 0 pwl(0 0 {t_step} 0 {t_step+100n} 1)
 bload vout 0 i=(1u + 999u*v(load_ctl))*min(1, max(v(vout), 0)/0.05)
 
 .save v(vout) i(vmin) i(vmout)
-.tran 100n {t_stop}
+.tran 100n {t_stop} 0 1u
 
 .control
 set wr_singlescale
