@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and
 who had only the requirements and the plan. They worked concrete cases by hand
 and reported faults that they could show. A second reading of the plan and the
 specification added cases C1 to C3, a review of the first cut D1 to D6, and a
-review of the drawn core E1 to E7. The table
+review of the drawn core E1 to E7, and a review of the loop's inner boost path
+G1 to G5. The table
 keeps each case, its severity, the fix and the test or run that covers it. "Open" means the fix is not
 complete yet. A row that is not met stands in ``signoff/pending``.
 
@@ -175,13 +176,9 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - serious
      - MPT six units on an 85 nA base bias and MB a long 0.3 um device, so MB
        supplies a tenth of the tail at 100 uA (design notes, regulation loop).
-     - Open, out of reach after three attempts. loop_weak over 30 samples at
-       ff_hot (``phase_margin_mismatch``, in ``signoff/pending``: one sample
-       of 30 is still negative at DC, two at tt and three at ss_cold in
-       ``runs/loop_mismatch.md``). The fault ``erramp_m10_one_unit`` guards
-       the changed bias through ``gate_source_shutdown``; the boost patch
-       ``sdbuf_fb_short_boost`` is not configured, since its row fails
-       without it
+     - Out of reach after three resizings of the boost, and closed by the
+       shunt MS of case G1. The fault ``erramp_m10_one_unit`` guards the
+       changed bias through ``gate_source_shutdown``
    * - E2
      - The loop bench's two copies draw their mismatch apart, so the combined
        loop gain is not the loop's under mismatch.
@@ -230,3 +227,48 @@ complete yet. A row that is not met stands in ``signoff/pending``.
        (least at ff_slow_passives), VOUT, the wake peak or the gate-source
        rows (largest at ss_cold_3v6), and every met row still holds there.
      - ``make crossings`` at commit d580490, in ``runs/crossings.md``
+   * - G1
+     - Over 30 samples on the extracted core the return ratio is negative at
+       DC in 1 sample at ff_hot, 2 at tt and 3 at ss_cold. MB follows ea_out
+       and feeds erramp's tail, and the mirrors' mismatch sets the sign of
+       that inner loop.
+     - serious
+     - MS, a diode-connected copy of MD on ea_out at a tenth of MB, makes the
+       inner loop negative by construction. With MS at half its size every
+       sample keeps 45 degrees or more at every corner and load.
+     - ``phase_margin_mismatch`` over 30 samples at tt, ss_cold and ff_hot;
+       the hand runs at every load and with MS halved in
+       ``runs/loop_mismatch.md`` and ``runs/shunt_half_size.md``; the fault
+       ``sdbuf_fb_ms_long`` on ``phase_margin_nominal``
+   * - G2
+     - With MS at a quarter of MB, VOUT spans 13.6 mV over both loads and both
+       supplies at tt, more than a trim can centre.
+     - serious
+     - MS is the smallest that meets G1's rule, a tenth of MB, and load and
+       line regulation together stay within 10 mV.
+     - ``load_line_span`` at the three corners (``benches/loadline.sp``)
+   * - G3
+     - With MS the light-load state settles more slowly. The step bench's
+       drift row missed, and the accuracy bench read 1 uA before VOUT had
+       settled.
+     - serious
+     - Every bench that reads a light-load level settles for 800 us or more,
+       and the step run goes 100 us past the edge. No row was eased.
+     - ``step_settled``, ``load_line_settled``; the accuracy, iq, step and
+       model benches (design notes, benches)
+   * - G4
+     - The accuracy budget entered erramp's offset below its own three sigma
+       and totals 39.2 mV against 36 mV with a quarter-size MS.
+     - moderate
+     - The budget is restated with the offset at the 6 mV sigma of
+       ``vout_sigma`` and load and line at 10 mV. The mirrors grew to twelve
+       fingers, and sigma is now 4.6 mV.
+     - ``vout_sigma``, ``vout_mismatch``, ``load_line_span``
+   * - G5
+     - erramp must source MS's current, so the inner gain gains a positive
+       term from the boost's share of the tail, largest at 1 mA. The first
+       rule was checked at 100 uA and 300 uA only.
+     - moderate
+     - The rule holds at every load up to 1 mA.
+     - The hand run with MS halved includes 1 uA, 10 uA and 1 mA
+       (``runs/shunt_half_size.md``)

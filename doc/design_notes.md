@@ -64,6 +64,12 @@ In one failing sample, holding MB's gate at its operating voltage with a DC sour
 
 **The six-unit tail pulled erramp's PMOS mirror gate to VSS as the loop woke.** With MPT at six units, the wake run put 3.58 V from gate to physical source on M7 and M8 at the 3.6 V crossings and 3.28 V at tt, against 3.14 V before (`make crossings` and `signoff sim signoff/carrierrail.toml wake`, at the circuit of commit 747ee79). As en_loop rose with VOUT at 0 V, the whole tail flowed through M5 into pm, but the PMOS cascode M7C could pass only what its gate bias vcp allowed, and vcp came from M10 on a current that was still the bias diode's, a sixth of the tail instead of a half. pm fell to 0.04 V and ea_out jumped to 2.4 V. M10 is now three units, so vcp follows the tail as before, and the wake run gives 3.14 V at ff_hot and 2.95 V at tt (`signoff sim` of wake after the change). MTB, which caps MB's current, went from 33 units to 11 at the same time, so that the tail stays near 40 uA when erramp sits at its high rail in current limit, as it did with two units. That change alone did not move the stress.
 
+**The boost's inner loop took its sign from mismatch.** On the circuit above, the return ratio at 100 uA or 300 uA was negative at DC in 2 of 30 samples at tt, 3 at ss_cold and 1 at ff_hot, and three resizings of MB and MPT did not change that (runs/loop_mismatch.md). The inner loop's gain is about (k·gm(MB)·(ε + s·g(MS)/gm(MB)) − g(MS))·R_out, where k is MPT's ratio to the bias diode, ε the relative mismatch of the two mirror paths' response to the tail current, s the boost's share of the tail, and R_out erramp's output resistance near 50 dB. Without a shunt the first term alone sets the sign, and a 50 dB node turns an ε of 1% to 2% into an inner gain above one with the mismatch's sign. Resizing the boost moves that threshold but keeps the rule. ea_out now carries MS, a diode-connected HV NMOS 0.3 um by 18 um, a tenth of MB, whose conductance follows the load with MD's and outweighs the boost's mismatch-made term, so the inner loop is negative by the sizes and not by the draw. MS also lowers erramp's gain as the load rises, and the unity-gain frequency at 1 mA is 99.9 kHz at tt on the extracted core. erramp's NMOS mirrors went from four to twelve 10 um fingers at the same time, which lowers ε and the sigma of VOUT (4.6 mV at tt, runs/vout_sigma.md). Over 30 samples on the extracted core every return ratio is positive at DC at the three corners and five loads, and the least margin is 53.3 degrees (tt, 300 uA). The rule for its size is that MS at half its size still gives every sample 45 degrees or more at every corner and load, so the shunt outweighs the mismatch twice over. At 36 um the least margin is 45.8 degrees (runs/shunt_half_size.md). The price is load regulation, since MS lowers the DC loop gain at light and medium load: VOUT spans 7.7 mV to 9.6 mV over 1 uA and 1 mA at VIN 1.8 V and 3.6 V (row `load_line_span`, at most 10 mV), which is why MS is no larger.
+
+**Sixteen-finger mirrors cost margin.** Twelve fingers were chosen over sixteen because sixteen loaded d1, d2 and ea_out enough to lower the nominal margin at ff_hot by about 4 degrees, and the least margin with MS at half its size fell to 38.8 degrees at tt. Eight fingers gave 44.8 degrees there with a larger shunt (runs/shunt_half_size.md).
+
+**The overshoot sink turned on at 1 uA in a mismatch sample.** Running all five loads over mismatch after the shunt went in, sample 25 at tt read 29.0 degrees at 1 uA. There the sink's detector node det sat at 0.58 V, so MSW drew current from VOUT and the slow det node joined the loop. The detector compares MDS against the pull-up MPU, and MD, at VIN less a threshold of drain voltage, carries several times more current per width than MDS at a few hundred millivolts, so the trip lay at 0.7 uA to 2.2 uA of pass current over 30 samples at tt, against the 1.5 uA that the load, the divider and pgcomp draw at the lightest load. The trip was measured with a DC sweep of ea_out on sdbuf_fb with passdev and ibias, VOUT held at 1.2 V, reading the pass current where det crosses 0.3 V. MDS is now eight times MD (40 fingers) and MPU 64 um long, which puts the trip at 0.11 uA to 0.26 uA at tt and at most 0.37 uA at ss, -20 C, 3.6 V, the worst of the crossings run. MPU alone four times longer in a series stack gave the same trip, but it would have widened sdbuf_fb by about 200 um. The sink still turns on once erramp sits at its low rail, more slowly, with about 1 nA charging det.
+
 ## Bias and start-up
 
 **iref low at the first try.** The reference NMOS runs in moderate inversion, so the weak-inversion formula underestimated the voltage across the rppd resistor. The resistor was tuned by simulation to 325 um for 100 nA at tt.
@@ -162,6 +168,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **Intermittent "timestep too small" at node vref** in about one mismatch sample in thirty (pgcomp and accuracy benches), at the moment pgcomp's trigger flipped and switched its input tap. Gear order, tolerances and step limits only moved which samples failed. The tap node's wire load went from 3 fF to 20 fF, which is closer to the route from the divider, and every sample at the three corners has run since.
 
+**Light-load readings taken before VOUT had settled.** With the shunt the DC loop gain at light load is lower and the output capacitor charges for longer after a wake-up. At 400 us VOUT at 1 uA still sat 0.08 mV under its final value at tt, and it is within 0.01 mV only from about 800 us (a hand run at 1 uA to 1.5 ms at the three corners). The accuracy bench now steps the load at 900 us and reads 1 uA over 880 us to 900 us, the load step comes at 900 us and the run ends 100 us after it, the ground-current run reads 1000 us to 1100 us, and the model's regulation run steps at 900 us. The drift before the step reads 0.041 mV at tt against the row's 0.1 mV. The loop bench gives its 10 uA operating point 1 ms of transient, because 200 us left the unity-gain frequency there 2% high at ss_cold, while 100 uA and up gave the same figures after 200 us and after 1 ms. The regulation run (`benches/loadline.sp`) takes each light reading 380 us or more after its last change, and the row `load_line_settled` holds the drift before each to 0.05 mV.
+
 ## Layout
 
 **"Can't place a cell on an exact copy of itself."** The kit's generator reuses one cell for identical parameters, so two identical units cannot be generated at the same spot. Both scripts generate each unit at a parking place of its own and then move it into position.
@@ -173,3 +181,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 **TGO.f around a lone guard-ring side.** Magic's thick-oxide layer there came out 0.84 um wide against 0.86 um. The erramp script puts a thick-oxide mask hint over each ring. It reaches the GDS, which signoff checks, but Magic does not keep it in the .mag.
 
 **The input pair's dummies** are tied to tail, not VIN, because a VIN-tied p+ inside the tail well would be forward-biased.
+
+**ea_out coupled to det across sdbuf_fb's channel.** With MDS at 40 fingers the extracted ea_out in sdbuf_fb carried 122 fF, 40 fF of it to det, because every MDS finger's gate stub ran beside its drain stub across the whole channel to tracks far above the row. det is a high-impedance node that moves against ea_out, so that coupling acts with a Miller gain, and the nominal margin at ff_hot fell from 65.9 to 61.6 degrees. The script now gives the nets with the most terminals the tracks nearest their cells, which brought ea_out to 72 fF and the margin to 64.7 degrees.
+
+**A failed layout script left the old GDS in place.** A Tcl error stopped the sdbuf_fb script before it wrote anything, Magic still exited with 0, and the GDS of the previous run passed `make` and sign-off. The Makefile now deletes a block's GDS before its script runs, so a script that writes nothing fails the build.

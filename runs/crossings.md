@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-`make crossings` runs the shortest bench of each block once, outside CI, at five crossings that the ranges of VIN, temperature and process allow. It uses crossings/carrierrail.toml, which includes the project configuration and adds these corners. The run below is `make crossings JOBS=3` at commit d580490, whose circuit is that of the clean-clone CI at 2fc36a5, with erramp and sdbuf_fb extracted (capacitance only) and the other cells from their schematics, nominal devices (no mismatch samples). Every run converged. The whole-circuit benches then still drove CLK from a pulse source.
+`make crossings` runs the shortest bench of each block once, outside CI, at five crossings that the ranges of VIN, temperature and process allow. It uses crossings/carrierrail.toml, which includes the project configuration and adds these corners. The full run, in the last section, is `make crossings JOBS=3` at commit d580490, whose circuit is that of the clean-clone CI at 2fc36a5, with erramp and sdbuf_fb extracted (capacitance only) and the other cells from their schematics, nominal devices (no mismatch samples). Every run converged. The whole-circuit benches then still drove CLK from a pulse source.
 
 | Corner | Process | VIN | Temperature | Passives | VDDC |
 |---|---|---|---|---|---|
@@ -9,6 +9,35 @@
 | ff_hot_1v8 | ff | 1.8 V | 85 C | fast | 1.32 V |
 | ss_fast_passives | ss | 1.8 V | -20 C | fast | 1.08 V |
 | ff_slow_passives | ff | 3.6 V | 85 C | slow | 1.32 V |
+
+## Loop and current limit on the circuit with the ea_out shunt
+
+The loop, loop_cap and climit benches were rerun on the circuit of commit 7c16497, in which sdbuf_fb gained MS, erramp's NMOS mirrors M3 to M6 went to twelve fingers and the overshoot sink's detector was changed. The crossings were run with `signoff sim crossings/carrierrail.toml loop loop_cap climit --corner ss_cold_3v6,ss_hot_1v8,ff_hot_1v8,ss_fast_passives,ff_slow_passives --samples 0 -j 2`, and the three corners of the specification with `signoff sim signoff/carrierrail.toml loop loop_cap climit --corner tt,ss_cold,ff_hot --samples 0 -j 2`. In both runs erramp and sdbuf_fb were extracted from their layouts with capacitance only (both matched their schematics in LVS), and ibias, passdev, divider, pgcomp and lshv were taken from their schematics. Nominal devices were used, with no mismatch samples. All 24 runs converged, and no run log holds an error. The other rows of the record were not rerun, and the mismatch rows were not run.
+
+The column "Worst at the corners" below comes from the corner run above. The loop bench's loads are 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, and loop_cap runs the same loads with 330 nF and with 2.2 uF.
+
+| Row | ss_cold_3v6 | ss_hot_1v8 | ff_hot_1v8 | ss_fast_passives | ff_slow_passives | Worst at the corners | Worst crossing |
+|---|---|---|---|---|---|---|---|
+| phase_margin and phase_margin_nominal, deg | 65.4 to 86.1 | 74.2 to 86.8 | 69.1 to 86.5 | 72.7 to 86.6 | 63.7 to 86.9 | 64.7 (ff_hot) | **63.7 (ff_slow_passives)** |
+| phase_margin_output_cap, deg | 58.1 to 90.5 | 68.0 to 92.3 | 64.6 to 89.3 | 68.8 to 91.0 | 56.6 to 89.3 | 59.4 (tt) | **56.6 (ff_slow_passives)** |
+| current_limit, mA | 11.39 | 11.02 | 14.47 | 11.11 | 13.89 | 8.65 (ss_cold), 17.9 (ff_hot) | 11.02, 14.47 |
+
+The figures behind these lines are given in the next table. On the loop bench the least margin is at 300 uA everywhere except at ss_fast_passives and ss_cold, where it is at 100 uA. On loop_cap it is always with 330 nF, at 300 uA except at ss_fast_passives, where it is at 100 uA.
+
+| Corner | Run | Loop margin, deg | Least at | Loop UGF, kHz | loop_cap margin, deg | Current limit, mA |
+|---|---|---|---|---|---|---|
+| ss_cold_3v6 | crossings | 65.4 to 86.1 | 300 uA | 1.18 to 115.8 | 58.1 to 90.5 | 11.39 |
+| ss_hot_1v8 | crossings | 74.2 to 86.8 | 300 uA | 0.78 to 79.3 | 68.0 to 92.3 | 11.02 |
+| ff_hot_1v8 | crossings | 69.1 to 86.5 | 300 uA | 0.93 to 76.1 | 64.6 to 89.3 | 14.47 |
+| ss_fast_passives | crossings | 72.7 to 86.6 | 100 uA | 1.24 to 91.4 | 68.8 to 91.0 | 11.11 |
+| ff_slow_passives | crossings | 63.7 to 86.9 | 300 uA | 0.74 to 92.2 | 56.6 to 89.3 | 13.89 |
+| tt | corners | 65.8 to 85.9 | 300 uA | 1.08 to 99.9 | 59.4 to 89.1 | 13.60 |
+| ss_cold | corners | 73.2 to 86.8 | 100 uA | 1.09 to 100.5 | 66.7 to 94.1 | 8.65 |
+| ff_hot | corners | 64.7 to 86.7 | 300 uA | 0.87 to 83.1 | 59.8 to 89.3 | 17.87 |
+
+Every crossing meets its limit on these three rows. The three corners do not bound the two phase-margin rows. The least loop margin is 63.7 deg at ff_slow_passives, 1.0 deg below ff_hot and 8.7 deg above the 55 deg limit of phase_margin_nominal. The least output-capacitor margin is 56.6 deg at ff_slow_passives, 2.8 deg below tt and 11.6 deg above its 45 deg limit, and ss_cold_3v6 at 58.1 deg is also below tt. The corners bound current_limit, whose worst case is 8.65 mA at ss_cold, 0.65 mA above the 8 mA limit, while the crossings lie between 11.02 mA and 14.47 mA.
+
+## Every short bench, circuit of commit d580490
 
 Figures are the row's figure as signoff printed it. Where a bench gives several values at one corner (VIN of 1.8 V and 3.6 V, the two reads of the shutdown bench, or the five loads of a loop bench), the range is given. The last two columns give the worst value over the three corners of the specification in the clean-clone CI at 2fc36a5, and the worst of the crossings.
 

@@ -1,6 +1,22 @@
 # Loop phase margin over mismatch
 
-The weak-load loop bench (`benches/loop_weak.sp`) measures the loop gain at 100 uA and 300 uA by double injection on one copy of the loop, the voltage and current injections in two AC runs in turn, so both see one draw of mismatch. Each run below is `signoff sim signoff/carrierrail.toml loop_weak --corner CORNER` with its 30 fixed-seed samples, erramp and sdbuf_fb extracted (capacitance only), the other cells from their schematics. The row `phase_margin_mismatch` runs the ff_hot samples in CI; tt and ss_cold were run by hand.
+The loop benches measure the loop gain by double injection on one copy of the loop, the voltage and current injections in two AC runs in turn, so both see one draw of mismatch. The weak-load bench (`benches/loop_weak.sp`) runs 100 uA and 300 uA, and the loop bench (`benches/loop.sp`) all five loads. Each run below is a `signoff sim` with 30 fixed-seed samples, erramp and sdbuf_fb extracted (capacitance only), the other cells from their schematics. A sample number names a draw only within one bench and one circuit.
+
+## Circuit with the ea_out shunt, commit 7c16497
+
+sdbuf_fb shunts ea_out with MS, a diode-connected HV NMOS 0.3 um by 18 um, a tenth of the boost copy MB, and erramp's NMOS mirrors M3 to M6 have twelve 10 um fingers (doc/design_notes.md). All five loads were run once by hand at each corner, `signoff sim signoff/carrierrail.toml loop --corner tt,ss_cold,ff_hot --samples 30`. Least margin over the 30 samples, in degrees, with the nominal devices' figure in parentheses:
+
+| Corner | 1 uA | 10 uA | 100 uA | 300 uA | 1 mA | Loop gain negative at DC |
+|---|---|---|---|---|---|---|
+| tt | 85.1 (85.9) | 75.3 (79.0) | 55.9 (66.7) | **53.3** (65.8) | 57.4 (71.9) | 0 of 150 |
+| ss_cold | 85.6 (86.8) | 72.5 (83.0) | 57.1 (73.2) | **54.1** (73.3) | 63.2 (78.5) | 0 of 150 |
+| ff_hot | 86.2 (86.7) | 77.7 (79.5) | 58.7 (66.0) | **56.4** (64.7) | 60.0 (70.8) | 0 of 150 |
+
+The margin is least at 300 uA at every corner, then at 100 uA, then at 1 mA, so the row `phase_margin_mismatch` runs `loop_weak` at 100 uA and 300 uA over 30 samples at all three corners. The unity-gain frequency on the nominal devices runs from 1.08 kHz at 1 uA to 99.9 kHz at 1 mA at tt (0.87 kHz to 83.1 kHz at ff_hot). With MS at half its size the least margin is 45.8 degrees (runs/shunt_half_size.md).
+
+A first form of this circuit, with the overshoot sink's detector as before (MDS twice MD, MPU 32 um long), gave 29.0 degrees at 1 uA in sample 25 at tt and 49.3 degrees at ff_hot in the same draw. In that sample the sink's detector sat at 0.58 V at 1 uA, so the sink drew current and its slow detector node entered the loop. The detector now trips below 0.4 uA of pass current (doc/design_notes.md), and the 1 uA margins above are within 1.6 degrees of nominal.
+
+The runs before the shunt follow.
 
 ## Circuit of commit 747ee79
 

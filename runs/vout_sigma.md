@@ -1,6 +1,8 @@
 # VOUT sigma over mismatch
 
-Row `vout_sigma`: standard deviation of VOUT at 1 mA over 30 mismatch samples at tt, at most 6 mV. It is not met. Each attempt below was run by hand outside CI.
+Row `vout_sigma`: standard deviation of VOUT at 1 mA over 30 mismatch samples at tt, at most 6 mV. It is met since erramp's NMOS mirrors M3 to M6 grew to twelve 10 um fingers, 144 um2 each, together with the shunt MS on ea_out that gives the loop the margin to carry them (doc/design_notes.md). `signoff sim signoff/carrierrail.toml accuracy --corner tt` on the circuit of commit 7c16497, with the light-load reading settled at 880 us to 900 us, gave 4.61 mV at 1 mA over 30 samples, with VOUT from 1.1836 V to 1.2081 V over both loads (erramp and sdbuf_fb extracted, capacitance only). The clean-clone CI figure is in the README.
+
+The record below is of the circuit before, on which the row was not met. Each attempt was run by hand outside CI.
 
 ## Device groups
 
