@@ -87,8 +87,20 @@ def _rail_leave(time, vout, amplifier, start, threshold=1.14):
 
     Negative when the amplifier leaves its rail before VOUT gets there."""
     reached = waves.crossing(time, vout, threshold, True, 1, after=start)
-    rail = waves.extreme(time, amplifier, start, reached)
-    return waves.crossing(time, amplifier, 0.9 * rail, False, 1, after=start) - reached
+    level = 0.9 * waves.extreme(time, amplifier, start, reached)
+
+    # Take the fall after the amplifier last reached its rail, since it can touch
+    # the rail and dip again while the enables settle, before VOUT moves at all.
+    arrival, count = start, 1
+    while True:
+        try:
+            edge = waves.crossing(time, amplifier, level, True, count, after=start)
+        except MeasureError:
+            break
+        if edge > reached:
+            break
+        arrival, count = edge, count + 1
+    return waves.crossing(time, amplifier, level, False, 1, after=arrival) - reached
 
 
 def step_figures(folder):

@@ -214,6 +214,22 @@ def test_wake_time_is_the_worst_wake(tmp_path, delays):
     assert figures["ea_leave_us"] == pytest.approx(5, abs=0.05)
 
 
+def test_rail_leave_ignores_a_dip_before_the_ramp(tmp_path):
+    time = np.linspace(0, 200e-6, 20001)
+    vout = np.where(time > 60e-6, 1.2, 0.0)
+    amplifier = np.full_like(time, 0.5)
+    amplifier[(time > 24e-6) & (time < 25e-6)] = 3.0
+    amplifier[(time >= 25e-6) & (time < 30e-6)] = 1.5
+    amplifier[(time >= 30e-6) & (time < 65e-6)] = 3.0
+    assert 1e6 * post._rail_leave(time, vout, amplifier, 20e-6) == pytest.approx(5, abs=0.05)
+
+    # A rail left early, and one held past the threshold, in both orders
+    amplifier[(time >= 50e-6) & (time < 65e-6)] = 0.5
+    assert 1e6 * post._rail_leave(time, vout, amplifier, 20e-6) == pytest.approx(-10, abs=0.05)
+    amplifier[(time >= 30e-6) & (time < 80e-6)] = 3.0
+    assert 1e6 * post._rail_leave(time, vout, amplifier, 20e-6) == pytest.approx(20, abs=0.05)
+
+
 def test_wake_fails_when_pgood_never_rises_or_starts_high(tmp_path):
     wake_table(tmp_path, [(20e-6, 150e-6, 500e-6)])
     with pytest.raises(MeasureError):
