@@ -1,8 +1,8 @@
 # carrierrail
 
-carrierrail is a 1.2 V, 1 mA low-dropout regulator hard macro on IHP SG13G2 for the always-on domain of a low-power radio SoC. It runs from VIN of 1.8 V to 3.6 V, draws under 2 uA of ground current at light load, shuts down to leakage, and is woken by EN through a clocked sequencer that asserts PGOOD once the output has held good for 32 clock cycles.
+carrierrail is a 1.2 V, 1 mA low-dropout regulator hard macro on IHP SG13G2 for the always-on domain of a low-power radio SoC. It runs from VIN of 1.8 V to 3.6 V, draws about 2.8 uA of ground current at light load (tt, 3.3 V), shuts down to leakage, and is woken by EN through a clocked sequencer that asserts PGOOD once the output has held good for 32 clock cycles.
 
-Its pass gate is driven by a strong-drive buffer. A replica of one pass-device unit (MR) is diode-connected on the pass gate and carries the driver current, so the gate impedance is set by the replica and the gate pole rises with the load current while it costs nothing at light load. A copy of the driver current is drawn from the error amplifier's bias, so the amplifier's pole follows the load too.
+Its pass gate is driven by a strong-drive buffer. A replica of one pass-device unit (MR) is diode-connected on the pass gate and carries the driver current, so the gate impedance is set by the replica and the gate pole rises with the load current while it costs nothing at light load. A copy of the driver current is drawn from the error amplifier's bias, so the amplifier's pole follows the load too. That copy closes an inner loop through the amplifier's bias, whose sign mismatch would set, so a diode-connected copy of the driver (MS) shunts the amplifier's output and keeps that loop negative in every mismatch draw.
 
 ```
  VIN ──┬──────────────┬──────────────────┬─────────────────────────┐
@@ -98,7 +98,7 @@ Run: `bash .ci/run` on a clean clone at commit b1b9984, 1262 s on 8 cores; `sign
 
 <!-- end of results table -->
 
-Sign-off limits are the specification's. The four rows shown as missed (VOUT's sigma, the two gate-stress rows that count the drain as a source, and the loop's margin over mismatch) stand in `signoff/pending` with their reasons and three recorded attempts each. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at ff_hot at 100 uA and 300 uA with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance. The mismatch row is not met after three attempts (runs/phase_margin_mismatch_attempt_1.md to _3.md).
+Sign-off limits are the specification's. The two rows shown as missed (the gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons and three recorded attempts each. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, load and line regulation together from settled readings, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at 100 uA and 300 uA at each of the three corners with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance.
 
 The run times of each bench in the last CI run are under CI time. The step and climit benches drive the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and take 15 s to 45 s a run. The step bench's row on PGOOD during the step takes the gated pg_raw that the sequencer samples, because PGOOD can fall only after the sequencer has sampled it low. The benches that judge the sequencer or its PGOOD timing (wake, shutdown, powerup, overload, vindip, and the model's wake-up) co-simulate it, with CLK from a behavioural 5 ns trapezoid that sets no breakpoints (doc/design_notes.md). With eight runs at once, as CI runs them, every run takes longer than alone.
 
@@ -106,9 +106,13 @@ The run times of each bench in the last CI run are under CI time. The step and c
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, with xschem, ngspice 45, Icarus Verilog, OpenVAF and Python 3 with pip, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the wake-up bench at the typical corner (this builds the netlists and the sequencer model first):
+Run the load-step bench at the typical corner (this builds the netlists, the layouts and the sequencer model first). Every row on it is met, so it ends with exit status 0:
 
     make sim
+
+Run the wake-up bench at the typical corner. It prints the wake-up time, the VOUT peak and the gate stress. Its row `gate_stress_wake`, which counts an off device's drain as a source, is known to miss (see Not done yet), so `signoff sim` and make end with an error there:
+
+    make sim-wake
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -120,15 +124,15 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and must fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, as the shutdown run wakes the regulator between its two shutdown reads, in a hand run of the patched copy; the wake run reads 3.57 V too). The patch `tests/faults/sdbuf_fb_short_boost.patch` draws the boost copy MB 0.6 um long instead of 1.8 um and is meant for `phase_margin_mismatch`, but that row fails without it, and the nominal margin rows do not catch it (62.7 degrees at ff_hot with the patch, against 61.3 without). It is therefore not listed in the configuration, and `signoff/pending` names it. Applied by hand to the circuit of commit 747ee79, it gave 39.1 degrees at ff_hot with 2 of 60 margins under 45 (`signoff sim` of loop_weak on a patched copy).
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and must fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, as the shutdown run wakes the regulator between its two shutdown reads, in a hand run of the patched copy; the wake run reads 3.57 V too). `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
 
 ## Design
 
 | Cell | Supply | Function |
 |---|---|---|
 | ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
-| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; its tail six times an 85 nA base bias plus the boost, which MB keeps to a tenth of the tail at 100 uA; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
-| sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, and a 20 uA output sink that turns on only while the driver current is near zero, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
+| erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; its tail six times an 85 nA base bias plus the boost, which MB keeps to a tenth of the tail at 100 uA; NMOS mirrors of twelve 10 um fingers (144 um2) against offset; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
+| sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, the shunt MS on ea_out (a diode-connected copy of MD, 0.3 um by 18 um, a tenth of MB) that keeps the boost's inner loop negative in every mismatch draw, and a 20 uA output sink that turns on only below about 0.4 uA of pass current, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its reference through a 200 kohm rppd filter; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
@@ -142,8 +146,8 @@ erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, 
 
 | Block | Area | Matching |
 |---|---|---|
-| erramp | 5703 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 16 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
-| sdbuf_fb | 10366 um2 | MR as one pass unit between two dummies; MD and MDS interleaved from one 0.3 um finger, MB a single 1.8 um long finger beside them; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
+| erramp | 10665 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 48 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
+| sdbuf_fb | 12745 um2 | MR as one pass unit between two dummies; MD and MDS interleaved from one 0.3 um finger, MB a single 1.8 um long finger and MS a single 18 um long finger beside them; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
 
 signoff/erramp.toml and signoff/sdbuf_fb.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap). signoff/carrierrail.toml then simulates both blocks from their extracted layouts (capacitance only) in every bench, while the other five cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png` and `doc/sdbuf_fb_layout.png` from the built GDS.
 
@@ -245,13 +249,15 @@ The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on on
 
 ## Runs outside CI
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. Its record is runs/crossings.md, with each row's worst crossing. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Its record, runs/corner_mismatch.md, was made before MT grew to 110 units and before erramp's enables and bias were reworked, and has not been run again since. The weak-load loop bench over 30 samples at tt and ss_cold, which CI runs only at ff_hot, is recorded in runs/loop_mismatch.md.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. Its record is runs/crossings.md, with each row's worst crossing. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Its record is runs/corner_mismatch.md. The loop bench over 30 samples at all five loads, which CI runs at 100 uA and 300 uA only, is recorded in runs/loop_mismatch.md, and the same run with the shunt MS at half its size in runs/shunt_half_size.md.
 
 `make curves` runs the wake, step, loop, psrr, overload and climit benches and the regulation bench of `curves/carrierrail.toml` at tt into `build/curves`, and `doc/curves.py` then draws the datasheet curves `doc/curve_*.png` from their tables. The regulation bench holds the core at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, then sweeps VIN from 1.8 V to 3.6 V at 1 mA and back at 1 uA. Each plot names its run folder, its corner and whether erramp and sdbuf_fb were extracted. The script stops with an error when a table or a printed figure is missing.
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. VOUT's sigma over mismatch, the two gate-stress rows that take either channel terminal as the source, and the loop's phase margin over mismatch stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Over mismatch the loop gain at 100 uA or 300 uA is negative at DC in 1 of 30 samples at ff_hot, 2 at tt and 3 at ss_cold, and the least margin of the other samples is 36.2 degrees (runs/loop_mismatch.md). The cause found on an earlier cut is the boost, which closes a second loop through erramp's tail and its mirrors' mismatch (doc/design_notes.md). Cutting the boost's share of the tail helped, but none of the three attempts met the row, and the boost cannot go, because without it the margin at 1 mA falls to 25 degrees.
+`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. The output trim through a switched resistor array, the specification's later work, is not built yet and is listed there too.
+
+Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.2 degrees in one sample.
 
 ## CI time
 
