@@ -38,63 +38,67 @@ After EN rises, en_bias follows two clock edges later, en_loop 32 cycles after t
 
 ## Results
 
-The table is signoff's own (spec/table.md) from the run named below, copied by `python3 doc/results.py`. Rows hold at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt. The worst value over the corners is given, with where it occurred. erramp and sdbuf_fb are simulated from their extracted layouts (capacitance only) in every bench, and the other five cells from their schematics, so signoff labels every analog row "on the schematic".
+The table is signoff's own (spec/table.md) from the run named below, copied by `python3 doc/results.py`. Rows hold at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt, and the loop's margin over mismatch at each of the three corners. The worst value over the corners is given, with where it occurred. erramp and sdbuf_fb are simulated from their extracted layouts (capacitance only) in every bench, and the other five cells from their schematics, so signoff labels every analog row "on the schematic".
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit b1b9984, 1262 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the rows of signoff/pending open (spec 43 of 47 items, 979 s; faults 4 of 4, 201 s), and erramp and sdbuf_fb each in SIGNOFF PASS.
+Run: `bash .ci/run` on a clean clone at commit 1529e74, 1478 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the items of signoff/pending open (spec 49 of 51 items, 889 s; faults 5 of 6, 522 s, the sixth a listed miss), and erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1955 | V | tt | 1.1955 | 1.1955 | met on the schematic |
-| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1944 | V | ss_cold | 1.1944 | 1.1955 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.194 | V | ff_hot vdd=1.8 | 1.194 | 1.2009 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.184 | V | tt sample 2 | 1.184 | 1.211 | met on the schematic |
-| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.8233 | uA | tt | 2.8233 | 2.8233 | met on the schematic |
-| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.8233 | uA | tt | 2.8233 | 2.8233 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.074292 | uA | ff_hot | 0.0050935 | 0.074292 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 61.283 | deg | ff_hot | 61.283 | 87.513 | met on the schematic |
+| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1938 | V | tt | 1.1938 | 1.1938 | met on the schematic |
+| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1925 | V | ss_cold | 1.1925 | 1.1938 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1913 | V | ff_hot vdd=1.8 | 1.1913 | 1.2009 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1836 | V | tt sample 6 | 1.1836 | 1.2081 | met on the schematic |
+| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.7744 | uA | tt | 2.7744 | 2.7744 | met on the schematic |
+| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.7744 | uA | tt | 2.7744 | 2.7744 | met on the schematic (stretch) |
+| VIN supply current with EN low | at most 0.5 | 0.074095 | uA | ff_hot | 0.0051003 | 0.074095 | met on the schematic |
+| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 64.691 | deg | ff_hot | 64.691 | 86.847 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 7.385 | mV | ff_hot | 5.8319 | 7.385 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 9.9688 | mV | ff_hot | 7.6785 | 9.9688 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 113.04 | us | ss_cold | 70.523 | 113.04 | met on the schematic |
-| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1955 | V | tt | 1.1944 | 1.1955 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 53.661 | dB | ff_hot | 53.661 | 56.99 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.1931 | % | tt | 1.1931 | 1.1931 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 114.02 | us | ss_cold | 71.505 | 114.02 | met on the schematic |
+| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1938 | V | tt | 1.1925 | 1.1938 | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 54.284 | dB | ff_hot | 54.284 | 56.494 | met on the schematic (stretch) |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2302 | % | tt | 1.2302 | 1.2302 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.298 | ns | tt | 0.298 | 0.298 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
-| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91812 | V | ff_hot | 0.91812 | 1.9688 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019381 | V | tt | 9.8965e-07 | 0.0019381 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.078571 | uA | ff_hot | 0.0048894 | 0.078571 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123.01 | us | ss_cold | 70.553 | 123.01 | met on the schematic |
-| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1935 | V | ss_cold | 1.1935 | 1.1955 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.6912 | us | ff_hot | 2.3689 | 2.6912 | met on the schematic |
+| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91199 | V | ff_hot | 0.91199 | 1.9711 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019389 | V | tt | 9.8664e-07 | 0.0019389 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.042222 | uA | ff_hot | 0.0049077 | 0.042222 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123.56 | us | ss_cold | 71.506 | 123.56 | met on the schematic |
+| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1915 | V | ss_cold | 1.1915 | 1.1937 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.7314 | us | ff_hot | 2.3073 | 2.7314 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 8.8819e-05 |  | ss_cold | 4.6627e-05 | 8.8819e-05 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -1.4771 | us | ss_cold | -11.25 | -1.4771 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -2.1752 | us | ss_cold | -7.6562 | -2.1752 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -7.5624 | us | tt | -11.916 | -7.5624 | met on the schematic |
-| VOUT drift in the 100 us before the load step | at most 0.1 | 0.084244 | mV | ff_hot | 0.061621 | 0.084244 | met on the schematic |
+| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -10.214 | us | ff_hot | -13.162 | -10.214 | met on the schematic |
+| VOUT drift in the 100 us before the load step | at most 0.1 | 0.041447 | mV | tt | 0.041447 | 0.041447 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1367 | V | ff_hot | 1.1367 | 1.1375 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0792 | V | ff_hot | 1.0792 | 1.0801 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1341 | V | tt sample 1 | 1.1341 | 1.1418 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0841 | V | tt sample 12 | 1.0764 | 1.0841 | met on the schematic |
 | Edges of pg_raw over a slow VOUT ramp through both thresholds and back | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Edges of pg_raw over the slow ramp, mismatch samples | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0070348 | V | tt, sigma of 30 samples | 0.0070348 | 0.0070348 | missed on the schematic |
-| Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6548 | mA | ss_cold | 8.6548 | 17.906 | met on the schematic |
-| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.338 | mA | tt sample 4 | 11.338 | 15.489 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6365 | V | ff_hot | 1.8461 | 3.6365 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6365 | V | ff_hot | 1.8459 | 3.6365 | missed on the schematic |
-| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1414 | V | ff_hot | 1.8461 | 3.1414 | met on the schematic |
-| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1406 | V | ff_hot | 1.8459 | 3.1406 | met on the schematic |
-| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 61.283 | deg | ff_hot | 61.283 | 87.513 | met on the schematic |
-| Loop phase margin at 100 uA and 300 uA over mismatch samples; a sample whose loop gain is not positive at DC fails | at least 45 | 0 | deg | ff_hot sample 8 | 0 | 76.166 | missed on the schematic |
-| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 56.782 | deg | ff_hot | 56.782 | 92.37 | met on the schematic |
-| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.648 | mA | ss_cold | 8.648 | 17.935 | met on the schematic |
-| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.7391 | uA | tt | 2.7391 | 2.7391 | met on the schematic |
+| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0046065 | V | tt, sigma of 30 samples | 0.0046065 | 0.0046065 | met on the schematic |
+| Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6482 | mA | ss_cold | 8.6482 | 17.874 | met on the schematic |
+| Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.759 | mA | tt sample 8 | 11.759 | 15.458 | met on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6367 | V | ff_hot | 1.8461 | 3.6367 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6367 | V | ff_hot | 1.8459 | 3.6367 | missed on the schematic |
+| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1413 | V | ff_hot | 1.8461 | 3.1413 | met on the schematic |
+| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1402 | V | ff_hot | 1.8459 | 3.1402 | met on the schematic |
+| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 64.691 | deg | ff_hot | 64.691 | 86.847 | met on the schematic |
+| Loop phase margin at 100 uA and 300 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 53.276 | deg | tt sample 3 | 53.276 | 81.762 | met on the schematic |
+| Loop phase margin at 100 uA and 300 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 54.125 | deg | ss_cold sample 3 | 54.125 | 89.71 | met on the schematic |
+| Loop phase margin at 100 uA and 300 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 56.407 | deg | ff_hot sample 12 | 56.407 | 77.61 | met on the schematic |
+| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 59.42 | deg | tt | 59.42 | 94.06 | met on the schematic |
+| VOUT span over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings | at most 10 | 9.636 | mV | ff_hot | 7.703 | 9.636 | met on the schematic |
+| VOUT drift in the 100 us before each light-load reading of the regulation run | at most 0.05 | 0.033 | mV | ff_hot | 0.007 | 0.033 | met on the schematic |
+| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6416 | mA | ss_cold | 8.6416 | 17.904 | met on the schematic |
+| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.7396 | uA | tt | 2.7396 | 2.7396 | met on the schematic |
 
 <!-- end of results table -->
 
@@ -186,36 +190,29 @@ The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at
 
 | Block run | Circuit | Parameters |
 |---|---|---|
-| regulation | core and level shifters, 1 uA until 250 us, then 1 mA | `offset` and `gm_dc` from VOUT at both loads, `iq` and `k_gnd` from VIN current less VOUT current |
+| regulation | core and level shifters, 1 uA until 900 us, then 1 mA | `offset` and `gm_dc` from VOUT at both loads, `iq` and `k_gnd` from VIN current less VOUT current |
 | limit | core and level shifters, VOUT held at 0.1 V, then raised to 1 V over 30 us | `ilim` and `ilim_slope`, `t_loop` as the charge-equivalent delay after en_loop, `t_bias` from the reference current settling within 10% after en_bias |
 | pg | ibias, divider and pgcomp with the sequencer's AND gate, VOUT ramped at 0.1 V/ms up and down, then at 23 mV/us | `v_rise`, `v_fall`, `t_pg` from the delay on the fast ramp |
 | loop | core broken at fb, enables at their enabled levels, 1 uA and then 1 mA, 470 nF with 0.1 ohm, AC from 10 Hz to 10 MHz at 10 points a decade | `ugf_light` at 1 uA and `ugf_heavy` at 1 mA (`i_heavy`), by double injection |
 
 The loop run (`model/loop.sp`) injects the voltage and the current in two AC runs in turn on one copy of the loop, because under mismatch two copies would sit at two operating points, and combines them with `measure/loop.py`. Every operating point comes from a 1 ms `optran` with the supplies ramped over 20 us. ngspice takes the end of that transient as the operating point, so a shorter one leaves the output capacitor charging at 1 uA and raises the light-load figure (doc/design_notes.md). The Verilog-A defaults (1 kHz and 138 kHz) are never used by the bench. Note that the model's line through `ugf_light` at zero load reaches `ugf_light` plus 0.1% of the span at 1 uA, about 8% above the figure measured there at tt. The unity-gain frequencies bear on load steps and on the end of the wake-up, and the wake-up figures moved by less than 0.01 us when they were first taken from the loop run.
 
-| Figure, extracted core, `signoff sim signoff/carrierrail.toml model --corner C` at 24cfcca | tt | ss_cold | ff_hot |
+| Figure, extracted core, clean-clone CI at commit 1529e74 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| unity-gain frequency at 1 uA, kHz | 1.295 | 1.466 | 1.031 |
-| phase margin at 1 uA, deg | 84.6 | 85.5 | 86.2 |
-| unity-gain frequency at 1 mA, kHz | 103.7 | 105.4 | 88.9 |
-| phase margin at 1 mA, deg | 76.2 | 80.9 | 71.4 |
-| EN to PGOOD, model and transistors, us | 83.0, 82.0 | 116.0, 113.5 | 71.0, 70.0 |
-| wake_error_pct | 1.22 | 2.20 | 1.43 |
-| loop run, s | 39 | 42 | 29 |
+| unity-gain frequency at 1 uA, kHz | 1.166 | 1.152 | 0.959 |
+| phase margin at 1 uA, deg | 85.6 | 86.6 | 86.5 |
+| unity-gain frequency at 1 mA, kHz | 96.1 | 96.3 | 80.5 |
+| phase margin at 1 mA, deg | 72.0 | 79.1 | 70.1 |
+| EN to PGOOD, model and transistors, us | 84.5, 83.5 | 116.5, 114.0 | 72.5, 71.5 |
+| wake_error_pct | 1.23 | 2.18 | 1.42 |
+| current limit at 0.1 V, mA | 13.61 | 8.64 | 17.90 |
+| loop delay after en_loop, us | 5.79 | 9.60 | 3.85 |
+| ground current at 1 uA, uA | 2.74 | 2.07 | 3.73 |
+| pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0800 | 1.1369, 1.0790 |
 
 The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long, which leaves VOUT but raises the ground current that the model takes from its regulation run to 6.91 uA at tt (a `signoff sim` of the model bench with the patch applied to a copy), and must fail `model_ground_current`. It replaced a fault that doubled the pass device's units and failed `model_current_limit`: that row runs at every corner, and its fault run, which signoff gives two jobs, took 499 s of CI's time.
 
-| Figure, extracted core, `signoff sim` of the circuit committed as a005cd1 | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| EN to PGOOD, model, us | 83.0 | 116.5 | 71.0 |
-| EN to PGOOD, transistors, us | 82.0 | 113.5 | 70.0 |
-| wake_error_pct | 1.22 | 2.64 | 1.43 |
-| current limit at 0.1 V, mA | 13.74 | 8.65 | 18.13 |
-| loop delay after en_loop, us | 5.52 | 9.41 | 3.65 |
-| ground current at 1 uA, uA | 2.49 | 1.86 | 3.40 |
-| pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0799 | 1.1369, 1.0790 |
-
-The bench took 188 s to 218 s at each corner in the clean-clone CI at commit b1b9984, with eight runs at once, 56 s to 70 s of it in the two wake-up runs.
+The bench took 499 s for its three corners together in the clean-clone CI at commit 1529e74, with eight runs at once.
 
 The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, that earlier fault failed `model_current_limit`, as it had to.
 
@@ -233,17 +230,17 @@ The model's limit run and the climit bench agree once the climit bench reads its
 
 The enables are judged on the PMOS side, because lshv's only VIN-domain output is en_*_p, which stands at VIN when enabled and a few diode drops below it when not. The switches that it drives (ibias M6 and M11, erramp XMPE, passdev XMSP) need 0.71 V of gate drive for 100 nA in 1 um by 0.5 um at ss, -20 C, so the row asks for 0.9 V. The enables are judged from 1.8 V of VIN, the lowest supply of the specification, because lshv's hold devices have no headroom on the first volt of a VIN ramp. They are also judged only from 50 us after VDDC is lost. The hold node is pulled up by a few nA, and at ss_cold the enables stay high for 36 us to 38 us after VDDC falls (hand runs), while the regulator goes on as if VDDC were there.
 
-The figures below come from the clean-clone CI run at commit 5fbe15b, on the extracted erramp and sdbuf_fb with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
+The figures below come from the clean-clone CI run at commit 1529e74, on the extracted erramp and sdbuf_fb with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| en_p_gap_v, V | 1.93, 1.20 | 0.99, 1.07 | 1.97, 0.98 |
-| vout_off_v, mV | 0.002, 1.92 | 0.001, 1.88 | 0.002, 1.88 |
-| ivin_off_ua | 0.013, 0.011 | 0.005, 0.005 | 0.046, 0.070 |
-| t_en_to_pgood_us | 82.0, 86.0 | 113.5, 122.5 | 70.0, 76.5 |
-| vout_v, V | 1.1969, 1.1969 | 1.1950, 1.1949 | 1.1970, 1.1970 |
+| en_p_gap_v, V | 1.92, 1.19 | 0.99, 1.07 | 1.97, 0.91 |
+| vout_off_v, mV | 0.002, 1.94 | 0.001, 1.94 | 0.002, 1.94 |
+| ivin_off_ua | 0.013, 0.012 | 0.005, 0.005 | 0.042, 0.040 |
+| t_en_to_pgood_us | 83.5, 88.0 | 114.1, 123.6 | 71.5, 77.5 |
+| vout_v, V | 1.1937, 1.1937 | 1.1915, 1.1915 | 1.1935, 1.1935 |
 
-The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans.
+The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans. At ff_hot it holds by 12 mV, so it was run once by hand over 10 mismatch samples there: the least was 0.9076 V, in the same phase of the run (runs/powerup_mismatch.md). tt and ss_cold were not run over mismatch.
 
 The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on one core (`signoff sim signoff/carrierrail.toml powerup --corner tt` at commit 2bc6843), above the 90 s budget for a whole-circuit transient. Its 100 ns step ceiling, which keeps every phase of the clock sampled, sets 11,200 of its 13,496 time points, and the clock adds about one point a period.
 
@@ -261,28 +258,29 @@ Some met rows hold by a small margin, which you should know before you change th
 
 ## CI time
 
-CI took 1262 s on a clean clone with an empty HOME at commit b1b9984 (the run named under Results), within its 30 minutes. The spec phase took 979 s and summed 7,113 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 14,204 s at commit 2fc36a5 and about 15,300 s at commit 5fbe15b, before the loop_weak and loop_cap benches came in. The faults took 201 s. On a machine with 2 cores the spec phase would take about an hour. The last clean-clone run, at commit 41aa730, which changed only documents and a variable name since, passed in 1205 s (spec 942 s, faults 191 s) with the same open rows.
+CI took 1478 s on a clean clone with an empty HOME at commit 1529e74 (the run named under Results), within its 30 minutes. The spec phase took 889 s and summed 6,519 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 7,113 s at commit b1b9984. The loop over mismatch now runs at three corners (90 runs), and the accuracy, step, iq and model runs settle the light load for longer, while the current-limit and power-up runs took less time on this machine than before with the same decks. The faults took 522 s, set by the short-boost fault, which reruns the 30 samples at ff_hot on the two jobs that signoff gives a fault while the other five faults run beside it. An earlier clean-clone run at commit 16dff8b, which differs in the ea_out rail measurement and in row titles, took 1411 s. On a machine with 2 cores the whole run would take about 75 minutes, by the summed run times.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
-| climit | 33 | 1290 |
-| accuracy | 36 | 684 |
-| powerup | 3 | 652 |
-| model | 3 | 611 |
-| loop_weak | 30 | 592 |
-| loop_cap | 3 | 529 |
-| pgcomp | 33 | 527 |
-| wake | 3 | 489 |
-| overload | 3 | 471 |
-| vindip | 3 | 410 |
-| shutdown | 3 | 264 |
-| loop | 3 | 190 |
-| step | 3 | 147 |
-| flow | 1 | 103 |
-| psrr | 3 | 84 |
-| iq | 1 | 61 |
-| bias_startup | 3 | 7 |
+| loop_weak | 90 | 1336 |
+| climit | 33 | 805 |
+| accuracy | 36 | 663 |
+| powerup | 3 | 529 |
+| model | 3 | 499 |
+| loop_cap | 3 | 457 |
+| overload | 3 | 392 |
+| wake | 3 | 377 |
+| pgcomp | 33 | 311 |
+| vindip | 3 | 302 |
+| step | 3 | 250 |
+| shutdown | 3 | 210 |
+| loop | 3 | 163 |
+| psrr | 3 | 70 |
+| flow | 1 | 70 |
+| loadline | 3 | 66 |
+| iq | 1 | 15 |
+| bias_startup | 3 | 4 |
 | sequencer | 1 | 0 |
-| all | 168 | 7113 |
+| all | 231 | 6519 |
 
 The datasheet is doc/datasheet.md.

@@ -12,7 +12,7 @@ sdbuf_fb shunts ea_out with MS, a diode-connected HV NMOS 0.3 um by 18 um, a ten
 | ss_cold | 85.6 (86.8) | 72.5 (83.0) | 57.1 (73.2) | **54.1** (73.3) | 63.2 (78.5) | 0 of 150 |
 | ff_hot | 86.2 (86.7) | 77.7 (79.5) | 58.7 (66.0) | **56.4** (64.7) | 60.0 (70.8) | 0 of 150 |
 
-The margin is least at 300 uA at every corner, then at 100 uA, then at 1 mA, so the row `phase_margin_mismatch` runs `loop_weak` at 100 uA and 300 uA over 30 samples at all three corners. The unity-gain frequency on the nominal devices runs from 1.08 kHz at 1 uA to 99.9 kHz at 1 mA at tt (0.87 kHz to 83.1 kHz at ff_hot). With MS at half its size the least margin is 45.8 degrees (runs/shunt_half_size.md).
+The margin is least at 300 uA at every corner, then at 100 uA, then at 1 mA, so the rows `phase_margin_mismatch_tt`, `_ss_cold` and `_ff_hot` run `loop_weak` at 100 uA and 300 uA over 30 samples at their corners. The clean-clone CI at commit 1529e74 read the same least margins there, in the same samples (53.3, 54.1 and 56.4 degrees). The unity-gain frequency on the nominal devices runs from 1.08 kHz at 1 uA to 99.9 kHz at 1 mA at tt (0.87 kHz to 83.1 kHz at ff_hot). With MS at half its size the least margin is 45.8 degrees (runs/shunt_half_size.md).
 
 A first form of this circuit, with the overshoot sink's detector as before (MDS twice MD, MPU 32 um long), gave 29.0 degrees at 1 uA in sample 25 at tt and 49.3 degrees at ff_hot in the same draw. In that sample the sink's detector sat at 0.58 V at 1 uA, so the sink drew current and its slow detector node entered the loop. The detector now trips below 0.4 uA of pass current (doc/design_notes.md), and the 1 uA margins above are within 1.6 degrees of nominal.
 
@@ -32,7 +32,7 @@ On the nominal devices the least margin over the five loads is 62.3 degrees at f
 
 ## Final circuit, commit 3fb5fd6
 
-After commit 747ee79, M10 became three units and MTB eleven, to keep erramp's PMOS mirror out of gate stress at wake-up (doc/design_notes.md). The extra devices change the order of the instances, so the 30 samples are another draw. At ff_hot 1 of 30 samples (sample 8) has a loop gain negative at DC at 300 uA, and the row `phase_margin_mismatch` stands open in `signoff/pending`. The same circuit, run by hand at tt and ss_cold at commit d580490 (`signoff sim signoff/carrierrail.toml loop_weak --corner tt,ss_cold`), does worse there than at ff_hot. The ff_hot line is from the clean-clone CI at 2fc36a5.
+After commit 747ee79, M10 became three units and MTB eleven, to keep erramp's PMOS mirror out of gate stress at wake-up (doc/design_notes.md). The extra devices change the order of the instances, so the 30 samples are another draw. At ff_hot 1 of 30 samples (sample 8) has a loop gain negative at DC at 300 uA, and the row `phase_margin_mismatch` stood open in `signoff/pending` until the shunt came in. The same circuit, run by hand at tt and ss_cold at commit d580490 (`signoff sim signoff/carrierrail.toml loop_weak --corner tt,ss_cold`), does worse there than at ff_hot. The ff_hot line is from the clean-clone CI at 2fc36a5.
 
 | Corner | Loop gain negative at DC | Least margin of the rest | Margins of the rest under 45 degrees |
 |---|---|---|---|
