@@ -28,7 +28,7 @@ vctl load_ctl 0 pwl(0 0 1200u 0 1200.1u 1)
 bload vout 0 i=(1u + 999u*v(load_ctl))*min(1, max(v(vout), 0)/0.05)
 
 * The light-load state settles slowly, because the shunt on ea_out lowers the
-* loop gain there: each light reading comes 380 us or more after its last change.
+* loop gain there: each light reading comes 370 us or more after its last change.
 .save v(vout)
 .tran 100n 1400u 0 1u
 

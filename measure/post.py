@@ -90,7 +90,7 @@ def _rail_leave(time, vout, amplifier, start, threshold=1.14):
     level = 0.9 * waves.extreme(time, amplifier, start, reached)
 
     # Take the fall after the amplifier last reached its rail, since it can touch
-    # the rail and dip again while the enables settle, before VOUT moves at all.
+    # the rail and dip again before VOUT moves at all.
     arrival, count = start, 1
     while True:
         try:

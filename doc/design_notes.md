@@ -170,7 +170,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **ea_out's rail departure read 78 us early at ss_cold.** With the shunt, ea_out touches its high rail at en_loop, dips to 1.39 V for about 4 us before VOUT starts to rise, and only then returns to its rail for the ramp (wake run at ss_cold, commit 16dff8b). The measurement took the first fall through 90% of the rail after EN, which was that dip, and read -78 us, which would also have hidden an amplifier stuck high at the end of the ramp. It now takes the fall after the last rise to the rail before VOUT reaches 1.14 V, and reads -13.2 us on the same run.
 
-**Light-load readings taken before VOUT had settled.** With the shunt the DC loop gain at light load is lower and the output capacitor charges for longer after a wake-up. At 400 us VOUT at 1 uA still sat 0.08 mV under its final value at tt, and it is within 0.01 mV only from about 800 us (a hand run at 1 uA to 1.5 ms at the three corners). The accuracy bench now steps the load at 900 us and reads 1 uA over 880 us to 900 us, the load step comes at 900 us and the run ends 100 us after it, the ground-current run reads 1000 us to 1100 us, and the model's regulation run steps at 900 us. The drift before the step reads 0.041 mV at tt against the row's 0.1 mV. The loop bench gives its 10 uA operating point 1 ms of transient, because 200 us left the unity-gain frequency there 2% high at ss_cold, while 100 uA and up gave the same figures after 200 us and after 1 ms. The regulation run (`benches/loadline.sp`) takes each light reading 380 us or more after its last change, and the row `load_line_settled` holds the drift before each to 0.05 mV.
+**Light-load readings taken before VOUT had settled.** With the shunt the DC loop gain at light load is lower and the output capacitor charges for longer after a wake-up. At 400 us VOUT at 1 uA still sat 0.08 mV under its final value at tt, and it is within 0.01 mV only from about 800 us (a hand run at 1 uA to 1.5 ms at the three corners). The accuracy bench now steps the load at 900 us and reads 1 uA over 880 us to 900 us, the load step comes at 900 us and the run ends 100 us after it, the ground-current run reads 1000 us to 1100 us, and the model's regulation run steps at 900 us. The drift before the step reads 0.041 mV at tt against the row's 0.1 mV. The loop bench gives its 10 uA operating point 1 ms of transient, because 200 us left the unity-gain frequency there 2% high at ss_cold, while 100 uA and up gave the same figures after 200 us and after 1 ms. The regulation run (`benches/loadline.sp`) takes each light reading 370 us or more after its last change, and the row `load_line_settled` holds the drift before each to 0.05 mV.
 
 ## Layout
 
