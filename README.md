@@ -258,7 +258,7 @@ Some met rows hold by a small margin, which you should know before you change th
 
 ## CI time
 
-CI took 1478 s on a clean clone with an empty HOME at commit 1529e74 (the run named under Results), within its 30 minutes. The spec phase took 889 s and summed 6,519 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 7,113 s at commit b1b9984. The loop over mismatch now runs at three corners (90 runs), and the accuracy, step, iq and model runs settle the light load for longer, while the current-limit and power-up runs took less time on this machine than before with the same decks. The faults took 522 s, set by the short-boost fault, which reruns the 30 samples at ff_hot on the two jobs that signoff gives a fault while the other five faults run beside it. An earlier clean-clone run at commit 16dff8b, which differs in the ea_out rail measurement and in row titles, took 1411 s. On a machine with 2 cores the whole run would take about 75 minutes, by the summed run times.
+CI took 1478 s on a clean clone with an empty HOME at commit 1529e74 (the run named under Results), within its 30 minutes. The spec phase took 889 s and summed 6,519 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 7,113 s at commit b1b9984. The loop over mismatch now runs at three corners (90 runs), and the accuracy, step, iq and model runs settle the light load for longer, while the current-limit and power-up runs took less time on this machine than before with the same decks. The faults took 522 s, set by the short-boost fault, which reruns the 30 samples at ff_hot on the two jobs that signoff gives a fault while the other five faults run beside it. An earlier clean-clone run at commit 16dff8b, which differs in the ea_out rail measurement and in row titles, took 1411 s. The last clean-clone run, at commit 0d91a9d, which changed only documents and comments since 1529e74, passed in 1255 s (spec 794 s, faults 415 s) with every figure of the table unchanged and the same open items. On a machine with 2 cores the whole run would take about 75 minutes, by the summed run times.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
