@@ -9,6 +9,16 @@
 * Supplies: VIN ramps from 0 V
 vin vin 0 pwl(0 0 20u {vdd})
 vddc vddc 0 {vddc}
+
+* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
+vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+rtrim3 trim3_src trim3 1k
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 1k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
@@ -21,7 +31,8 @@ xlsbias vddc vin 0 enb en_bias_b en_bias_p lshv
 xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 
 * Core with its load; a unit mirror on nbias reads the reference current
-xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
+xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias
++ vddc trim3 trim2 trim1 trim0 ldo_core
 cload vout esr 470n
 resr esr 0 0.1
 vctl load_ctl 0 pwl(0 0 900u 0 900.1u 1)

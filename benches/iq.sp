@@ -8,6 +8,16 @@
 * Supplies: VIN ramps from 0 V
 vin vin 0 pwl(0 0 20u {vdd})
 vddc vddc 0 {vddc}
+
+* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
+vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+rtrim3 trim3_src trim3 1k
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 1k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
@@ -30,7 +40,7 @@ xbias vin_bias 0 enb en_bias_p nbias pbias ibias_pg ibias
 xamp vin_amp 0 en_loop_p en_loop_b vref fb nbias boost ea_out erramp
 xbuf vin_buf 0 enl ea_out pgate vout_sink nbias boost sdbuf_fb
 xpass vin vout pgate en_loop_p passdev
-xdiv vout_div 0 fb pg_hi pg_lo divider
+xdiv vout_div 0 vddc trim3 trim2 trim1 trim0 fb pg_hi pg_lo divider
 xpg vout_pg 0 vref pg_hi pg_lo ibias_pg pg_raw pgcomp
 
 * Load: 470 nF with 0.1 ohm ESR, 1 uA that folds back below 50 mV

@@ -8,6 +8,16 @@
 * Supplies and reference
 vin vin 0 {vdd}
 vddc vddc 0 {vddc}
+
+* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
+vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+rtrim3 trim3_src trim3 1k
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 1k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 1k
 vref vref_src 0 0.6
 
 * One copy of the loop, broken at fb between the divider and the amplifier. The
@@ -25,7 +35,7 @@ xpgload ibias_pg ibias_pg 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
 xamp vin 0 vin 0 vref fby nbias boost ea_out erramp
 xbuf vin 0 vddc ea_out pgate vout nbias boost sdbuf_fb
 xpass vin vout pgate vin passdev
-xdiv vout 0 fbx pg_hi pg_lo divider
+xdiv vout 0 vddc trim3 trim2 trim1 trim0 fbx pg_hi pg_lo divider
 vz fby fbx dc 0 ac 1
 iz 0 fbx dc 0 ac 0
 cload vout esr 470n

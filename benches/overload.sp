@@ -13,6 +13,16 @@ vddc vddc_src 0 {vddc}
 * VDDC reaches its pin through 1 ohm of route. Driven straight from an ideal
 * source, co-simulated runs stopped with "timestep too small" at vddc#branch.
 rvddc vddc_src vddc 1
+
+* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
+vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+rtrim3 trim3_src trim3 1k
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 1k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
@@ -33,7 +43,7 @@ cpg pgood 0 5f
 * It wakes at 1.2 kohm (1 mA) and reaches 200 ohm in 20 us. It then falls
 * exponentially to 2 ohm, so VOUT falls by the same fraction every microsecond
 * once the current limit holds it, and the collapse below 0.6 V stays slow.
-xdut vin 0 vddc vout vref en rst_n clk pgood carrierrail
+xdut vin 0 vddc vout vref en rst_n clk pgood trim3 trim2 trim1 trim0 carrierrail
 cload vout esr 470n
 resr esr 0 0.1
 vlnr lnr 0 pwl(0 {ln(1200)} {tload} {ln(1200)} {tload+20u} {ln(200)} {tload+20u+tramp} {ln(2)})

@@ -10,6 +10,16 @@
 * 1.8 V to 3.6 V at 1 mA over 500 us and back down at 1 uA over 1 ms
 vin vin 0 pwl(0 0 20u {vdd} 1350u {vdd} 1360u 1.8 1450u 1.8 1950u 3.6 2650u 3.6 3650u 1.8 3750u 1.8)
 vddc vddc 0 {vddc}
+
+* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
+vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+rtrim3 trim3_src trim3 1k
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 1k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
@@ -25,7 +35,8 @@ xlsloop vddc vin 0 enl en_loop_b en_loop_p lshv
 * Loads of 1 uA, 10 uA, 100 uA, 300 uA and 1 mA are held in turn, each step 1 us long.
 * 1 uA is held for 900 us and again for 600 us before the down sweep, because
 * the light-load state settles slowly.
-xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias ldo_core
+xdut vin 0 vout vref enb en_bias_p enl en_loop_p en_loop_b pg_raw nbias
++ vddc trim3 trim2 trim1 trim0 ldo_core
 cload vout esr 470n
 resr esr 0 0.1
 vset iset 0 pwl(0 1u 900u 1u 901u 10u 1050u 10u 1051u 100u 1150u 100u 1151u 300u 1250u 300u 1251u 1m

@@ -170,6 +170,58 @@ def pgcomp_figures(folder):
     return [("pg_edges", waves.logic_edges(table["v(pg_raw)"], table["v(vout)"]))]
 
 
+def code_levels(time, vout, bits, vddc, window=10e-6):
+    """VOUT at each trim code: its mean over the last `window` of the longest span in which the bits (LSB first)
+    hold that code. Every one of the 2**len(bits) codes must appear."""
+    time, vout, vddc = np.asarray(time, float), np.asarray(vout, float), np.asarray(vddc, float)
+    if len(bits) == 0 or any(np.shape(bit) != time.shape for bit in bits) or vout.shape != time.shape:
+        raise MeasureError("the code bits, VOUT and time must be columns of one table")
+    code = np.zeros(time.shape, int)
+    for place, bit in enumerate(bits):
+        code |= (np.asarray(bit, float) > vddc / 2).astype(int) << place
+
+    # Find the longest span of each code
+    # A code held for one or two points between two bit edges is a passing state, not a code of the sweep.
+    starts = np.flatnonzero(np.diff(code, prepend=code[0] - 1))
+    ends = np.append(starts[1:] - 1, len(code) - 1)
+    longest = {}
+    for start, end in zip(starts, ends):
+        value = code[start]
+        if value not in longest or time[end] - time[start] > time[longest[value][1]] - time[longest[value][0]]:
+            longest[value] = (start, end)
+
+    levels = {}
+    for value in range(2 ** len(bits)):
+        if value not in longest:
+            raise MeasureError(f"code {value:0{len(bits)}b} never appears in the sweep")
+        start, end = longest[value]
+        if time[end] - time[start] < 2 * window:
+            raise MeasureError(f"code {value:0{len(bits)}b} is held for {time[end] - time[start]:g} s, under twice the "
+                               f"{window:g} s reading window")
+        levels[value] = waves.mean(time, vout, time[end] - window, time[end])
+    return levels
+
+
+def trim_figures(levels, middle=8):
+    """Least and largest step between neighbouring codes, the range each side of the middle code, and whether
+    VOUT rises with every code."""
+    codes = sorted(levels)
+    if codes != list(range(len(codes))) or len(codes) < 2 or middle not in levels:
+        raise MeasureError(f"trim levels need every code from 0 with code {middle} among them, got {codes}")
+    steps = np.diff([levels[code] for code in codes])
+    return [("step_min_mv", 1e3 * steps.min()), ("step_max_mv", 1e3 * steps.max()),
+            ("range_up_mv", 1e3 * (levels[codes[-1]] - levels[middle])),
+            ("range_down_mv", 1e3 * (levels[middle] - levels[codes[0]])),
+            ("monotonic", float(np.all(steps > 0))), ("vout_middle_v", levels[middle])]
+
+
+def trimsweep_figures(folder):
+    """Trim figures from the sweep of the 16 codes."""
+    table = waves.read_table(folder / "trimsweep.data")
+    bits = [table[f"v(trim{place})"] for place in range(4)]
+    return trim_figures(code_levels(table["time"], table["v(vout)"], bits, table["v(vddc)"]))
+
+
 def absent_spans(time, vddc, fraction=0.05):
     """Start and end times of every span where VDDC is below a fraction of its highest value."""
     time, vddc = np.asarray(time, float), np.asarray(vddc, float)
@@ -257,7 +309,7 @@ def wake_bench_figures(folder):
 
 
 FIGURES = {"loop": loop_figures, "wake": wake_bench_figures, "step": step_figures, "pgcomp": pgcomp_figures, "shutdown": stress.figures,
-           "powerup": powerup_figures,
+           "powerup": powerup_figures, "trimsweep": trimsweep_figures,
            "vindip": lambda folder: fault_figures(folder, "vindip"),
            "overload": lambda folder: fault_figures(folder, "overload")}
 

@@ -8,16 +8,20 @@
 `define smax(a, b, d) (0.5 * ((a) + (b) + sqrt(((a) - (b)) * ((a) - (b)) + (d) * (d))))
 `define smin(a, b, d) (0.5 * ((a) + (b) - sqrt(((a) - (b)) * ((a) - (b)) + (d) * (d))))
 
-module ldo_core(VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b, pg_raw, nbias);
+module ldo_core(VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b, pg_raw, nbias,
+                VDDC, trim3, trim2, trim1, trim0);
     inout VIN, VSS, VOUT, pg_raw, nbias;
-    input vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b;
+    input vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b, VDDC, trim3, trim2, trim1, trim0;
     electrical VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en_loop_b, pg_raw, nbias;
+    electrical VDDC, trim3, trim2, trim1, trim0;
 
     // States: bias, loop enable, tracked pass current (1 V per mA), power-good latch
     electrical bias, loop, track, good;
 
-    // Regulation
+    // Regulation: the ratio is a line in the trim code, with ratio at code 1000
     parameter real ratio = 2.0 from (0:inf);
+    parameter real ratio_step = 0.00808;
+    parameter real code_mid = 8.0;
     parameter real offset = 0.0;
     parameter real gm_dc = 0.25 from (0:inf);
 
@@ -52,7 +56,7 @@ module ldo_core(VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en
     parameter real v_nbias = 0.6 from [0:inf);
     parameter real r_out = 10e3 from (0:inf);
 
-    real enable_bias, enable_loop, b, l, vout, headroom;
+    real enable_bias, enable_loop, b, l, vout, headroom, half, code;
     real i_track, f_unity, g_unity, target, demand, limit_high, limit_low, i_pass;
     real p, threshold, pg_target;
 
@@ -78,8 +82,13 @@ module ldo_core(VIN, VSS, VOUT, vref, en_bias, en_bias_p, en_loop, en_loop_p, en
         f_unity = ugf_light + (ugf_heavy - ugf_light) * `smax(i_track, 0.0, 1e-9) / i_heavy;
         g_unity = 2.0 * `M_PI * c_design * f_unity;
 
-        // Regulate to ratio times vref, less the load over the DC transconductance
-        target = ratio * V(vref, VSS) + offset - i_track / gm_dc;
+        // Trim code from the VDDC-level bits
+        half = 0.5 * V(VDDC, VSS);
+        code = 8.0 * `step(V(trim3, VSS) - half, 0.02) + 4.0 * `step(V(trim2, VSS) - half, 0.02)
+             + 2.0 * `step(V(trim1, VSS) - half, 0.02) + `step(V(trim0, VSS) - half, 0.02);
+
+        // Regulate to the trimmed ratio times vref, less the load over the DC transconductance
+        target = (ratio + ratio_step * (code - code_mid)) * V(vref, VSS) + offset - i_track / gm_dc;
         demand = i_track + g_unity * (target - vout);
 
         // Clip to the current limit and the output sink

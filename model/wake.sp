@@ -6,6 +6,16 @@ vddc vddc_src 0 {vddc}
 * VDDC reaches its pin through 1 ohm of route. Driven straight from an ideal
 * source, co-simulated runs stopped with "timestep too small" at vddc#branch.
 rvddc vddc_src vddc 1
+
+* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
+vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+rtrim3 trim3_src trim3 1k
+vtrim2 trim2_src 0 0
+rtrim2 trim2_src trim2 1k
+vtrim1 trim1_src 0 0
+rtrim1 trim1_src trim1 1k
+vtrim0 trim0_src 0 0
+rtrim0 trim0_src trim0 1k
 vref vref_src 0 {vref_v}
 rref vref_src vref 10k
 
@@ -23,7 +33,7 @@ ren en_src en 1k
 cpg pgood 0 5f
 
 * Load: 470 nF with 0.1 ohm ESR, 1 mA that folds back below 50 mV
-xdut vin 0 vddc vout vref en rst_n clk pgood carrierrail
+xdut vin 0 vddc vout vref en rst_n clk pgood trim3 trim2 trim1 trim0 carrierrail
 cload vout esr 470n
 resr esr 0 0.1
 bload vout 0 i=1m*min(1, max(v(vout), 0)/0.05)
