@@ -1,0 +1,1 @@
+"""Production trim of the output voltage."""
