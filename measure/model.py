@@ -50,6 +50,22 @@ def regulation(table, step, stop, vref, ratio=2.0, window=20e-6):
             "iq": ground_light - share * out_light, "k_gnd": share}
 
 
+def trim_line(levels, vref):
+    """Least-squares line of VOUT against the trim code: the step per code, the same step as a ratio step on
+    vref, and the worst distance of a code's VOUT from the line."""
+    codes = sorted(levels)
+    if len(codes) < 2 or not vref > 0:
+        raise MeasureError(f"a trim line needs two or more codes and a positive vref, got {codes} and {vref:g}")
+    values = np.array([levels[code] for code in codes], float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a trim level is not a finite number")
+    step, intercept = np.polyfit(codes, values, 1)
+    if not step > 0:
+        raise MeasureError(f"VOUT falls with the trim code ({step:g} V per code)")
+    worst = np.max(np.abs(values - (step * np.array(codes) + intercept)))
+    return {"step": step, "ratio_step": step / vref, "worst_error": worst}
+
+
 def _settling(time, value, start, stop, final, band):
     """Time from start until value stays within band (a fraction) of final up to stop."""
     inside = (time >= start) & (time <= stop)

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from measure import model as extract
-from measure import waves
+from measure import post, waves
 from measure.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,7 @@ TIMES = {
     "pg": {"t_up": 100e-6, "t_top": 700e-6, "t_down": 750e-6, "t_bottom": 1350e-6, "t_fast": 1400e-6, "t_stop": 1450e-6},
     "wake": {"t_enable": 25e-6, "t_stop": 200e-6},
     "loop": {},
+    "trimsweep": {"t_bias_on": 25e-6, "t_loop_on": 41e-6, "t_first": 400e-6, "t_code": 40e-6},
 }
 LOADS = ("light", "heavy")
 
@@ -52,7 +53,7 @@ def model_core(parameters, folder):
     """ldo_core as one instance of the compiled Verilog-A module, linked into the run folder."""
     _link(OSDI, folder)
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
-    ports = "VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_b pg_raw nbias"
+    ports = "VIN VSS VOUT vref en_bias en_bias_p en_loop en_loop_p en_loop_b pg_raw nbias VDDC trim3 trim2 trim1 trim0"
     return (f".control\npre_osdi {OSDI.name}\n.endc\n"
             f".model ldo_core_va ldo_core {values}\n"
             f".subckt ldo_core {ports}\nncore {ports} ldo_core_va\n.ends ldo_core\n")
@@ -113,11 +114,15 @@ def main():
                               timing["t_bias_on"], timing["t_loop_on"], timing["t_raise"], timing["t_stop"])
         timing = TIMES["pg"]
         power_good = extract.power_good(simulate("pg", "", places), timing["t_top"], timing["t_bottom"], timing["t_fast"])
+        sweep = simulate("trimsweep", transistor_core(), places)
+        levels = post.code_levels(sweep["time"], sweep["v(vout)"], [sweep[f"v(trim{place})"] for place in range(4)],
+                                  sweep["v(vddc)"])
+        trim = extract.trim_line(levels, VREF)
         tables = simulate("loop", "", places, tables=[f"loop-{load}-{run}" for load in LOADS for run in "vi"])
         loop = {load: extract.unity_gain(tables[f"loop-{load}-v"], tables[f"loop-{load}-i"]) for load in LOADS}
 
         # Build the model from them
-        parameters = {"ratio": RATIO, "offset": regulation["offset"], "gm_dc": regulation["gm_dc"],
+        parameters = {"ratio": RATIO, "ratio_step": trim["ratio_step"], "offset": regulation["offset"], "gm_dc": regulation["gm_dc"],
                       "ilim": limit["ilim"], "ilim_slope": limit["ilim_slope"], "t_loop": limit["t_loop"],
                       "t_bias": limit["t_bias"], "iq": regulation["iq"], "k_gnd": regulation["k_gnd"],
                       "v_rise": power_good["v_rise"], "v_fall": power_good["v_fall"], "t_pg": power_good["t_pg"],
@@ -140,6 +145,7 @@ def main():
         ("loop_delay_us", 1e6 * limit["t_loop"]), ("bias_settling_us", 1e6 * limit["bias_settling"]),
         ("pg_rise_v", power_good["v_rise"]), ("pg_fall_v", power_good["v_fall"]),
         ("pg_delay_us", 1e6 * power_good["pg_delay"]),
+        ("trim_step_mv", 1e3 * trim["step"]), ("trim_line_error_mv", 1e3 * trim["worst_error"]),
         ("ugf_light_khz", loop["light"]["ugf"] / 1e3), ("pm_light_deg", loop["light"]["pm"]),
         ("ugf_heavy_khz", loop["heavy"]["ugf"] / 1e3), ("pm_heavy_deg", loop["heavy"]["pm"]),
         ("t_wake_model_us", 1e6 * model_time), ("t_wake_transistor_us", 1e6 * transistor_time),

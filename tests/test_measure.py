@@ -479,3 +479,91 @@ def test_powerup_fails_when_nothing_can_be_judged(tmp_path):
         post.powerup_figures(tmp_path)
     write_table(tmp_path / "powerup.data", {"time": [0.0, 1.0, 2.0], "v(vddc)": [1.2, 1.2, 1.2]})
     assert post.main(["powerup", str(tmp_path)]) == 1
+
+
+# Trim sweep
+
+def sweep_table(levels, t_first=400e-6, t_code=40e-6, vddc=1.2, points=200):
+    """Time, VOUT, the four code bits and VDDC of a sweep that holds each code for t_code, counting up."""
+    time = [0.0]
+    vout = [levels[0]]
+    codes = [0]
+    for code, level in enumerate(levels):
+        start = t_first + code * t_code if code else 0.0
+        stop = t_first + (code + 1) * t_code
+        for t in np.linspace(start, stop, points)[1:]:
+            time.append(t)
+            vout.append(level)
+            codes.append(code)
+    codes = np.array(codes)
+    bits = [vddc * ((codes >> place) & 1) for place in range(4)]
+    return np.array(time), np.array(vout), bits, np.full(len(time), vddc)
+
+
+LINEAR = [1.2 + (code - 8) * 4.85e-3 for code in range(16)]
+
+
+def test_trim_sweep_known_line():
+    levels = post.code_levels(*sweep_table(LINEAR))
+    assert [levels[code] for code in range(16)] == pytest.approx(LINEAR, abs=1e-12)
+    figures = dict(post.trim_figures(levels))
+    assert figures["step_min_mv"] == pytest.approx(4.85)
+    assert figures["step_max_mv"] == pytest.approx(4.85)
+    assert figures["range_up_mv"] == pytest.approx(7 * 4.85)
+    assert figures["range_down_mv"] == pytest.approx(8 * 4.85)
+    assert figures["monotonic"] == 1
+    assert figures["vout_middle_v"] == pytest.approx(1.2)
+
+
+def test_trim_sweep_reads_each_code_not_its_neighbour():
+    # A wider step between codes 11 and 12 must land on that step, in either direction
+    wide = LINEAR[:12] + [level + 1e-3 for level in LINEAR[12:]]
+    figures = dict(post.trim_figures(post.code_levels(*sweep_table(wide))))
+    assert figures["step_max_mv"] == pytest.approx(5.85)
+    assert figures["step_min_mv"] == pytest.approx(4.85)
+    narrow = LINEAR[:3] + [level - 1e-3 for level in LINEAR[3:]]
+    figures = dict(post.trim_figures(post.code_levels(*sweep_table(narrow))))
+    assert figures["step_min_mv"] == pytest.approx(3.85)
+    assert figures["range_up_mv"] == pytest.approx(7 * 4.85)
+    assert figures["range_down_mv"] == pytest.approx(8 * 4.85 - 1)
+
+
+def test_trim_sweep_flags_swapped_bits():
+    # Bits 0 and 1 wired to each other's switches: codes 1 and 2 trade places
+    swapped = [LINEAR[(code & ~3) | ((code & 1) << 1) | ((code >> 1) & 1)] for code in range(16)]
+    figures = dict(post.trim_figures(post.code_levels(*sweep_table(swapped))))
+    assert figures["monotonic"] == 0
+    assert figures["step_min_mv"] < 0
+
+
+def test_trim_sweep_takes_the_end_of_each_code():
+    time, vout, bits, vddc = sweep_table(LINEAR)
+    # Settling after each change: the first half of every code's span reads 5 mV off
+    for code in range(1, 16):
+        start, stop = 400e-6 + code * 40e-6, 400e-6 + (code + 0.5) * 40e-6
+        vout[(time > start) & (time < stop)] += 5e-3
+    levels = post.code_levels(time, vout, bits, vddc)
+    assert [levels[code] for code in range(16)] == pytest.approx(LINEAR, abs=1e-12)
+
+
+def test_trim_sweep_fails_on_a_missing_code_or_a_short_one():
+    time, vout, bits, vddc = sweep_table(LINEAR)
+    cut = time < 400e-6 + 15 * 40e-6
+    with pytest.raises(MeasureError, match="code 1111 never appears"):
+        post.code_levels(time[cut], vout[cut], [bit[cut] for bit in bits], vddc[cut])
+    with pytest.raises(MeasureError, match="under twice"):
+        post.code_levels(*sweep_table(LINEAR, t_code=15e-6))
+    with pytest.raises(MeasureError):
+        post.code_levels(time, vout, bits[:3] + [bits[3][:-1]], vddc)
+
+
+def test_trim_sweep_figures_from_a_table(tmp_path):
+    time, vout, bits, vddc = sweep_table(LINEAR)
+    names = ["time", "v(vout)", "v(vddc)"] + [f"v(trim{place})" for place in range(4)]
+    rows = np.column_stack([time, vout, vddc] + bits)
+    (tmp_path / "trimsweep.data").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12g}" for x in row) for row in rows))
+    figures = dict(post.trimsweep_figures(tmp_path))
+    assert figures["step_min_mv"] == pytest.approx(4.85, abs=1e-6)
+    (tmp_path / "trimsweep.data").write_text("time v(vout)\n0 1\n1 garbled\n")
+    with pytest.raises(MeasureError):
+        post.trimsweep_figures(tmp_path)

@@ -267,18 +267,25 @@ def test_bench_fails_outside_signoff(monkeypatch, capsys):
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
-def test_compiled_model_regulates(tmp_path):
-    """The compiled model settles to ratio times vref less the load over gm_dc, and ramps at its limit."""
+@pytest.mark.parametrize("code", [8, 11, 0])
+def test_compiled_model_regulates(tmp_path, code):
+    """The compiled model settles to the trimmed ratio times vref less the load over gm_dc, and ramps at its limit."""
     assert bench.OSDI.is_file(), "build/ldo_core.osdi is missing; run make model"
     (tmp_path / "ldo_core.osdi").symlink_to(bench.OSDI)
+    bits = [1.2 * ((code >> place) & 1) for place in (3, 2, 1, 0)]
     deck = tmp_path / "core.sp"
-    deck.write_text("""* core model at 1 mA
+    deck.write_text(f"""* core model at 1 mA
 .control
 pre_osdi ldo_core.osdi
 .endc
-.model core ldo_core gm_dc=0.2 offset=-2m ilim=10m ilim_slope=0 t_loop=1u t_bias=1u
-ncore vin 0 vout vref enb 0 enl 0 0 pg 0 core
+.model core ldo_core gm_dc=0.2 offset=-2m ilim=10m ilim_slope=0 t_loop=1u t_bias=1u ratio_step=0.01
+ncore vin 0 vout vref enb 0 enl 0 0 pg 0 vddc t3 t2 t1 t0 core
 vin vin 0 3.3
+vddc vddc 0 1.2
+vt3 t3 0 {bits[0]}
+vt2 t2 0 {bits[1]}
+vt1 t1 0 {bits[2]}
+vt0 t0 0 {bits[3]}
 vref vref 0 0.6
 venb enb 0 pwl(0 0 5u 0 5.005u 1.2)
 venl enl 0 pwl(0 0 21u 0 21.005u 1.2)
@@ -303,7 +310,27 @@ meas tran pg_end avg v(pg) from=180u to=200u
         if len(words) >= 3 and words[1] == "=" and words[0] in ("t_half", "vout_end", "pg_end"):
             values[words[0]] = float(words[2])
     assert done.returncode == 0, done.stdout[-2000:]
-    assert values["vout_end"] == pytest.approx(1.2 - 2e-3 - 1e-3 / 0.2, abs=0.3e-3)
+    target = (2.0 + 0.01 * (code - 8)) * 0.6
+    assert values["vout_end"] == pytest.approx(target - 2e-3 - 1e-3 / 0.2, abs=0.3e-3)
     assert values["pg_end"] == pytest.approx(values["vout_end"], abs=1e-3)
     ramp = 470e-9 * 0.6 / (10e-3 - 1e-3)
     assert values["t_half"] - 21e-6 == pytest.approx(ramp + 1e-6, rel=0.05)
+
+
+def test_trim_line_of_a_known_sweep():
+    levels = {code: 1.2 + (code - 8) * 4.85e-3 for code in range(16)}
+    line = model.trim_line(levels, 0.6)
+    assert line["step"] == pytest.approx(4.85e-3)
+    assert line["ratio_step"] == pytest.approx(4.85e-3 / 0.6)
+    assert line["worst_error"] == pytest.approx(0, abs=1e-12)
+    levels[15] += 1e-3
+    assert model.trim_line(levels, 0.6)["worst_error"] > 0.5e-3
+
+
+def test_trim_line_refuses_a_falling_or_short_sweep():
+    with pytest.raises(MeasureError, match="falls"):
+        model.trim_line({code: 1.2 - code * 4.85e-3 for code in range(16)}, 0.6)
+    with pytest.raises(MeasureError):
+        model.trim_line({8: 1.2}, 0.6)
+    with pytest.raises(MeasureError):
+        model.trim_line({0: 1.16, 1: float("nan")}, 0.6)
