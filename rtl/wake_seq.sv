@@ -3,13 +3,15 @@
 `timescale 1ns / 1ps
 
 module wake_seq (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic en,
-  input  logic pg_raw,
-  output logic en_bias,
-  output logic en_loop,
-  output logic pgood
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       pg_raw,
+  input  logic [3:0] trim,
+  output logic       en_bias,
+  output logic       en_loop,
+  output logic       pgood,
+  output logic [3:0] trim_q
 );
 
   // EN low clears the sequencer without a clock edge, because the SoC may
@@ -50,5 +52,13 @@ module wake_seq (
       count <= count + 1'b1;
       if (&count) pgood <= 1'b1;
     end
+
+  // Hold the trim code from one wake-up to the next
+  // TRIM is static from the fuses, so it is sampled without a synchroniser.
+  // The load enable reads the first EN flop, which has a whole cycle to
+  // settle, as it already has for the second flop that it feeds.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                         trim_q <= 4'b1000;
+    else if (en_sync[0] && !en_sync[1]) trim_q <= trim;
 
 endmodule

@@ -11,7 +11,9 @@ module tb_wake_seq;
   logic rst_n;
   logic en = 1'b0;
   logic pg_raw = 1'b0;
+  logic [3:0] trim = 4'b0110;
   logic en_bias, en_loop, pgood;
+  logic [3:0] trim_q;
 
   int failures = 0;
   int reset_unknowns = 0;
@@ -36,9 +38,11 @@ module tb_wake_seq;
   // Flag x or z on the outputs once reset has been applied
   initial forever begin
     #10;
-    if (reset_seen && $isunknown(outs)) begin
+    // Test each vector alone, because Icarus 13 can report a concatenation
+    // of known bits as unknown.
+    if (reset_seen && ($isunknown(outs) || $isunknown(trim_q))) begin
       reset_unknowns++;
-      $display("  %t: unknown outputs %b", $realtime, outs);
+      $display("  %t: unknown outputs %b, trim_q %b", $realtime, outs, trim_q);
     end
   end
 
@@ -85,16 +89,45 @@ module tb_wake_seq;
     check(outs === 3'b000, $sformatf("all outputs 0, got %b (%s)", outs, why));
   endtask
 
+  // Require trim_q to hold a code for some edges
+  task automatic expect_trim(input logic [3:0] code, input int edges, input string why);
+    bit moved = 1'b0;
+    repeat (edges) begin
+      @(posedge clk);
+      #1;
+      if (trim_q !== code) moved = 1'b1;
+    end
+    check(!moved && trim_q === code,
+          $sformatf("trim_q holds %b for %0d edges, ends at %b (%s)", code, edges, trim_q, why));
+  endtask
+
+  // Follow en_bias and trim_q over the two synchroniser edges after EN rises
+  task automatic expect_sample(input logic [3:0] held, input logic [3:0] code, input string why);
+    @(posedge clk);
+    #1;
+    check(en_bias === 1'b0 && trim_q === held,
+          $sformatf("first edge: en_bias %b, trim_q %b, want 0 and %b (%s)", en_bias, trim_q, held, why));
+    @(posedge clk);
+    #1;
+    check(en_bias === 1'b1 && trim_q === code,
+          $sformatf("second edge: en_bias %b, trim_q %b, want 1 and %b (%s)", en_bias, trim_q, code, why));
+  endtask
+
   // Wake with pg_raw rising after en_loop
-  task automatic wake(input string why);
+  // TRIM moves to the next code just after the en_bias edge, so a register
+  // that loads one edge late takes the wrong code.
+  task automatic wake(input logic [3:0] held, input logic [3:0] code, input logic [3:0] next,
+                      input string why);
     mid_cycle();
     en = 1'b1;
-    expect_edges(Bias, 1'b1, 2, why);
+    expect_sample(held, code, why);
+    trim = next;
     check(en_loop === 1'b0 && pgood === 1'b0, "en_loop and pgood still low");
     expect_edges(Loop, 1'b1, 32, why);
     #(HalfPeriod);
     pg_raw = 1'b1;
     expect_edges(Good, 1'b1, 34, why);
+    check(trim_q === code, $sformatf("trim_q still %b with TRIM at %b, got %b", code, next, trim_q));
   endtask
 
   initial begin
@@ -111,18 +144,24 @@ module tb_wake_seq;
     reset_seen = 1'b1;
     #1;
     all_low("right after RST_N falls");
+    check(trim_q === 4'b1000, $sformatf("trim_q 1000 right after RST_N falls, got %b", trim_q));
     repeat (4) @(posedge clk);
     #1;
     all_low("RST_N held low, clock running");
+    check(trim_q === 4'b1000, $sformatf("trim_q 1000 with RST_N held low and EN high, got %b", trim_q));
     en = 1'b0;
     pg_raw = 1'b0;
     mid_cycle();
     rst_n = 1'b1;
     expect_low(Bias, 4, "reset released with EN low");
+    check(trim_q === 4'b1000, $sformatf("trim_q 1000 after release with EN low, got %b", trim_q));
 
-    // Wake normally
+    // Wake normally, taking the code set before EN
     $display("wake");
-    wake("first wake");
+    mid_cycle();
+    trim = 4'b0010;
+    expect_trim(4'b1000, 3, "TRIM changed with EN low");
+    wake(4'b1000, 4'b0010, 4'b1011, "first wake");
 
     // Drop pg_raw and restart the count
     $display("pg_raw drop");
@@ -161,6 +200,7 @@ module tb_wake_seq;
     mid_cycle();
     pg_raw = 1'b1;
     expect_edges(Good, 1'b1, 34, "good again");
+    check(trim_q === 4'b0010, $sformatf("trim_q still 0010 through the pg_raw cases, got %b", trim_q));
 
     // Re-wake after 30 us low, pg_raw held high throughout
     $display("re-wake after 30 us");
@@ -168,11 +208,14 @@ module tb_wake_seq;
     en = 1'b0;
     #1;
     all_low("EN falls, no clock edge needed");
+    check(trim_q === 4'b0010, $sformatf("trim_q still 0010 as EN falls, got %b", trim_q));
     #30000;
     all_low("EN low for 30 us");
+    check(trim_q === 4'b0010, $sformatf("trim_q still 0010 after 30 us of EN low, got %b", trim_q));
     #(HalfPeriod / 2);
     en = 1'b1;
-    expect_edges(Bias, 1'b1, 2, "re-wake");
+    expect_sample(4'b0010, 4'b1011, "re-wake takes the code changed while enabled");
+    trim = 4'b0101;
     expect_edges(Loop, 1'b1, 32, "re-wake");
     expect_edges(Good, 1'b1, 32, "re-wake, hold counts from en_loop");
 
@@ -191,11 +234,12 @@ module tb_wake_seq;
       en = 1'b1;
       #20000;
       all_low("EN high again, CLK still stopped");
+      check(trim_q === 4'b1011, $sformatf("trim_q still 1011 with CLK stopped, got %b", trim_q));
       check(clk_edges == edges_before, "no clock edge while stopped");
     end
     #(HalfPeriod / 2);
     clk_run = 1'b1;
-    expect_edges(Bias, 1'b1, 2, "clock restarted");
+    expect_sample(4'b1011, 4'b0101, "clock restarted");
     expect_edges(Loop, 1'b1, 32, "clock restarted");
     expect_edges(Good, 1'b1, 32, "clock restarted");
 
@@ -203,14 +247,16 @@ module tb_wake_seq;
     $display("EN toggles");
     mid_cycle();
     en = 1'b0;
+    trim = 4'b1110;
     mid_cycle();
     en = 1'b1;
     #(2 * HalfPeriod);
     en = 1'b0;
     expect_low(Bias, 6, "EN high for one edge");
+    check(trim_q === 4'b0101, $sformatf("trim_q still 0101 after EN high for one edge, got %b", trim_q));
     mid_cycle();
     en = 1'b1;
-    expect_edges(Bias, 1'b1, 2, "toggle before en_loop");
+    expect_sample(4'b0101, 4'b1110, "toggle before en_loop");
     repeat (10) @(posedge clk);
     #(HalfPeriod / 2);
     en = 1'b0;
@@ -237,14 +283,17 @@ module tb_wake_seq;
     rst_n = 1'b0;
     #1;
     all_low("RST_N falls with CLK stopped");
+    check(trim_q === 4'b1000, $sformatf("trim_q 1000 as RST_N falls with CLK stopped, got %b", trim_q));
+    trim = 4'b0011;
     #(HalfPeriod);
     clk_run = 1'b1;
     repeat (3) @(posedge clk);
     #1;
     all_low("RST_N held low");
+    check(trim_q === 4'b1000, $sformatf("trim_q 1000 with RST_N held low, got %b", trim_q));
     #(HalfPeriod / 2);
     rst_n = 1'b1;
-    expect_edges(Bias, 1'b1, 2, "RST_N released with EN high");
+    expect_sample(4'b1000, 4'b0011, "RST_N released with EN high");
     expect_edges(Loop, 1'b1, 32, "RST_N released with EN high");
     expect_edges(Good, 1'b1, 32, "RST_N released with EN high");
 
