@@ -33,8 +33,11 @@ Its pass gate is driven by a strong-drive buffer. A replica of one pass-device u
 | RST_N | input | VDDC | control-domain reset, active low, asynchronous |
 | CLK | input | VDDC | 2 MHz; it must run during wake-up and whenever PGOOD is relied on |
 | PGOOD | output | VDDC | power good, registered |
+| TRIM[3:0] | input | VDDC | output trim code, static from the SoC's fuses; 1000 gives the untrimmed divider ratio |
 
 After EN rises, en_bias follows two clock edges later, en_loop 32 cycles after that, and PGOOD once the comparator has held high for 32 consecutive cycles. The comparator rises at 1.14 V and falls at 1.08 V. PGOOD falls three clock edges after the comparator does, and at once when EN falls. VIN may come up before VDDC: the level shifters hold both enables low while VDDC is below about 0.6 V.
+
+The sequencer samples TRIM on the clock edge where en_bias rises and holds that code until the next wake-up, so a change of TRIM while enabled, or while EN is low, takes effect only when EN next rises. RST_N sets the held code to 1000.
 
 ## Results
 
@@ -126,7 +129,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
     python3 -m measure.stress benches/wake.sp benches/shutdown.sp
 
-`make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
+`make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. The test `tests/test_sequencer_cosim.py` runs spice/sequencer.spice in ngspice with Icarus for 16 us and checks that each trim_q pin carries its own bit of TRIM. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
 
@@ -168,10 +171,10 @@ Route violations are the detailed router's count after its last iteration. `flow
 | Figure | Value | Worst path |
 |---|---|---|
 | route_violations | 0 | |
-| slack_slow_ns | 0.298 | hold, pg_sync[0] to pg_sync[1] |
-| slack_fast_ns | 0.125 | hold, pg_sync[0] to pg_sync[1] |
+| slack_slow_ns | 0.296 | hold, en_sync[0] to en_sync[1] |
+| slack_fast_ns | 0.125 | hold, en_sync[0] to en_sync[1] |
 
-These are from `signoff sim signoff/carrierrail.toml flow --corner tt`, which took 43 s. Setup slack is about 399 ns at both corners, because every path is a few gates long and its input or output budget takes only 100 ns of the 500 ns period.
+These are from `signoff sim signoff/carrierrail.toml flow --corner tt`, which took 54 s. Setup slack is about 399 ns at both corners, because every path is a few gates long and its input or output budget takes only 100 ns of the 500 ns period.
 
 A planted logic fault, `tests/faults/seq_hold_no_restart.patch`, keeps the pg_raw hold count from restarting when pg_raw falls. It must fail the sequencer bench, which then counts one failure (PGOOD rises during a 31-cycle pg_raw pulse that follows a 20-cycle one). This was run by hand on a patched copy and not yet through `signoff run`.
 
