@@ -9,14 +9,17 @@
 vin vin 0 {vdd}
 vddc vddc 0 {vddc}
 
-* Trim code 1000 from the control domain, through 1 kohm with 5 ns edges
-vtrim3 trim3_src 0 pwl(0 0 5u 0 5.005u {vddc})
+* Trim code 1000 unless a run sets another, held at VDDC level through 1 kohm
+* like the enables, because the operating point comes from a transient run
+* that takes each source at its DC value
+.param code=8
+vtrim3 trim3_src 0 {vddc*floor(code/8)}
 rtrim3 trim3_src trim3 1k
-vtrim2 trim2_src 0 0
+vtrim2 trim2_src 0 {vddc*(floor(code/4) - 2*floor(code/8))}
 rtrim2 trim2_src trim2 1k
-vtrim1 trim1_src 0 0
+vtrim1 trim1_src 0 {vddc*(floor(code/2) - 2*floor(code/4))}
 rtrim1 trim1_src trim1 1k
-vtrim0 trim0_src 0 0
+vtrim0 trim0_src 0 {vddc*(code - 2*floor(code/2))}
 rtrim0 trim0_src trim0 1k
 vref vref_src 0 0.6
 

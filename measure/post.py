@@ -219,7 +219,8 @@ def trimsweep_figures(folder):
     """Trim figures from the sweep of the 16 codes."""
     table = waves.read_table(folder / "trimsweep.data")
     bits = [table[f"v(trim{place})"] for place in range(4)]
-    return trim_figures(code_levels(table["time"], table["v(vout)"], bits, table["v(vddc)"]))
+    levels = code_levels(table["time"], table["v(vout)"], bits, table["v(vddc)"])
+    return trim_figures(levels) + [(f"vout_{code:04b}_v", levels[code]) for code in sorted(levels)]
 
 
 def absent_spans(time, vddc, fraction=0.05):

@@ -564,6 +564,8 @@ def test_trim_sweep_figures_from_a_table(tmp_path):
     (tmp_path / "trimsweep.data").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12g}" for x in row) for row in rows))
     figures = dict(post.trimsweep_figures(tmp_path))
     assert figures["step_min_mv"] == pytest.approx(4.85, abs=1e-6)
+    assert figures["vout_0000_v"] == pytest.approx(1.2 - 8 * 4.85e-3)
+    assert figures["vout_1011_v"] == pytest.approx(1.2 + 3 * 4.85e-3)
     (tmp_path / "trimsweep.data").write_text("time v(vout)\n0 1\n1 garbled\n")
     with pytest.raises(MeasureError):
         post.trimsweep_figures(tmp_path)
