@@ -4,7 +4,8 @@ CELLS := ibias erramp sdbuf_fb passdev divider pgcomp lshv
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/carrierrail.toml
-LAYOUT_CELLS := erramp sdbuf_fb
+LAYOUT_CELLS := erramp sdbuf_fb divider
+RHIGH_CELLS := divider
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -47,6 +48,10 @@ build/gds/%.gds: layout/%.tcl | tools
 	@rm -f $@
 	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "error: layout/$*.tcl wrote no $@" >&2; exit 1; }
+	$(if $(filter $*,$(RHIGH_CELLS)),$(KLAYOUT_PYTHON) layout/rhigh_implants.py $@)
+
+# Magic leaves nSD and EXTBlock off rhigh, so these cells get them added after Magic
+$(RHIGH_CELLS:%=build/gds/%.gds): layout/rhigh_implants.py
 
 # Draw a PNG of each built layout into doc/ for the documents
 layout-png: $(LAYOUT_CELLS:%=doc/%_layout.png)

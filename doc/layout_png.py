@@ -12,8 +12,11 @@ import klayout.lay as lay
 MAX_BYTES = 300_000
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# Layers shown, by GDS layer and datatype: wells, diffusion, poly, contacts, Metal1, Via1, Metal2, labels
-SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (8, 25), (10, 25)}
+# Layers shown, by GDS layer and datatype: wells, diffusion, poly, poly resistor bodies, contacts,
+# Metal1, Via1, Metal2, labels, and the MIM in outline
+SHOWN = {(31, 0), (1, 0), (5, 0), (128, 0), (6, 0), (8, 0), (19, 0), (10, 0), (8, 25), (10, 25)}
+OUTLINED = {(36, 0)}
+HOLLOW = 1
 
 
 def render(cell, width):
@@ -37,7 +40,11 @@ def render(cell, width):
     layout = view.cellview(0).layout()
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
-        if info is not None and (info.layer, info.datatype) not in SHOWN:
+        if info is None:
+            continue
+        if (info.layer, info.datatype) in OUTLINED:
+            node.dither_pattern = HOLLOW
+        elif (info.layer, info.datatype) not in SHOWN:
             node.visible = False
 
     box = layout.top_cell().dbbox()
