@@ -8,8 +8,10 @@ set rx_l 48.4
 set rf_l {7.32 7.26 7.2 7.14 7.08 7.02 6.96 6.91 6.85 6.8 6.74 6.69 6.63 6.58 6.53}
 
 # Capacitor and device sizes in um
+# Each switch PMOS of 4 um is drawn as four fingers of 1 um, which fit the tap pitch; LVS adds them
 set cff_side 58.0
 set switch_w 1.0
+set switch_fingers 4
 set switch_nw 0.3
 set mos_l 0.13
 set inverter_pw 0.3
@@ -145,18 +147,21 @@ proc resistor {name length x y {vias 1} {turned 0}} {
     place $name $x $y
 }
 
-# Draw an LV MOS with its left contact at a point and return its left, right and gate contacts
-proc mos {name type w x y {topc 1} {botc 1}} {
-    global mos_l
+# Draw an LV MOS with its left contact at a point and return its left, right and first gate contacts
+proc mos {name type w x y {topc 1} {botc 1} {fingers 1}} {
+    global mos_l contact_pitch
     box values [on_grid [- $x 0.5]] [on_grid [- $y 1.0]] [on_grid [- $x 0.5]] [on_grid [- $y 1.0]]
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $mos_l nf 1 guard 0 \
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $mos_l nf $fingers guard 0 \
         viasrc 0 viadrn 0 viagate 0 topc $topc botc $botc
-    lassign [label_at $name D] dx dy
+    set suffix [expr {$fingers > 1 ? 0 : ""}]
+    lassign [label_at $name D$suffix] dx dy
     select cell $name
     lassign [box values] left bottom
     move to [on_grid [+ $left [- $x $dx]]] [on_grid [+ $bottom [- $y $dy]]]
     select clear
-    return [list [label_at $name D] [label_at $name S] [label_at $name G]]
+    lassign [label_at $name D$suffix] left_x left_y
+    set right [list [+ $left_x [* $fingers $contact_pitch]] $left_y]
+    return [list [list $left_x $left_y] $right [label_at $name G$suffix]]
 }
 
 # Pack net spans onto channel tracks, nearest first
@@ -253,9 +258,9 @@ foreach x $unit_x g $unit_group {
 # an NMOS column and the level's two control lines
 set tie_x [list [+ $row_right $tree_gap]]
 proc level_x {level} {
-    global tie_x contact_pitch
+    global tie_x contact_pitch switch_fingers
     set pmos [+ [lindex $tie_x $level] 1.2]
-    set nmos [+ $pmos 2.1]
+    set nmos [+ $pmos [* $switch_fingers $contact_pitch] 1.59]
     set line [+ $nmos $contact_pitch 0.8]
     return [list $pmos $nmos $line [+ $line 0.7]]
 }
@@ -439,7 +444,7 @@ for {set level 0} {$level < 4} {incr level} {
         set even [expr {$j % 2 == 0}]
         set toward [expr {$even ? 1 : -1}]
         set out_y [lindex $outs [/ $j 2]]
-        lassign [mos MP$device pmos $switch_w $pmos_x $y [expr {!$even}] $even] pleft pright pgate
+        lassign [mos MP$device pmos $switch_w $pmos_x $y [expr {!$even}] $even $switch_fingers] pleft pright pgate
         lassign [mos MN$device nmos $switch_nw $nmos_x $y [expr {!$even}] $even] nleft nright ngate
         incr device
 
@@ -450,14 +455,19 @@ for {set level 0} {$level < 4} {incr level} {
         } else {
             hwire m2 [lindex $pleft 0] [lindex $nleft 0] $y $tap_wire
         }
-        via [lindex $pleft 0] $y h
-        via [lindex $nleft 0] $y h
+        set inputs [list [lindex $nleft 0]]
+        set outputs [list [lindex $nright 0]]
+        for {set k 0} {$k <= $switch_fingers} {incr k} {
+            set cx [+ [lindex $pleft 0] [* $k $contact_pitch]]
+            if {$k % 2} {lappend outputs $cx} else {lappend inputs $cx}
+        }
+        foreach cx $inputs {via $cx $y h}
         paint_box m1 [- [lindex $nleft 0] 0.145] $y [+ [lindex $nleft 0] 0.145] [+ $y [* $toward 0.25]]
 
-        # Extend both outputs toward the pair's shared line
-        foreach contact [list $pright $nright] {
-            vwire m1 [lindex $contact 0] $y $out_y [* 2 $contact_half]
-            via [lindex $contact 0] $out_y
+        # Extend the outputs toward the pair's shared line
+        foreach cx $outputs {
+            vwire m1 $cx $y $out_y [* 2 $contact_half]
+            via $cx $out_y
         }
 
         # Run both gates to the control lines, the PMOS of an even switch and the NMOS of an odd
@@ -506,7 +516,7 @@ for {set level 0} {$level < 4} {incr level} {
 
     # Put the PMOS column in its own n-well on t0, tied along its left side
     set x [lindex $tie_x $level]
-    paint_box nwell [- $x 0.6] [- [tap_y 0] 2.0] [+ $pmos_x 1.27] [+ [tap_y 15] 1.4]
+    paint_box nwell [- $x 0.6] [- [tap_y 0] 2.0] [+ $pmos_x [* $switch_fingers $contact_pitch] 0.76] [+ [tap_y 15] 1.4]
     paint_box nsc $x [- [tap_y 0] 1.65] [+ $x 0.2] [+ [tap_y 15] 0.3]
     paint_box nsd [- $x 0.07] [- [tap_y 0] 1.72] [+ $x 0.27] [+ [tap_y 15] 0.37]
     paint_box m1 $x [- [tap_y 0] 1.7] [+ $x 0.2] [+ [tap_y 15] 0.35]
