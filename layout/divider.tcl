@@ -8,7 +8,7 @@ set rx_l 48.4
 set rf_l {7.32 7.26 7.2 7.14 7.08 7.02 6.96 6.91 6.85 6.8 6.74 6.69 6.63 6.58 6.53}
 
 # Capacitor and device sizes in um
-# Each switch PMOS of 4 um is drawn as four fingers of 1 um, which fit the tap pitch; LVS adds them
+# Each 4 um switch PMOS is drawn as four 1 um fingers, which fit the tap pitch and which LVS adds up
 set cff_side 58.0
 set switch_w 1.0
 set switch_fingers 4
@@ -392,8 +392,8 @@ hwire m1 [bar_end $last right] [+ $link_x 0.15] [bar_y $last] [* 2 $head_half_le
 vwire m1 $link_x [- $rx_bottom $head_half_length] [+ [bar_y $last] $head_half_length] 0.3
 hwire m1 [- $link_x 0.15] [+ $rx_x 1.0] $rx_bottom [* 2 $head_half_length]
 
-# Feed-forward capacitor over the row, its lower plate reaching t8 by a via stack
-# The generator stops at 30 um a side by default; the kit allows 5625 um2 per MIM (MIM.g)
+# Place CFF over the row, its lower plate reaching t8 by a via stack
+# The generator stops at 30 um a side by default, though the kit allows 5625 um2 per MIM (MIM.g)
 puts "divider: placing CFF"
 set cap_half [+ [/ $cff_side 2.0] 0.6]
 set cap_top [- $row_top 1.0]
@@ -448,7 +448,7 @@ for {set level 0} {$level < 4} {incr level} {
         lassign [mos MN$device nmos $switch_nw $nmos_x $y [expr {!$even}] $even] nleft nright ngate
         incr device
 
-        # Join both inputs on Metal2, level 0 straight from its tap
+        # Join the inputs on Metal2, level 0 straight from its tap
         if {$level == 0} {
             via [dict get $tap_start $j] $y h
             hwire m2 [dict get $tap_start $j] [lindex $nleft 0] $y $tap_wire
