@@ -8,10 +8,10 @@ set rx_l 48.4
 set rf_l {7.32 7.26 7.2 7.14 7.08 7.02 6.96 6.91 6.85 6.8 6.74 6.69 6.63 6.58 6.53}
 
 # Capacitor and device sizes in um
-# Each 4 um switch PMOS is drawn as four 1 um fingers, which fit the tap pitch and which LVS adds up
+# Each 2 um switch PMOS is drawn as two 1 um fingers, which fit the tap pitch
 set cff_side 58.0
 set switch_w 1.0
-set switch_fingers 4
+set switch_fingers 2
 set switch_nw 0.3
 set mos_l 0.13
 set inverter_pw 0.3
@@ -392,7 +392,7 @@ hwire m1 [bar_end $last right] [+ $link_x 0.15] [bar_y $last] [* 2 $head_half_le
 vwire m1 $link_x [- $rx_bottom $head_half_length] [+ [bar_y $last] $head_half_length] 0.3
 hwire m1 [- $link_x 0.15] [+ $rx_x 1.0] $rx_bottom [* 2 $head_half_length]
 
-# Place CFF over the row, its lower plate reaching t8 by a via stack
+# Place CFF over the row, its lower plate reaching fb by a via stack
 # The generator stops at 30 um a side by default, though the kit allows 5625 um2 per MIM (MIM.g)
 puts "divider: placing CFF"
 set cap_half [+ [/ $cff_side 2.0] 0.6]
@@ -400,10 +400,9 @@ set cap_top [- $row_top 1.0]
 box values [on_grid [- $fine_centre $cap_half]] [on_grid [- $cap_top [* 2 $cap_half]]] \
     [on_grid [- $fine_centre $cap_half]] [on_grid [- $cap_top [* 2 $cap_half]]]
 magic::gencell sg13g2::cap_cmim CFF w $cff_side l $cff_side wmax 75 lmax 75
-set cff_tap 8
 set stack_x [+ $ry_x 1.0]
-hwire m2 [- $stack_x 0.2] [dict get $tap_start $cff_tap] [tap_y $cff_tap] $tap_wire
-via_stack $stack_x [tap_y $cff_tap]
+set stack_y [tap_y 8]
+via_stack $stack_x $stack_y
 
 # Take the upper plate to the VOUT rail on TopMetal1, down through TopVia1 and the via stack
 set rail_y [- $height [/ $rail_width 2.0]]
@@ -493,6 +492,17 @@ for {set level 0} {$level < 4} {incr level} {
             via [- $width 0.3] $out_y h
             hwire m1 [- $width 0.45] $width $out_y $line_width
             port_label fb [- $width 0.3] [- $out_y 0.15] $width [+ $out_y 0.15]
+
+            # Take fb back over the tree on Metal4 to CFF's lower plate
+            set fb_x [- $width 0.8]
+            foreach metal {m3 m4} {
+                paint_box $metal [- $fb_x 0.2] [- $out_y 0.2] [+ $fb_x 0.2] [+ $out_y 0.2]
+            }
+            foreach cut {via2 via3} {
+                paint_box $cut [- $fb_x 0.1] [- $out_y 0.1] [+ $fb_x 0.1] [+ $out_y 0.1]
+            }
+            hwire m4 [- $stack_x 0.2] [+ $fb_x 0.2] $out_y 0.4
+            vwire m4 $stack_x [min $out_y $stack_y] [max $out_y $stack_y] 0.4
         } elseif {$level == 2} {
             hwire m2 $right_x [+ $jog_x 0.145] $out_y $tap_wire
             via $jog_x $out_y h
