@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and
 who had only the requirements and the plan. They worked concrete cases by hand
 and reported faults that they could show. A second reading of the plan and the
 specification added cases C1 to C3, a review of the first cut D1 to D6, and a
-review of the drawn core E1 to E7, and a review of the loop's inner boost path
-G1 to G5. The table
+review of the drawn core E1 to E7 with the plan of the output trim F1 to F4,
+and a review of the loop's inner boost path G1 to G5. The table
 keeps each case, its severity, the fix and the test or run that covers it. "Open" means the fix is not
 complete yet. A row that is not met stands in ``signoff/pending``.
 
@@ -227,6 +227,44 @@ complete yet. A row that is not met stands in ``signoff/pending``.
        (least at ff_slow_passives), VOUT, the wake peak or the gate-source
        rows (largest at ss_cold_3v6), and every met row still holds there.
      - ``make crossings`` at commit d580490, in ``runs/crossings.md``
+   * - F1
+     - Trimming at the divider's VSS end moves both PGOOD thresholds with the
+       code, from 1.104 V at code 0000 to 1.165 V at code 1111 rising, so the
+       power-good rows fail three codes away from 1000.
+     - serious
+     - Only erramp's fb tap moves: 16 taps of a fine string between pg_hi and
+       n17, one selected into fb by a tree of transmission gates that carry no
+       DC current. pg_hi and pg_lo stay at 19/36 and 20/36. With VDDC lost
+       every gate is low, every PMOS is on and fb still reaches the string.
+     - ``pg_rise_trim_ends`` and ``pg_fall_trim_ends`` (the pgcomp bench at
+       codes 0000 and 1111, every corner); ``trim_monotonic``; the power-up
+       bench, where VDDC is lost while the loop runs
+   * - F2
+     - At a 3.6 mV step the range above code 1000 is 25.2 mV, short of the
+       30 mV that the low tail of the untrimmed spread needs.
+     - moderate
+     - The fine pieces are graded so that VOUT steps 4.85 mV a code and is
+       linear in the code.
+     - ``trim_step_min``, ``trim_step_max``, ``trim_range_up`` and
+       ``trim_range_down`` (the trimsweep bench, every corner); the fault
+       ``divider_trim_bits_swapped`` on ``trim_monotonic``
+   * - F3
+     - One trim leaves about 8 mV across both loads and both supplies, over
+       the 6 mV first aimed at.
+     - moderate
+     - The trim search aims at the middle of its four verification points,
+       and the row holds 1.191 V to 1.209 V.
+     - ``trimmed_vout_low`` and ``trimmed_vout_high`` over 30 samples at tt
+       (the trim bench)
+   * - F4
+     - Stepping 16 codes in one transient a sample costs 50 to 72
+       CPU-minutes for 30 samples.
+     - moderate
+     - The trim bench reads the four points at code 1000, computes the code
+       in Python from the nominal step and verifies it, two runs a sample;
+       the 16-code sweep runs once a corner on the nominal devices.
+     - The trim bench's run time in the README's table of CI runs; the code
+       computation's tests in ``tests/test_trim.py``
    * - G1
      - Over 30 samples on the extracted core the return ratio is negative at
        DC in 1 sample at ff_hot, 2 at tt and 3 at ss_cold. MB follows ea_out

@@ -8,10 +8,10 @@ set rx_l 48.4
 set rf_l {7.32 7.26 7.2 7.14 7.08 7.02 6.96 6.91 6.85 6.8 6.74 6.69 6.63 6.58 6.53}
 
 # Capacitor and device sizes in um
-# Each 2 um switch PMOS is drawn as two 1 um fingers, which fit the tap pitch
+# Each switch PMOS is one 1 um finger, which fits the tap pitch
 set cff_side 58.0
 set switch_w 1.0
-set switch_fingers 2
+set switch_fingers 1
 set switch_nw 0.3
 set mos_l 0.13
 set inverter_pw 0.3

@@ -223,7 +223,7 @@ N 250 30 250 60 {}
 C {devices/lab_pin.sym} 250 60 0 1 {name=l49 lab=fb}
 T {5 pF on fb past the switches, a zero
 near 27 kHz whatever the code} 120 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MPTAP0 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MPTAP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1080 200 1060 200 {}
 C {devices/lab_pin.sym} 1060 200 0 0 {name=l50 lab=trim0}
 N 1120 200 1140 200 {}
@@ -238,7 +238,7 @@ N 1120 230 1180 230 {}
 N 1120 170 1120 150 {}
 C {devices/lab_pin.sym} 1120 150 0 1 {name=l54 lab=t0}
 N 1120 230 1120 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 200 0 0 {name=MPTAP1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 200 0 0 {name=MPTAP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 200 1300 200 {}
 C {devices/lab_pin.sym} 1300 200 0 0 {name=l55 lab=trim0_b}
 N 1360 200 1380 200 {}
@@ -253,7 +253,7 @@ N 1360 230 1420 230 {}
 N 1360 170 1360 150 {}
 C {devices/lab_pin.sym} 1360 150 0 1 {name=l59 lab=t1}
 N 1360 230 1360 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 200 0 0 {name=MPTAP2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 200 0 0 {name=MPTAP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1560 200 1540 200 {}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l60 lab=trim0}
 N 1600 200 1620 200 {}
@@ -268,7 +268,7 @@ N 1600 230 1660 230 {}
 N 1600 170 1600 150 {}
 C {devices/lab_pin.sym} 1600 150 0 1 {name=l64 lab=t2}
 N 1600 230 1600 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=MPTAP3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 200 0 0 {name=MPTAP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1800 200 1780 200 {}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l65 lab=trim0_b}
 N 1840 200 1860 200 {}
@@ -283,7 +283,7 @@ N 1840 230 1900 230 {}
 N 1840 170 1840 150 {}
 C {devices/lab_pin.sym} 1840 150 0 1 {name=l69 lab=t3}
 N 1840 230 1840 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 200 0 0 {name=MPTAP4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 200 0 0 {name=MPTAP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2040 200 2020 200 {}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l70 lab=trim0}
 N 2080 200 2100 200 {}
@@ -298,7 +298,7 @@ N 2080 230 2140 230 {}
 N 2080 170 2080 150 {}
 C {devices/lab_pin.sym} 2080 150 0 1 {name=l74 lab=t4}
 N 2080 230 2080 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MPTAP5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MPTAP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2280 200 2260 200 {}
 C {devices/lab_pin.sym} 2260 200 0 0 {name=l75 lab=trim0_b}
 N 2320 200 2340 200 {}
@@ -313,7 +313,7 @@ N 2320 230 2380 230 {}
 N 2320 170 2320 150 {}
 C {devices/lab_pin.sym} 2320 150 0 1 {name=l79 lab=t5}
 N 2320 230 2320 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 200 0 0 {name=MPTAP6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 200 0 0 {name=MPTAP6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2520 200 2500 200 {}
 C {devices/lab_pin.sym} 2500 200 0 0 {name=l80 lab=trim0}
 N 2560 200 2580 200 {}
@@ -328,7 +328,7 @@ N 2560 230 2620 230 {}
 N 2560 170 2560 150 {}
 C {devices/lab_pin.sym} 2560 150 0 1 {name=l84 lab=t6}
 N 2560 230 2560 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 200 0 0 {name=MPTAP7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 200 0 0 {name=MPTAP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2760 200 2740 200 {}
 C {devices/lab_pin.sym} 2740 200 0 0 {name=l85 lab=trim0_b}
 N 2800 200 2820 200 {}
@@ -343,7 +343,7 @@ N 2800 230 2860 230 {}
 N 2800 170 2800 150 {}
 C {devices/lab_pin.sym} 2800 150 0 1 {name=l89 lab=t7}
 N 2800 230 2800 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3020 200 0 0 {name=MPTAP8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3020 200 0 0 {name=MPTAP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3000 200 2980 200 {}
 C {devices/lab_pin.sym} 2980 200 0 0 {name=l90 lab=trim0}
 N 3040 200 3060 200 {}
@@ -358,7 +358,7 @@ N 3040 230 3100 230 {}
 N 3040 170 3040 150 {}
 C {devices/lab_pin.sym} 3040 150 0 1 {name=l94 lab=t8}
 N 3040 230 3040 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3260 200 0 0 {name=MPTAP9 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3260 200 0 0 {name=MPTAP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3240 200 3220 200 {}
 C {devices/lab_pin.sym} 3220 200 0 0 {name=l95 lab=trim0_b}
 N 3280 200 3300 200 {}
@@ -373,7 +373,7 @@ N 3280 230 3340 230 {}
 N 3280 170 3280 150 {}
 C {devices/lab_pin.sym} 3280 150 0 1 {name=l99 lab=t9}
 N 3280 230 3280 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 200 0 0 {name=MPTAP10 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 200 0 0 {name=MPTAP10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3480 200 3460 200 {}
 C {devices/lab_pin.sym} 3460 200 0 0 {name=l100 lab=trim0}
 N 3520 200 3540 200 {}
@@ -388,7 +388,7 @@ N 3520 230 3580 230 {}
 N 3520 170 3520 150 {}
 C {devices/lab_pin.sym} 3520 150 0 1 {name=l104 lab=t10}
 N 3520 230 3520 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3740 200 0 0 {name=MPTAP11 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 200 0 0 {name=MPTAP11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3720 200 3700 200 {}
 C {devices/lab_pin.sym} 3700 200 0 0 {name=l105 lab=trim0_b}
 N 3760 200 3780 200 {}
@@ -403,7 +403,7 @@ N 3760 230 3820 230 {}
 N 3760 170 3760 150 {}
 C {devices/lab_pin.sym} 3760 150 0 1 {name=l109 lab=t11}
 N 3760 230 3760 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3980 200 0 0 {name=MPTAP12 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3980 200 0 0 {name=MPTAP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3960 200 3940 200 {}
 C {devices/lab_pin.sym} 3940 200 0 0 {name=l110 lab=trim0}
 N 4000 200 4020 200 {}
@@ -418,7 +418,7 @@ N 4000 230 4060 230 {}
 N 4000 170 4000 150 {}
 C {devices/lab_pin.sym} 4000 150 0 1 {name=l114 lab=t12}
 N 4000 230 4000 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4220 200 0 0 {name=MPTAP13 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4220 200 0 0 {name=MPTAP13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4200 200 4180 200 {}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=l115 lab=trim0_b}
 N 4240 200 4260 200 {}
@@ -433,7 +433,7 @@ N 4240 230 4300 230 {}
 N 4240 170 4240 150 {}
 C {devices/lab_pin.sym} 4240 150 0 1 {name=l119 lab=t13}
 N 4240 230 4240 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4460 200 0 0 {name=MPTAP14 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4460 200 0 0 {name=MPTAP14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4440 200 4420 200 {}
 C {devices/lab_pin.sym} 4420 200 0 0 {name=l120 lab=trim0}
 N 4480 200 4500 200 {}
@@ -448,7 +448,7 @@ N 4480 230 4540 230 {}
 N 4480 170 4480 150 {}
 C {devices/lab_pin.sym} 4480 150 0 1 {name=l124 lab=t14}
 N 4480 230 4480 260 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4700 200 0 0 {name=MPTAP15 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 200 0 0 {name=MPTAP15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4680 200 4660 200 {}
 C {devices/lab_pin.sym} 4660 200 0 0 {name=l125 lab=trim0_b}
 N 4720 200 4740 200 {}
@@ -495,7 +495,7 @@ N 4480 260 4600 260 {}
 N 4600 260 4720 260 {}
 C {devices/lab_wire.sym} 4600 260 0 0 {name=l137 lab=a7}
 N 4600 260 4600 470 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 500 0 0 {name=MPPAIR0 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 500 0 0 {name=MPPAIR0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 500 1180 500 {}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l138 lab=trim1}
 N 1240 500 1260 500 {}
@@ -508,7 +508,7 @@ C {devices/lab_pin.sym} 1280 500 0 0 {name=l141 lab=VSS}
 N 1240 470 1300 470 {}
 N 1240 530 1300 530 {}
 N 1240 530 1240 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 500 0 0 {name=MPPAIR1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 500 0 0 {name=MPPAIR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1680 500 1660 500 {}
 C {devices/lab_pin.sym} 1660 500 0 0 {name=l142 lab=trim1_b}
 N 1720 500 1740 500 {}
@@ -521,7 +521,7 @@ C {devices/lab_pin.sym} 1760 500 0 0 {name=l145 lab=VSS}
 N 1720 470 1780 470 {}
 N 1720 530 1780 530 {}
 N 1720 530 1720 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 500 0 0 {name=MPPAIR2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 500 0 0 {name=MPPAIR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2160 500 2140 500 {}
 C {devices/lab_pin.sym} 2140 500 0 0 {name=l146 lab=trim1}
 N 2200 500 2220 500 {}
@@ -534,7 +534,7 @@ C {devices/lab_pin.sym} 2240 500 0 0 {name=l149 lab=VSS}
 N 2200 470 2260 470 {}
 N 2200 530 2260 530 {}
 N 2200 530 2200 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 500 0 0 {name=MPPAIR3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 500 0 0 {name=MPPAIR3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2640 500 2620 500 {}
 C {devices/lab_pin.sym} 2620 500 0 0 {name=l150 lab=trim1_b}
 N 2680 500 2700 500 {}
@@ -547,7 +547,7 @@ C {devices/lab_pin.sym} 2720 500 0 0 {name=l153 lab=VSS}
 N 2680 470 2740 470 {}
 N 2680 530 2740 530 {}
 N 2680 530 2680 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3140 500 0 0 {name=MPPAIR4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3140 500 0 0 {name=MPPAIR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3120 500 3100 500 {}
 C {devices/lab_pin.sym} 3100 500 0 0 {name=l154 lab=trim1}
 N 3160 500 3180 500 {}
@@ -560,7 +560,7 @@ C {devices/lab_pin.sym} 3200 500 0 0 {name=l157 lab=VSS}
 N 3160 470 3220 470 {}
 N 3160 530 3220 530 {}
 N 3160 530 3160 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3620 500 0 0 {name=MPPAIR5 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3620 500 0 0 {name=MPPAIR5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3600 500 3580 500 {}
 C {devices/lab_pin.sym} 3580 500 0 0 {name=l158 lab=trim1_b}
 N 3640 500 3660 500 {}
@@ -573,7 +573,7 @@ C {devices/lab_pin.sym} 3680 500 0 0 {name=l161 lab=VSS}
 N 3640 470 3700 470 {}
 N 3640 530 3700 530 {}
 N 3640 530 3640 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 500 0 0 {name=MPPAIR6 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 500 0 0 {name=MPPAIR6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4080 500 4060 500 {}
 C {devices/lab_pin.sym} 4060 500 0 0 {name=l162 lab=trim1}
 N 4120 500 4140 500 {}
@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 4160 500 0 0 {name=l165 lab=VSS}
 N 4120 470 4180 470 {}
 N 4120 530 4180 530 {}
 N 4120 530 4120 560 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4580 500 0 0 {name=MPPAIR7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 500 0 0 {name=MPPAIR7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4560 500 4540 500 {}
 C {devices/lab_pin.sym} 4540 500 0 0 {name=l166 lab=trim1_b}
 N 4600 500 4620 500 {}
@@ -615,7 +615,7 @@ N 4120 560 4360 560 {}
 N 4360 560 4600 560 {}
 C {devices/lab_wire.sym} 4360 560 0 0 {name=l173 lab=b3}
 N 4360 560 4360 770 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 800 0 0 {name=MPQUAD0 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 800 0 0 {name=MPQUAD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1440 800 1420 800 {}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l174 lab=trim2}
 N 1480 800 1500 800 {}
@@ -628,7 +628,7 @@ C {devices/lab_pin.sym} 1520 800 0 0 {name=l177 lab=VSS}
 N 1480 770 1540 770 {}
 N 1480 830 1540 830 {}
 N 1480 830 1480 860 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 800 0 0 {name=MPQUAD1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 800 0 0 {name=MPQUAD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2400 800 2380 800 {}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l178 lab=trim2_b}
 N 2440 800 2460 800 {}
@@ -641,7 +641,7 @@ C {devices/lab_pin.sym} 2480 800 0 0 {name=l181 lab=VSS}
 N 2440 770 2500 770 {}
 N 2440 830 2500 830 {}
 N 2440 830 2440 860 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3380 800 0 0 {name=MPQUAD2 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3380 800 0 0 {name=MPQUAD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3360 800 3340 800 {}
 C {devices/lab_pin.sym} 3340 800 0 0 {name=l182 lab=trim2}
 N 3400 800 3420 800 {}
@@ -654,7 +654,7 @@ C {devices/lab_pin.sym} 3440 800 0 0 {name=l185 lab=VSS}
 N 3400 770 3460 770 {}
 N 3400 830 3460 830 {}
 N 3400 830 3400 860 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4340 800 0 0 {name=MPQUAD3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4340 800 0 0 {name=MPQUAD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4320 800 4300 800 {}
 C {devices/lab_pin.sym} 4300 800 0 0 {name=l186 lab=trim2_b}
 N 4360 800 4380 800 {}
@@ -675,7 +675,7 @@ N 3400 860 3880 860 {}
 N 3880 860 4360 860 {}
 C {devices/lab_wire.sym} 3880 860 0 0 {name=l191 lab=c1}
 N 3880 860 3880 1070 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1100 0 0 {name=MPHALF0 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1100 0 0 {name=MPHALF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1920 1100 1900 1100 {}
 C {devices/lab_pin.sym} 1900 1100 0 0 {name=l192 lab=trim3}
 N 1960 1100 1980 1100 {}
@@ -688,7 +688,7 @@ C {devices/lab_pin.sym} 2000 1100 0 0 {name=l195 lab=VSS}
 N 1960 1070 2020 1070 {}
 N 1960 1130 2020 1130 {}
 N 1960 1130 1960 1160 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 1100 0 0 {name=MPHALF1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 1100 0 0 {name=MPHALF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3840 1100 3820 1100 {}
 C {devices/lab_pin.sym} 3820 1100 0 0 {name=l196 lab=trim3_b}
 N 3880 1100 3900 1100 {}
@@ -704,12 +704,13 @@ N 3880 1130 3880 1160 {}
 N 1960 1160 2920 1160 {}
 N 2920 1160 3880 1160 {}
 N 2920 1160 2920 1220 {}
-T {transmission gates that carry no DC current. PMOS 2 um (two
-fingers) by 0.13 um: 11 kohm at ss, -20 C with the tap at 0.6 V, where
-the NMOS is off; the four in series add 7% to the string's
-600 kohm behind CFF. No wider, because their gate leakage
-flows into the taps (17 pA each at ff, 85 C). NMOS 0.3 um
-conducts while VOUT ramps and the taps are low.} 1100 -60 0 0 0.2 0.2 {}
+T {transmission gates that carry no DC current. PMOS 1 um by
+0.13 um: 21 kohm at ss, -20 C with the tap at 0.6 V, where
+the NMOS is off; the four in series add 14% to the string's
+600 kohm behind CFF, under 0.3 degrees of margin. Small,
+because their gate leakage flows into the taps (8 pA each at
+ff, 85 C). NMOS 0.3 um conducts while VOUT ramps and the
+taps are low.} 1100 -60 0 0 0.2 0.2 {}
 T {trim bit low takes the left branch, high the
 right; with VDDC lost every gate is low, every
 PMOS is on and fb still reaches the string} 3300 1180 0 0 0.2 0.2 {}

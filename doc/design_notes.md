@@ -130,6 +130,20 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **What still holds more than 3.3 V.** Counting the drain as a source, off devices with VIN from gate to drain stay over 3.3 V at ff_hot (3.64 V in both runs): lshv's hold and input pull-downs XM29 to XM31, ibias XM11 while kick is low and its mirrors, MP before VOUT rises, and MD and MB in current limit. Those need a cascode in every branch, and MP cannot be cascoded at its area, so the rows gate_stress_wake and gate_stress_shutdown stay out of reach. The rows gate_source_wake and gate_source_shutdown hold the kit's rule, to the physical source.
 
+## Output trim
+
+**fb floated while VOUT ramped.** The first tap tree was PMOS switches alone, gated low to select. While VOUT ramps from 0 V the taps sit below a PMOS threshold, so no switch conducted and erramp's input hung on its own capacitance. The 16-code sweep at ss_cold stopped with "timestep too small" at 42 us, as the loop was enabled. Every switch is now a transmission gate, whose 0.3 um NMOS conducts while the taps are low, and whose PMOS conducts at the 0.6 V of a settled tap, where the NMOS at ss, -20 C and a 1.08 V gate is off. With VDDC lost every gate is low, every PMOS is on and fb still reaches the string.
+
+**The AC benches ran at code 0000.** The loop benches take their operating point from `optran`, which takes every source at its DC value, so a trim bit driven by a PWL edge at 5 us stood at 0 V and the loop ran at code 0000 (tt: 62.5 degrees at 300 uA against 64.8 degrees at code 1000). The loop, output-capacitor, weak-load and supply-rejection benches and the model's loop run hold the code at its level from the start, like their enables, with `.param code` for hand runs at other codes.
+
+**The switches made a pole with erramp's input.** With CFF on the code 1000 tap and 1 um switches, the loop at ss_cold lost 3.2 degrees at 300 uA and 4.9 degrees at 1 mA, and 8.4 degrees at code 0000. erramp's input reads about 3.9 pF at 1 kHz with its Miller part, and the tree's four switches in series (85 kohm at ss, -20 C), plus the fine string between CFF's tap and the selected one, sat between CFF and that input. Widening the switches to 4 um cut the loss at code 1000 to 1.3 degrees but left 5.3 degrees at code 0000. CFF now sits on fb past the switches, so the switches only add to the string's 600 kohm behind CFF, and the PMOS went back to 2 um: 0.1 degrees at code 1000 and 1 degree at code 0000 (runs/trim_cost.md).
+
+**The switches' gate leakage flows into the taps.** At ff, 85 C, a thin-oxide switch passes about 8 pA per um of gate between gate and channel, and it all reaches the string. With 4 um PMOS the accuracy bench read VOUT 0.50 mV higher than before the trim at ff_hot; with 2 um it is 0.11 mV, 0.07 mV of it leakage (runs/trim_cost.md).
+
+**The simulator's shunt biases VOUT.** signoff's runs carry `rshunt=1e11`, 100 Gohm from every node to ground. The divider's nodes near 0.6 V each leak 6 pA through it, which reads as a change of ratio: with the trim's extra nodes VOUT read 0.47 mV higher than before at tt, of which 0.03 mV is the circuit. The rows keep the shunt, which sets VOUT about 0.8 mV high in every bench, and the trim's cost is taken with it raised to 1e15.
+
+**pgcomp stopped at code 1111.** One nominal run at tt, code 1111, stopped with "timestep too small" at the moment pgcomp switched, while codes 0000, 0001, 0111 and 1110 ran. A truncation tolerance of 5 in the pgcomp bench runs every code to the end with the same thresholds to 3 uV.
+
 ## Benches
 
 **Co-simulated runs stopped at vddc#branch.** After erramp's enables changed, the wake run at tt stopped with "timestep too small" at 265.005 us, as EN and CLK rose together (a hand run of `signoff sim`), and the overload run at ss_cold at 115.255 us, on a CLK falling edge where no other node moved (clean-clone CI at commit dcbaa9e). A rerun of each deck stopped at the same point, and both named the branch current of the ideal VDDC source that drove the pin. Both decks ran through with that source 1 ohm away from the pin. The wake deck also ran through with its EN edge 100 ns later, and the overload deck with 4 ns clock edges, with 0.1 ns bridge delays or with an abstol of 10 pA, so these stops come from where the time steps happen to fall, not from the circuit. Every bench that co-simulates the sequencer now feeds VDDC through 1 ohm, the order of its route's resistance.
@@ -187,3 +201,9 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 **ea_out coupled to det across sdbuf_fb's channel.** With MDS at 40 fingers the extracted ea_out in sdbuf_fb carried 122 fF, 40 fF of it to det, because every MDS finger's gate stub ran beside its drain stub across the whole channel to tracks far above the row. det is a high-impedance node that moves against ea_out, so that coupling acts with a Miller gain, and the nominal margin at ff_hot fell from 65.9 to 61.6 degrees. The script now gives the nets with the most terminals the tracks nearest their cells, which brought ea_out to 72 fF and the margin to 64.7 degrees.
 
 **A failed layout script left the old GDS in place.** A Tcl error stopped the sdbuf_fb script before it wrote anything, Magic still exited with 0, and the GDS of the previous run passed `make` and sign-off. The Makefile now deletes a block's GDS before its script runs, so a script that writes nothing fails the build.
+
+**rhigh without its implants.** Magic writes rhigh without nSD and EXTBlock, and without them the divider passes DRC but fails LVS. `layout/rhigh_implants.py` adds both over every rhigh body after Magic has written the GDS.
+
+**A 58 um MIM.** Magic's MIM generator stops at 30 um a side unless told otherwise, though the kit allows 5625 um2 for one MIM. The divider script passes the larger limits and puts CFF over the resistor row, centred on the fine string.
+
+**A misconnected layout fault.** The first form of the swapped-bits fault renamed the level's nets in the layout script, which also cut one gate off its control line, so LVS of the patched divider failed. The fault now swaps only the two port labels, and the patched schematic and layout match each other.
