@@ -14,13 +14,14 @@ Every figure in this datasheet comes from a simulation with the kit's models. No
    ┌───┴──┐  nbias ┌──┴─────┐ ea_out ┌───┴──────┐  pgate  ┌────────┴┐
    │ibias ├───────►│ erramp ├───────►│ sdbuf_fb ├────────►│ passdev ├──┬── VOUT
    └───┬──┘        └─▲───▲──┘◄─boost─└──────────┘         └─────────┘  │
-       │   VREF ─────┘   └──── fb ◄──────── divider (rhigh, 5 pF) ◄────┤
+       │   VREF ─────┘   └──── fb ◄── divider (rhigh, 5 pF, trim) ◄────┤
        │                              pg_hi, pg_lo │                    │
        │    ibias_pg                       ┌───────▼───┐  (powered from VOUT)
        └──────────────────────────────────►│  pgcomp   ├── pg_raw ──┐
                                            └───────────┘            │
  VDDC: EN, RST_N, CLK ──► wake_seq (SystemVerilog) ◄── and2 (en_bias) ◄┘
-                            │ en_bias, en_loop          └──► PGOOD
+       TRIM[3:0] ─────────► │ en_bias, en_loop          └──► PGOOD
+                            ├──► held trim code ──► divider's tap switches
                             └──► lshv ×2 ──► en_bias_p, en_loop_p (VIN side), en_loop_b
 ```
 
@@ -37,6 +38,7 @@ Every figure in this datasheet comes from a simulation with the kit's models. No
 | RST_N | input | VDDC | control-domain reset, active low, asynchronous |
 | CLK | input | VDDC | 2 MHz |
 | PGOOD | output | VDDC | power good, registered |
+| TRIM[3:0] | input | VDDC | output trim code from the SoC's fuses, sampled at each wake-up; 1000 is the untrimmed ratio |
 
 ## Operating conditions
 
