@@ -237,8 +237,9 @@ complete yet. A row that is not met stands in ``signoff/pending``.
        DC current. pg_hi and pg_lo stay at 19/36 and 20/36. With VDDC lost
        every gate is low, every PMOS is on and fb still reaches the string.
      - ``pg_rise_trim_ends`` and ``pg_fall_trim_ends`` (the pgcomp bench at
-       codes 0000 and 1111, every corner); ``trim_monotonic``; the power-up
-       bench, where VDDC is lost while the loop runs
+       codes 0000 and 1111, every corner); ``trim_monotonic``; a hand run of
+       the power-up bench with fb saved, where fb stays within 2 mV of the
+       code 1000 tap after VDDC is lost (``runs/trim_vddc_loss.md``)
    * - F2
      - At a 3.6 mV step the range above code 1000 is 25.2 mV, short of the
        30 mV that the low tail of the untrimmed spread needs.

@@ -10,13 +10,14 @@ Its pass gate is driven by a strong-drive buffer. A replica of one pass-device u
    ┌───┴──┐  nbias ┌──┴─────┐ ea_out ┌───┴──────┐  pgate  ┌────────┴┐
    │ibias ├───────►│ erramp ├───────►│ sdbuf_fb ├────────►│ passdev ├──┬── VOUT ── 470 nF + 0.1 ohm
    └───┬──┘        └─▲───▲──┘◄─boost─└──────────┘         └─────────┘  │
-       │   VREF ─────┘   └──── fb ◄──────── divider (rhigh, 5 pF) ◄────┤
+       │   VREF ─────┘   └──── fb ◄── divider (rhigh, 5 pF, trim) ◄────┤
        │                              pg_hi, pg_lo │                    │
        │    ibias_pg                       ┌───────▼───┐  (powered from VOUT)
        └──────────────────────────────────►│  pgcomp   ├── pg_raw ──┐
                                            └───────────┘            │
  VDDC: EN, RST_N, CLK ──► wake_seq (SystemVerilog) ◄── and2 (en_bias) ◄┘
-                            │ en_bias, en_loop          └──► PGOOD
+       TRIM[3:0] ─────────► │ en_bias, en_loop          └──► PGOOD
+                            ├──► held trim code ──► divider's tap switches
                             └──► lshv ×2 ──► en_bias_p, en_loop_p (VIN side), en_loop_b
 ```
 
@@ -131,7 +132,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. The test `tests/test_sequencer_cosim.py` runs spice/sequencer.spice in ngspice with Icarus for 16 us and checks that each trim_q pin carries its own bit of TRIM. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_short_units` (under Core model) must fail `model_ground_current`; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_trim_bits_swapped` wires trim bits 0 and 1 to each other's switch levels, in the schematic and the layout, and must fail `trim_monotonic`; `divider_short_units` (under Core model) was planted to fail `model_ground_current` and is now a listed miss; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
 
 ## Design
 
@@ -141,7 +142,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; its tail six times an 85 nA base bias plus the boost, which MB keeps to a tenth of the tail at 100 uA; NMOS mirrors of twelve 10 um fingers (144 um2) against offset; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, the shunt MS on ea_out (a diode-connected copy of MD, 0.3 um by 18 um, a tenth of MB) that keeps the boost's inner loop negative in every mismatch draw, and a 20 uA output sink that turns on only below about 0.4 uA of pass current, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
-| divider | VOUT | 36 rhigh units, 2.4 Mohm, fb at 1/2, pg_hi at 19/36, pg_lo at 20/36; 5 pF feed-forward MIM across the upper half |
+| divider | VOUT, VDDC | rhigh string of 2.45 Mohm: 34 units of 68 kohm, pg_lo at 20/36 and pg_hi at 19/36, and between pg_hi and 17/36 a fine string of 15 graded pieces with 16 taps, so VOUT steps 4.8 mV per trim code; a tree of 30 transmission gates (LV PMOS 1 um, LV NMOS 0.3 um) selects one tap into fb and carries no DC current; four LV inverters on VDDC give the complements, and with VDDC lost every PMOS is on; 5 pF feed-forward MIM from VOUT to fb past the switches |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its reference through a 200 kohm rppd filter; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
 | lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives the PMOS-side output, and its VDDC-level input inverter gives the complement (en_loop_b for erramp) |
 
@@ -156,11 +157,34 @@ erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, 
 | erramp | 10665 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 48 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
 | sdbuf_fb | 12745 um2 | MR as one pass unit between two dummies; MD and MDS interleaved from one 0.3 um finger, MB a single 1.8 um long finger and MS a single 18 um long finger beside them; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
 
-signoff/erramp.toml and signoff/sdbuf_fb.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap). signoff/carrierrail.toml then simulates both blocks from their extracted layouts (capacitance only) in every bench, while the other five cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png` and `doc/sdbuf_fb_layout.png` from the built GDS.
+The divider is drawn by `layout/divider.tcl` in the same way. Its 34 units stand in one row, the upper string's units (R20 to R36) and the lower string's (R1 to R17) interleaved so that both groups have their centroid at the row's middle, with a dummy at each end. The fine string sits in the middle of that row, RY and RX upright like the units and the 15 short pieces turned across, so the 16 taps leave at an even pitch to the switch tree on the right. The tree's four levels stand side by side, each a column of PMOS in its own n-well on t0 and a column of NMOS, with the inverters and the trim ports below them. CFF lies over the resistor row, its lower plate on fb and its upper plate on the VOUT rail. Magic writes rhigh without the nSD and EXTBlock layers, so `layout/rhigh_implants.py` adds them to the GDS after Magic (without them LVS fails).
+
+| Block | Area |
+|---|---|
+| erramp | 10665 um2 |
+| sdbuf_fb | 12745 um2 |
+| divider | 15077 um2 |
+
+signoff/erramp.toml, signoff/sdbuf_fb.toml and signoff/divider.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap, and the divider's ratio fb over VOUT at code 1000, within 0.499 to 0.501). signoff/carrierrail.toml then simulates the three blocks from their extracted layouts (capacitance only) in every bench, while the other four cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png`, `doc/sdbuf_fb_layout.png` and `doc/divider_layout.png` from the built GDS.
 
 ![erramp](doc/erramp_layout.png)
 
 ![sdbuf_fb](doc/sdbuf_fb_layout.png)
+
+![divider](doc/divider_layout.png)
+
+## Output trim
+
+A production test sets TRIM[3:0] once, to take out the offset of erramp that dominates VOUT's spread over mismatch. The code moves only erramp's fb tap, along a fine string of 15 graded rhigh pieces between pg_hi and 17/36 of the divider. Each piece is sized so that VOUT rises by the same step for every code, 4.85 mV by design, and code 1000 sits exactly at 18/36, the untrimmed ratio. pg_hi and pg_lo do not move, so PGOOD's thresholds stay where they are whatever the code. A binary tree of transmission gates, one level for each bit, selects the tap. The switches carry no DC current, and they are small because their gate leakage flows into the taps. With VDDC lost every gate is low, every PMOS is on and fb still reaches the string. The sequencer holds the code (see Pins), and the analog core takes it as four VDDC-level inputs.
+
+Every bench drives code 1000 through 1 kohm from VDDC-level sources, with a 5 ns edge on TRIM3 at 5 us (the power-up bench takes TRIM3 from VDDC itself, and the AC benches hold it from the start, because their operating point takes each source at its DC value). Two benches judge the trim:
+
+| Bench | Runs | Rows |
+|---|---|---|
+| trimsweep | the analog core at 1 mA, stepping the 16 codes in one transient, 40 us each, at every corner on the nominal devices; `measure/post.py` averages the last 10 us of each code | `trim_step_min` and `trim_step_max` (4.4 mV to 5.3 mV), `trim_range_up` and `trim_range_down` (30 mV or more each side of code 1000), `trim_monotonic` |
+| trim | `python3 -m trim.bench`, the production trim at tt over 30 mismatch samples: VOUT at 1 uA and 1 mA and VIN 1.8 V and 3.6 V at code 1000, the code that brings the middle of those four readings nearest 1.2 V at the nominal step (`trim/code.py`), and the four readings again at that code | `trimmed_vout_low` and `trimmed_vout_high` (1.191 V to 1.209 V) |
+
+The pgcomp bench also runs at codes 0000 and 1111 for the rows `pg_rise_trim_ends` and `pg_fall_trim_ends`. The two runs of one trim sample are decks that differ only in the four code sources, so they draw the same mismatch; forced to code 1000, the second run repeats the first to the last digit. The trim's cost in VOUT and phase margin is recorded in runs/trim_cost.md, and fb's connection while VDDC is lost in runs/trim_vddc_loss.md. The datasheet gives the code table, the trimmed accuracy and the production-test procedure.
 
 ## Sequencer through the stock flow
 
@@ -182,14 +206,14 @@ A planted logic fault, `tests/faults/seq_hold_no_restart.patch`, keeps the pg_ra
 
 `model/ldo_core.va` is a Verilog-A model of `ldo_core` with exactly its ports, compiled by OpenVAF into `build/ldo_core.osdi` (`make model`). It is continuous-time only, so it holds no cross, timer, transition, idtmod or absdelay. Its equations are these:
 
-- VOUT settles to `ratio` times vref plus `offset`, less the pass current over `gm_dc`.
+- VOUT settles to the trimmed ratio times vref plus `offset`, less the pass current over `gm_dc`. The trimmed ratio is `ratio` plus `ratio_step` for each code above 1000, with the code read from the four trim inputs against half of VDDC.
 - The loop is proportional at a unity-gain frequency that rises linearly from `ugf_light` toward `ugf_heavy` at 1 mA, with an integral path `zero_ratio` times below it, so the DC equation above holds exactly.
 - The pass current is clipped at `ilim` plus `ilim_slope` times VOUT, which sets the wake-up ramp into the output capacitor, and at the 20 uA output sink.
 - The bias follows en_bias with the time constant `t_bias`, and the loop follows en_loop (and the bias) with `t_loop`.
 - The ground current is `iq` plus `k_gnd` times the pass current, and the divider draws VOUT over 2.4 Mohm.
 - pg_raw is a latch state that chooses its own threshold (`v_rise` while low, `v_fall` while high) and follows with the time constant `t_pg`. It is held low without bias and below 0.9 V.
 
-The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at each corner. It simulates four short block runs on the transistor core, at that corner, takes the model's parameters from them (`measure/model.py`), and then runs the model and the transistors in one wake-up testbench (VIN ramp, VDDC, EN, 2 MHz CLK, the sequencer in Icarus, 1 mA load, 470 nF with 0.1 ohm).
+The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at each corner. It simulates five short block runs on the transistor core, at that corner, takes the model's parameters from them (`measure/model.py`), and then runs the model and the transistors in one wake-up testbench (VIN ramp, VDDC, EN, 2 MHz CLK, the sequencer in Icarus, 1 mA load, 470 nF with 0.1 ohm).
 
 | Block run | Circuit | Parameters |
 |---|---|---|
@@ -213,7 +237,9 @@ The loop run (`model/loop.sp`) injects the voltage and the current in two AC run
 | ground current at 1 uA, uA | 2.74 | 2.07 | 3.73 |
 | pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0800 | 1.1369, 1.0790 |
 
-The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long, which leaves VOUT but raises the ground current that the model takes from its regulation run to 6.91 uA at tt (a `signoff sim` of the model bench with the patch applied to a copy), and must fail `model_ground_current`. It replaced a fault that doubled the pass device's units and failed `model_current_limit`: that row runs at every corner, and its fault run, which signoff gives two jobs, took 499 s of CI's time.
+The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The trim sweep (`model/trimsweep.sp`, the 16 codes at 1 mA) gives `ratio_step` as the slope of a least-squares line of VOUT against the code over vref, and the bench prints that step (`trim_step_mv`) and the worst distance of a code from the line (`trim_line_error_mv`).
+
+The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long in the schematic. On the undrawn divider it raised the ground current that the model takes from its regulation run to 6.91 uA at tt and failed `model_ground_current`. The benches now simulate the divider's extracted layout, which the patch leaves as drawn, so the fault is no longer caught and stands in `signoff/pending` as a listed miss. The same slip drawn in `layout/divider.tcl` as well, with every piece of the string a tenth as long, leaves a resistor row about 10 um tall under the 58 um CFF, and Magic's extraction of it had not ended after 11 minutes in a hand run, when it was stopped.
 
 The bench took 499 s for its three corners together in the clean-clone CI at commit 1529e74, with eight runs at once.
 
@@ -255,7 +281,7 @@ The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on on
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. The output trim through a switched resistor array, the specification's later work, is not built yet and is listed there too.
+`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Two planted faults stand there as listed misses: `erramp_m10_one_unit` and `divider_short_units` (under Core model).
 
 Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.2 degrees in one sample.
 
