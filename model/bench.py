@@ -1,6 +1,5 @@
 """Core model bench: block runs, parameters, and the wake-up of model and transistors."""
 
-import os
 import re
 import subprocess
 import sys
@@ -8,6 +7,7 @@ from pathlib import Path
 
 from measure import model as extract
 from measure import post, waves
+from measure.command import FAILED, BenchError, environment
 from measure.waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,23 +30,8 @@ TIMES = {
 }
 LOADS = ("light", "heavy")
 
-FAILED = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
-
-class BenchError(Exception):
-    """A simulation that did not run to its end."""
-
-
 def say(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
-
-
-def environment():
-    try:
-        return {name: Path(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("header", "netlist", "dir")}
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def model_core(parameters, folder):

@@ -1,8 +1,6 @@
 """Trim search bench: read VOUT at code 1000, trim, and verify."""
 
 import argparse
-import os
-import re
 import subprocess
 import sys
 import time
@@ -10,6 +8,7 @@ from pathlib import Path
 from string import Template
 
 from measure import waves
+from measure.command import FAILED, BenchError, environment
 from measure.waves import MeasureError
 from trim import code as trim
 
@@ -25,23 +24,8 @@ WINDOW = 20e-6
 WINDOWS = {name: (end - WINDOW, end) for name, end in zip(
     trim.POINTS, (TIMES["t_line_up"], TIMES["t_load"], TIMES["t_line_down"], TIMES["t_stop"]))}
 
-FAILED = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error|"
-                    r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
-
-class BenchError(Exception):
-    """A simulation that did not run to its end."""
-
-
 def say(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
-
-
-def environment():
-    try:
-        return {name: Path(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("header", "netlist", "dir")}
-    except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
 def deck(code, places):
