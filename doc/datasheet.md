@@ -128,6 +128,28 @@ Run: `bash .ci/run` on a clean clone at commit 1529e74, 1478 s on 8 cores; `sign
 
 <!-- end of results table -->
 
+## Output trim
+
+TRIM[3:0] moves erramp's fb tap along a fine string of 16 taps around the untrimmed point, so a production test can take out erramp's offset, which sets most of VOUT's spread over mismatch. Code 1000 is the untrimmed ratio, and VOUT rises by about 4.8 mV for each code above it. PGOOD's thresholds do not move with the code. The sequencer samples TRIM when en_bias rises at each wake-up and holds it until the next one, so TRIM must be stable from before EN rises, and a new code takes effect only after EN has fallen and risen again. RST_N sets the held code to 1000.
+
+VOUT against the code at tt (3.3 V, 27 C) and 1 mA, from the trim sweep of RUN:
+
+CODE_TABLE
+
+STEP_TABLE
+
+### Trimmed accuracy
+
+TRIMMED_TEXT
+
+### Setting the code in production test
+
+1. Wake the regulator with TRIM at 1000 (VIN, VDDC, VREF at 0.6 V and CLK running, then EN high).
+2. Read VOUT at 1 uA and at 1 mA, each at VIN 1.8 V and at VIN 3.6 V. At 1 uA, wait 800 us after a change of supply or load before reading, because the light-load state settles slowly; at 1 mA, 100 us is enough.
+3. Take the middle of the four readings, halfway between the highest and the lowest.
+4. Choose the code 1000 plus the number of 4.85 mV steps, rounded to the nearest whole step, by which that middle lies below 1.200 V, and clamp it to 0000 to 1111 (`trim/code.py` holds this rule with its tests).
+5. Program the fuses, lower EN and raise it again so that the sequencer samples the new code, and verify that the four readings lie within 1.191 V to 1.209 V.
+
 ## Typical curves
 
 The curves come from `make curves JOBS=6` at commit b2d657c, at tt (3.3 V, 27 C), with erramp and sdbuf_fb extracted and the other cells as schematics. `doc/curves.py` draws them from the tables in `build/curves`. The footnote of each plot names its run folder.
@@ -162,16 +184,19 @@ Connect 470 nF with about 0.1 ohm ESR from VOUT to VSS, close to the macro. Any 
 
 ## Layout
 
-erramp and sdbuf_fb are drawn by the Magic scripts in layout/, signed off alone with zero DRC errors and an LVS match, and simulated extracted in every bench. The other five cells, the top level and the sequencer's placement next to the macro are not drawn.
+erramp, sdbuf_fb and the divider with its trim switches are drawn by the Magic scripts in layout/, signed off alone with zero DRC errors and an LVS match, and simulated extracted in every bench. The other four cells, the top level and the sequencer's placement next to the macro are not drawn.
 
 | Block | Area |
 |---|---|
 | erramp | 10665 um2 |
 | sdbuf_fb | 12745 um2 |
+| divider | 15077 um2 |
 
 ![erramp layout](erramp_layout.png)
 
 ![sdbuf_fb layout](sdbuf_fb_layout.png)
+
+![divider layout](divider_layout.png)
 
 The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow and fast corners with a 5% derate, with no routing violation and a worst slack of 0.30 ns (slow) and 0.13 ns (fast), both hold.
 
@@ -180,6 +205,8 @@ The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow
 - No HV gate holds more than 3.3 V to its physical source, the kit's rule (3.14 V at most at the three corners, at ff_hot, and 3.21 V at the ss_cold_3v6 crossing of runs/crossings.md, on an earlier circuit). Counted from gate to drain, off devices with VIN between gate and drain reach 3.64 V at 3.6 V of VIN, and the project's rows that count the drain stay unmet (runs/gate_stress.md).
 - The loop over mismatch is met at the three corners: over 30 samples every loop gain is positive at DC and the least margin is 53.3 degrees at tt, 300 uA (clean-clone CI at commit 1529e74). It was run at all five loads by hand (runs/loop_mismatch.md), and with the shunt at half its size, which the shunt's sizing rule asks to hold 45 degrees, it kept 45.8 degrees (runs/shunt_half_size.md). The crossings were not run over mismatch.
 - Load and line regulation together span 9.6 mV at ff_hot against the 10 mV that the accuracy budget gives them, so VOUT over mismatch stays inside 1.164 V to 1.236 V with 17 mV or more to spare in the runs made (tt in CI, ss_cold and ff_hot in runs/corner_mismatch.md).
-- No noise analysis, no trim, no ESD, no layout of the top level or of the five undrawn cells, and no post-layout resistance (the extraction is capacitance only) were run.
+- No noise analysis, no ESD, no layout of the top level or of the four undrawn cells, and no post-layout resistance (the extraction is capacitance only) were run.
+- The trim was run over mismatch at tt only, as a production test would set it, and not over temperature or at the other corners after trimming. TRIM_MISS
+- Every VOUT figure comes from runs whose simulator options put 100 Gohm from every node to ground (`rshunt=1e11`), which draws a few picoamps from each divider node and reads VOUT about 0.8 mV higher than the circuit without it (runs/trim_cost.md).
 - The curves were drawn at tt only, not at the other corners or over mismatch.
 - Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm (330 nF and 2.2 uF only in the loop bench), and VREF sources other than 0.6 V through 10 kohm were not run.
