@@ -153,7 +153,7 @@ def test_readings_need_the_column_and_the_whole_run():
     time, vout, _ = staircase()
     with pytest.raises(MeasureError):
         trim.readings({"time": time, "v(out)": vout}, bench.WINDOWS)
-    time, vout, _ = staircase(stop=1350e-6)
+    time, vout, _ = staircase(stop=bench.TIMES["t_stop"] - 50e-6)
     with pytest.raises(MeasureError):
         trim.readings({"time": time, "v(vout)": vout}, bench.WINDOWS)
     partial = {name: bench.WINDOWS[name] for name in trim.POINTS[:3]}
@@ -182,7 +182,7 @@ def test_deck_instance_takes_the_code(tmp_path):
     text = bench.deck(0b1011, places(tmp_path))
     assert "vddc trim3 trim2 trim1 trim0 ldo_core" in text
     assert f'.include "{tmp_path / "header.spice"}"' in text
-    assert ".param t_stop=0.0014" in text
+    assert ".param t_stop=0.0011" in text
 
 
 def test_bench_without_signoff_fails(monkeypatch):
@@ -217,7 +217,7 @@ def test_bench_fails_on_a_missing_table(tmp_path, monkeypatch):
 
 def test_bench_fails_on_a_run_cut_short(tmp_path, monkeypatch):
     run = fake_ngspice(tmp_path, monkeypatch, "cp short.table points.data\n")
-    time, vout, _ = staircase(stop=1350e-6)
+    time, vout, _ = staircase(stop=bench.TIMES["t_stop"] - 50e-6)
     write_table(run / "short.table", time, vout)
     assert bench.main([]) == 1
 

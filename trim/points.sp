@@ -32,7 +32,7 @@ vctl load_ctl 0 pwl(0 0 {t_load} 0 {t_load+100n} 1)
 bload vout 0 i=(1u + 999u*v(load_ctl))*min(1, max(v(vout), 0)/0.05)
 
 * The light-load state settles slowly because of the shunt on ea_out, so each
-* light reading starts 370 us or more after its last change.
+* light reading starts 280 us or more after its last change.
 .save v(vout)
 .tran 100n {t_stop} 0 1u
 

@@ -132,7 +132,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. The test `tests/test_sequencer_cosim.py` runs spice/sequencer.spice in ngspice with Icarus for 16 us and checks that each trim_q pin carries its own bit of TRIM. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_trim_bits_swapped` wires trim bits 0 and 1 to each other's switch levels, in the schematic and the layout, and must fail `trim_monotonic`; `divider_short_units` (under Core model) was planted to fail `model_ground_current` and is now a listed miss; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_trim_bits_swapped` wires trim bits 0 and 1 to each other's switch levels, in the schematic and the layout, and must fail `trim_monotonic`; `divider_short_units` (under Core model) was planted to fail `model_ground_current`, is now aimed at `ground_current`, the iq bench's single run at tt, and is a listed miss; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
 
 ## Design
 
@@ -239,7 +239,7 @@ The loop run (`model/loop.sp`) injects the voltage and the current in two AC run
 
 The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The trim sweep (`model/trimsweep.sp`, the 16 codes at 1 mA) gives `ratio_step` as the slope of a least-squares line of VOUT against the code over vref, and the bench prints that step (`trim_step_mv`) and the worst distance of a code from the line (`trim_line_error_mv`).
 
-The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long in the schematic. On the undrawn divider it raised the ground current that the model takes from its regulation run to 6.91 uA at tt and failed `model_ground_current`. The benches now simulate the divider's extracted layout, which the patch leaves as drawn, so the fault is no longer caught and stands in `signoff/pending` as a listed miss. The same slip drawn in `layout/divider.tcl` as well, with every piece of the string a tenth as long, leaves a resistor row about 10 um tall under the 58 um CFF, and Magic's extraction of it had not ended after 11 minutes in a hand run, when it was stopped.
+The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long in the schematic. On the undrawn divider it raised the ground current that the model takes from its regulation run to 6.91 uA at tt and failed `model_ground_current`. The benches now simulate the divider's extracted layout, which the patch leaves as drawn, so the fault is no longer caught and stands in `signoff/pending` as a listed miss. It is aimed at `ground_current` now, the iq bench's single run at tt, which measures the same current in a tenth of the model bench's time. The same slip drawn in `layout/divider.tcl` as well, with every piece of the string a tenth as long, leaves a resistor row about 10 um tall under the 58 um CFF, and Magic's extraction of it had not ended after 11 minutes in a hand run, when it was stopped.
 
 The bench took 499 s for its three corners together in the clean-clone CI at commit 1529e74, with eight runs at once.
 
