@@ -42,7 +42,7 @@ The sequencer samples TRIM on the clock edge where en_bias rises and holds that 
 
 ## Results
 
-The table is signoff's own (spec/table.md) from the run named below, copied by `python3 doc/results.py`. Rows hold at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt, and the loop's margin over mismatch at each of the three corners. The worst value over the corners is given, with where it occurred. erramp and sdbuf_fb are simulated from their extracted layouts (capacitance only) in every bench, and the other five cells from their schematics, so signoff labels every analog row "on the schematic".
+The table is signoff's own (spec/table.md) from the run named below, copied by `python3 doc/results.py`. Rows hold at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (1.8 V, -20 C, slow passives) and ff_hot (3.6 V, 85 C, fast passives). Mismatch rows take 30 fixed-seed samples at tt, and the loop's margin over mismatch at each of the three corners. The worst value over the corners is given, with where it occurred. erramp, sdbuf_fb and the divider are simulated from their extracted layouts (capacitance only) in every bench, and the other four cells from their schematics, so signoff labels every analog row "on the schematic".
 
 <!-- results table: written by doc/results.py -->
 
@@ -157,7 +157,7 @@ erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, 
 | erramp | 10665 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 48 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
 | sdbuf_fb | 12745 um2 | MR as one pass unit between two dummies; MD and MDS interleaved from one 0.3 um finger, MB a single 1.8 um long finger and MS a single 18 um long finger beside them; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
 
-The divider is drawn by `layout/divider.tcl` in the same way. Its 34 units stand in one row, the upper string's units (R20 to R36) and the lower string's (R1 to R17) interleaved so that both groups have their centroid at the row's middle, with a dummy at each end. The fine string sits in the middle of that row, RY and RX upright like the units and the 15 short pieces turned across, so the 16 taps leave at an even pitch to the switch tree on the right. The tree's four levels stand side by side, each a column of PMOS in its own n-well on t0 and a column of NMOS, with the inverters and the trim ports below them. CFF lies over the resistor row, its lower plate on fb and its upper plate on the VOUT rail. Magic writes rhigh without the nSD and EXTBlock layers, so `layout/rhigh_implants.py` adds them to the GDS after Magic (without them LVS fails).
+The divider is drawn by `layout/divider.tcl` in the same way. Its 34 units stand in one row, the upper string's units (R20 to R36) and the lower string's (R1 to R17) interleaved so that both groups have their centroid at the row's middle, with a dummy at each end. The fine string sits in the middle of that row, RY and RX upright like the units and the 15 short pieces turned across, so the 16 taps leave at an even pitch to the switch tree on the right. The tree's four levels stand side by side, each a column of PMOS in its own n-well on t0 and a column of NMOS, with the inverters and the trim ports below them. CFF lies over the resistor row, its lower plate on fb and its upper plate on the VOUT rail. The divider is wired on Metal1 and Metal2, with the tree's control lines and ground on Metal3, fb's return to CFF on Metal4, and CFF's plates on Metal5 and TopMetal1. Magic writes rhigh without the nSD and EXTBlock layers, so `layout/rhigh_implants.py` adds them to the GDS after Magic (without them LVS fails).
 
 | Block | Area |
 |---|---|

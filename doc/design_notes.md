@@ -186,6 +186,8 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **Light-load readings taken before VOUT had settled.** With the shunt the DC loop gain at light load is lower and the output capacitor charges for longer after a wake-up. At 400 us VOUT at 1 uA still sat 0.08 mV under its final value at tt, and it is within 0.01 mV only from about 800 us (a hand run at 1 uA to 1.5 ms at the three corners). The accuracy bench now steps the load at 900 us and reads 1 uA over 880 us to 900 us, the load step comes at 900 us and the run ends 100 us after it, the ground-current run reads 1000 us to 1100 us, and the model's regulation run steps at 900 us. The drift before the step reads 0.041 mV at tt against the row's 0.1 mV. The loop bench gives its 10 uA operating point 1 ms of transient, because 200 us left the unity-gain frequency there 2% high at ss_cold, while 100 uA and up gave the same figures after 200 us and after 1 ms. The regulation run (`benches/loadline.sp`) takes each light reading 370 us or more after its last change, and the row `load_line_settled` holds the drift before each to 0.05 mV.
 
+**The drawn divider made CI too slow.** With the trim in and the divider extracted, the spec phase took 1595 s on 8 cores and summed 11,654 s of run time, against 794 s and 6,519 s before, so CI would have passed its 30 minutes. The extracted divider carries 1,223 coupling capacitors and, with the PMOS switches as two fingers, 98 transistors, and one loop run at 100 uA went from 8.8 s with the old divider to 13.9 s. The pgcomp bench had gone from 9 s to 28 s a run. The switches' PMOS became one 1 um finger (30 fewer devices, and no margin lost with CFF on fb), pgcomp's step ceiling went from 1 us to 5 us (the same thresholds to 6 uV), and the trim runs at tt read each light level 280 us after its last change instead of 380 us (within 0.02 mV over 60 runs). The model bench at ss_cold and ff_hot had started last, because its rows came last, and set a tail of 250 s; its rows now come first. The short-unit fault, a listed miss, now aims at the iq bench's single run rather than the model bench.
+
 ## Layout
 
 **"Can't place a cell on an exact copy of itself."** The kit's generator reuses one cell for identical parameters, so two identical units cannot be generated at the same spot. Both scripts generate each unit at a parking place of its own and then move it into position.
