@@ -41,12 +41,13 @@ xmirror iref_meter nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 viref vin iref_meter 0
 
 * Settle at 1 uA, then at 1 mA
-* Let the step grow to 1 us once VOUT has settled. A 100 ns ceiling only
-* added points to flat stretches and tripled the time of a mismatch sample.
+* Let the step grow to 5 us once VOUT has settled. A 100 ns ceiling only
+* added points to flat stretches and tripled the time of a mismatch sample,
+* and 5 us reads the same levels as 1 us to 1 uV.
 * The shunt on ea_out lowers the loop gain at light load, and VOUT there is
 * within 0.01 mV of its final value only from about 800 us.
 .save v(vout) i(viref)
-.tran 100n 1000u 0 1u
+.tran 100n 1000u 0 5u
 
 .control
 run

@@ -43,39 +43,30 @@ vz fby fbx dc 0 ac 1
 iz 0 fbx dc 0 ac 0
 cload vout esr 470n
 resr esr 0 0.1
-vload iset 0 dc 1u
+.param iload_ua=100
+vload iset 0 dc {iload_ua*1u}
 bload vout 0 i=v(iset)*min(1, max(v(vout), 0)/0.05)
 
 * The margin is least at 100 uA and 300 uA at every corner, so the mismatch
-* samples run those two loads alone.
-* Each operating point comes from a transient with the supplies ramped over
+* samples run those two loads alone, one load a run, set by the row.
+* The operating point comes from a transient with the supplies ramped over
 * 20 us: Newton's method alone can land on a state that a VIN ramp never reaches,
 * and it does at 1 mA. ngspice takes the transient's last state as the operating
-* point without refining it, so the span must settle the loop: 2 ms at 1 uA, and
-* 200 us from 10 uA up, where both give the same margin to 0.01 degree. The load
-* changes by alter, with no reset, so every analysis sees the same devices.
-* For load N, loopN-v.data holds the voltage run's two sides of vz and
-* loopN-i.data the current run's current through vz.
+* point without refining it, so the span must settle the loop: 200 us from 10 uA
+* up, where 200 us and 1 ms give the same margin to 0.01 degree.
+* loop1-v.data holds the voltage run's two sides of vz and loop1-i.data the
+* current run's current through vz.
 .control
 set wr_singlescale
 set wr_vecnames
-let n = 0
-foreach load 100u 300u
-  let n = n + 1
-  alter vload dc = $load
-  if $load = 1u
-    optran 0 0 0 2u 2m 20u
-  else
-    optran 0 0 0 2u 200u 20u
-  end
-  alter vz acmag = 1
-  alter iz acmag = 0
-  ac dec 20 0.01 100meg
-  wrdata loop{$&n}-v.data v(fbx) v(fby)
-  alter vz acmag = 0
-  alter iz acmag = 1
-  ac dec 20 0.01 100meg
-  wrdata loop{$&n}-i.data vz#branch
-end
+optran 0 0 0 2u 200u 20u
+alter vz acmag = 1
+alter iz acmag = 0
+ac dec 20 0.01 100meg
+wrdata loop1-v.data v(fbx) v(fby)
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 20 0.01 100meg
+wrdata loop1-i.data vz#branch
 .endc
 .end

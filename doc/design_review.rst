@@ -275,11 +275,11 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - MS, a diode-connected copy of MD on ea_out at a tenth of MB, makes the
        inner loop negative by construction. With MS at half its size every
        sample keeps 45 degrees or more at every corner and load.
-     - ``phase_margin_mismatch_tt``, ``_ss_cold`` and ``_ff_hot`` over 30
+     - ``phase_margin_mismatch_tt_100ua`` to ``_ff_hot_300ua`` over 30
        samples each; the hand runs at every load and with MS halved in
        ``runs/loop_mismatch.md`` and ``runs/shunt_half_size.md``; the faults
        ``sdbuf_fb_ms_long`` on ``phase_margin_nominal`` and
-       ``sdbuf_fb_short_boost`` on ``phase_margin_mismatch_ff_hot``
+       ``sdbuf_fb_short_boost`` on ``phase_margin_mismatch_ff_hot_100ua``
    * - G2
      - With MS at a quarter of MB, VOUT spans 13.6 mV over both loads and both
        supplies at tt, more than a trim can centre.

@@ -34,7 +34,8 @@ bload vout 0 i=(1u + 999u*v(load_ctl))*min(1, max(v(vout), 0)/0.05)
 * The light-load state settles slowly because of the shunt on ea_out, so each
 * light reading starts 280 us or more after its last change.
 .save v(vout)
-.tran 100n {t_stop} 0 1u
+* A 5 us step ceiling reads the four points within 2 uV of a 1 us one.
+.tran 100n {t_stop} 0 5u
 
 .control
 set wr_singlescale

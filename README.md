@@ -132,7 +132,7 @@ The wake and shutdown benches save the voltage of every HV device terminal for t
 
 `make` alone netlists the seven leaf cells into `build/netlist/`, compiles the sequencer for Icarus and compiles the core model with OpenVAF. `make sequencer` runs the sequencer's own Icarus bench. The test `tests/test_sequencer_cosim.py` runs spice/sequencer.spice in ngspice with Icarus for 16 us and checks that each trim_q pin carries its own bit of TRIM. While designing, you can run one bench at one corner with `signoff sim signoff/carrierrail.toml BENCH --corner tt`.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_trim_bits_swapped` wires trim bits 0 and 1 to each other's switch levels, in the schematic and the layout, and must fail `trim_monotonic`; `divider_short_units` (under Core model) was planted to fail `model_ground_current`, is now aimed at `ground_current`, the iq bench's single run at tt, and is a listed miss; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail the check named in its configuration: `ibias_no_startup` leaves ibias's start-up branch out of the drawing and must fail `bias_starts`; `seq_hold_no_restart` (below) must fail the sequencer bench; `divider_trim_bits_swapped` wires trim bits 0 and 1 to each other's switch levels, in the schematic and the layout, and must fail `trim_monotonic`; `divider_short_units` (under Core model) was planted to fail `model_ground_current`, is now aimed at `ground_current`, the iq bench's single run at tt, and is a listed miss; `erramp_pair_swap` must fail erramp's LVS; `erramp_m10_one_unit` draws erramp's cascode bias device M10 as one unit instead of three, in the schematic and the layout, and was planted to fail `gate_source_shutdown` (3.57 V at ff_hot on the PMOS mirror, gate pm, on the circuit before the shunt MS). On the present circuit it reads 3.25 V at tt, under the row's 3.3 V, so it is no longer caught and stands in `signoff/pending` as a listed miss. `sdbuf_fb_ms_long` draws the shunt MS 180 um long instead of 18 um, in the schematic and the layout, and must fail `phase_margin_nominal` (45.7 degrees at tt and 41.9 degrees at ff_hot in a hand run of the patched copy, runs/shunt_half_size.md). `sdbuf_fb_short_boost` draws the boost copy MB 0.6 um long instead of 1.8 um and must fail `phase_margin_mismatch_ff_hot_100ua`. The shunt outweighs most of that boost: by hand, the patched copy kept 45.9 degrees at tt and 50.3 degrees at ss_cold over 30 samples, and missed only at ff_hot, with 44.8 degrees in sample 12 at 100 uA, so the row catches it by 0.2 degrees and the nominal rows not at all (62.7 degrees at ff_hot).
 
 ## Design
 
