@@ -46,63 +46,75 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit 1529e74, 1478 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the items of signoff/pending open (spec 49 of 51 items, 889 s; faults 5 of 6, 522 s, the sixth a listed miss), and erramp and sdbuf_fb each in SIGNOFF PASS.
+Run: `bash .ci/run` on a clean clone at commit 7e753c4, 1499 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the items of signoff/pending open (spec 61 of 63 items, 1156 s; faults 5 of 7, 278 s, the other two listed misses), and divider, erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1938 | V | tt | 1.1938 | 1.1938 | met on the schematic |
-| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1925 | V | ss_cold | 1.1925 | 1.1938 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1913 | V | ff_hot vdd=1.8 | 1.1913 | 1.2009 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1836 | V | tt sample 6 | 1.1836 | 1.2081 | met on the schematic |
-| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.7744 | uA | tt | 2.7744 | 2.7744 | met on the schematic |
-| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.7744 | uA | tt | 2.7744 | 2.7744 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.074095 | uA | ff_hot | 0.0051003 | 0.074095 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 64.691 | deg | ff_hot | 64.691 | 86.847 | met on the schematic |
+| Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1942 | V | tt | 1.1942 | 1.1942 | met on the schematic |
+| Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1931 | V | ss_cold | 1.1931 | 1.1942 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1916 | V | ff_hot vdd=1.8 | 1.1916 | 1.2013 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.186 | V | tt sample 6 | 1.186 | 1.2093 | met on the schematic |
+| Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.7742 | uA | tt | 2.7742 | 2.7742 | met on the schematic |
+| Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.7742 | uA | tt | 2.7742 | 2.7742 | met on the schematic (stretch) |
+| VIN supply current with EN low | at most 0.5 | 0.074095 | uA | ff_hot | 0.0051004 | 0.074095 | met on the schematic |
+| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 64.359 | deg | ff_hot | 64.359 | 86.948 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 9.9688 | mV | ff_hot | 7.6785 | 9.9688 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 10.019 | mV | ff_hot | 7.6738 | 10.019 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 114.02 | us | ss_cold | 71.505 | 114.02 | met on the schematic |
-| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1938 | V | tt | 1.1925 | 1.1938 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 54.284 | dB | ff_hot | 54.284 | 56.494 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2302 | % | tt | 1.2302 | 1.2302 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 114.04 | us | ss_cold | 71.53 | 114.04 | met on the schematic |
+| Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1943 | V | tt | 1.1931 | 1.1943 | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 54.235 | dB | ff_hot | 54.235 | 56.573 | met on the schematic (stretch) |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.207 | % | tt | 1.207 | 1.207 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.298 | ns | tt | 0.298 | 0.298 | met |
+| Worst setup or hold slack at the slow corner, 5% derate | at least 0 | 0.296 | ns | tt | 0.296 | 0.296 | met |
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
-| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91199 | V | ff_hot | 0.91199 | 1.9711 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019389 | V | tt | 9.8664e-07 | 0.0019389 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.042222 | uA | ff_hot | 0.0049077 | 0.042222 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123.56 | us | ss_cold | 71.506 | 123.56 | met on the schematic |
-| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1915 | V | ss_cold | 1.1915 | 1.1937 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 2.7314 | us | ff_hot | 2.3073 | 2.7314 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 8.8819e-05 |  | ss_cold | 4.6627e-05 | 8.8819e-05 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -2.1752 | us | ss_cold | -7.6562 | -2.1752 | met on the schematic |
+| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6416 | mA | ss_cold | 8.6416 | 17.904 | met on the schematic |
+| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.74 | uA | tt | 2.74 | 2.74 | met on the schematic |
+| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 59.052 | deg | tt | 59.052 | 93.696 | met on the schematic |
+| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91534 | V | ff_hot | 0.91534 | 1.971 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019375 | V | ff_hot | 9.9275e-07 | 0.0019375 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.0422 | uA | ff_hot | 0.0049077 | 0.0422 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123.59 | us | ss_cold | 71.575 | 123.59 | met on the schematic |
+| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1915 | V | ss_cold | 1.1915 | 1.1941 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 3.2474 | us | ff_hot | 2.7343 | 3.2474 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 8.8803e-05 |  | ss_cold | 4.6614e-05 | 8.8803e-05 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -2.1392 | us | ss_cold | -7.6481 | -2.1392 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -10.214 | us | ff_hot | -13.162 | -10.214 | met on the schematic |
+| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -10.198 | us | ff_hot | -15.663 | -10.198 | met on the schematic |
 | VOUT drift in the 100 us before the load step | at most 0.1 | 0.041447 | mV | tt | 0.041447 | 0.041447 | met on the schematic |
-| VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1367 | V | ff_hot | 1.1367 | 1.1375 | met on the schematic |
-| VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0792 | V | ff_hot | 1.0792 | 1.0801 | met on the schematic |
-| VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1341 | V | tt sample 1 | 1.1341 | 1.1418 | met on the schematic |
-| VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0841 | V | tt sample 12 | 1.0764 | 1.0841 | met on the schematic |
+| VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1368 | V | ff_hot | 1.1368 | 1.1382 | met on the schematic |
+| VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0807 | V | ss_cold | 1.0794 | 1.0807 | met on the schematic |
+| VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1327 | V | tt sample 15 | 1.1327 | 1.1397 | met on the schematic |
+| VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0756 | V | tt sample 15 | 1.0756 | 1.0819 | met on the schematic |
 | Edges of pg_raw over a slow VOUT ramp through both thresholds and back | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Edges of pg_raw over the slow ramp, mismatch samples | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0046065 | V | tt, sigma of 30 samples | 0.0046065 | 0.0046065 | met on the schematic |
+| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0047704 | V | tt, sigma of 30 samples | 0.0047704 | 0.0047704 | met on the schematic |
 | Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6482 | mA | ss_cold | 8.6482 | 17.874 | met on the schematic |
 | Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.759 | mA | tt sample 8 | 11.759 | 15.458 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6367 | V | ff_hot | 1.8461 | 3.6367 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6367 | V | ff_hot | 1.8459 | 3.6367 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6366 | V | ff_hot | 1.8461 | 3.6366 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6365 | V | ff_hot | 1.8459 | 3.6365 | missed on the schematic |
 | Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1413 | V | ff_hot | 1.8461 | 3.1413 | met on the schematic |
 | Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1402 | V | ff_hot | 1.8459 | 3.1402 | met on the schematic |
-| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 64.691 | deg | ff_hot | 64.691 | 86.847 | met on the schematic |
-| Loop phase margin at 100 uA and 300 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 53.276 | deg | tt sample 3 | 53.276 | 81.762 | met on the schematic |
-| Loop phase margin at 100 uA and 300 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 54.125 | deg | ss_cold sample 3 | 54.125 | 89.71 | met on the schematic |
-| Loop phase margin at 100 uA and 300 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 56.407 | deg | ff_hot sample 12 | 56.407 | 77.61 | met on the schematic |
-| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 59.42 | deg | tt | 59.42 | 94.06 | met on the schematic |
-| VOUT span over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings | at most 10 | 9.636 | mV | ff_hot | 7.703 | 9.636 | met on the schematic |
-| VOUT drift in the 100 us before each light-load reading of the regulation run | at most 0.05 | 0.033 | mV | ff_hot | 0.007 | 0.033 | met on the schematic |
-| Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6416 | mA | ss_cold | 8.6416 | 17.904 | met on the schematic |
-| Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.7396 | uA | tt | 2.7396 | 2.7396 | met on the schematic |
+| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 64.359 | deg | ff_hot | 64.359 | 86.948 | met on the schematic |
+| Loop phase margin at 100 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 55.745 | deg | tt iload_ua=100 sample 12 | 55.745 | 80.842 | met on the schematic |
+| Loop phase margin at 300 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 52.851 | deg | tt iload_ua=300 sample 3 | 52.851 | 81.315 | met on the schematic |
+| Loop phase margin at 100 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 56.852 | deg | ss_cold iload_ua=100 sample 3 | 56.852 | 89.29 | met on the schematic |
+| Loop phase margin at 300 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 53.806 | deg | ss_cold iload_ua=300 sample 3 | 53.806 | 87.435 | met on the schematic |
+| Loop phase margin at 100 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 58.453 | deg | ff_hot iload_ua=100 sample 12 | 58.453 | 75.527 | met on the schematic |
+| Loop phase margin at 300 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 56.139 | deg | ff_hot iload_ua=300 sample 12 | 56.139 | 77.243 | met on the schematic |
+| VOUT span over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings | at most 10 | 9.64 | mV | ff_hot | 7.707 | 9.64 | met on the schematic |
+| VOUT drift in the 100 us before each light-load reading of the regulation run | at most 0.05 | 0.034 | mV | ff_hot | 0.007 | 0.034 | met on the schematic |
+| Least VOUT step between neighbouring trim codes, 1 mA | at least 4.4 | 4.6439 | mV | ss_cold | 4.6439 | 4.8455 | met on the schematic |
+| Largest VOUT step between neighbouring trim codes, 1 mA | at most 5.3 | 4.8572 | mV | ff_hot | 4.8174 | 4.8572 | met on the schematic |
+| VOUT at code 1111 above code 1000, 1 mA | at least 30 | 33.655 | mV | ss_cold | 33.655 | 33.974 | met on the schematic |
+| VOUT at code 1000 above code 0000, 1 mA | at least 30 | 38.291 | mV | ss_cold | 38.291 | 38.793 | met on the schematic |
+| VOUT rises with every trim code from 0000 to 1111 (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| VOUT at which PGOOD's comparator rises, slow ramp, trim codes 0000 and 1111 | at least 1.128, at most 1.152 | 1.1368 | V | ff_hot code=15 | 1.1368 | 1.1382 | met on the schematic |
+| VOUT at which PGOOD's comparator falls, slow ramp, trim codes 0000 and 1111 | at least 1.068, at most 1.092 | 1.0807 | V | ss_cold code=0 | 1.0794 | 1.0807 | met on the schematic |
+| Lowest VOUT at the trimmed code over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings, mismatch samples | at least 1.191 | 1.1934 | V | tt sample 20 | 1.1934 | 1.1996 | met on the schematic |
+| Highest VOUT at the trimmed code over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings, mismatch samples | at most 1.209 | 1.2069 | V | tt sample 11 | 1.2016 | 1.2069 | met on the schematic |
 
 <!-- end of results table -->
 
@@ -283,33 +295,35 @@ The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on on
 
 `signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Two planted faults stand there as listed misses: `erramp_m10_one_unit` and `divider_short_units` (under Core model).
 
-Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.2 degrees in one sample.
+Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.14 degrees in one sample (44.86 degrees, sample 12 at 100 uA). The trimmed VOUT reaches 1.2069 V against the row's 1.209 V, because each sample's four readings spread up to 10.8 mV and one code can only centre them.
 
 ## CI time
 
-CI took 1478 s on a clean clone with an empty HOME at commit 1529e74 (the run named under Results), within its 30 minutes. The spec phase took 889 s and summed 6,519 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), against 7,113 s at commit b1b9984. The loop over mismatch now runs at three corners (90 runs), and the accuracy, step, iq and model runs settle the light load for longer, while the current-limit and power-up runs took less time on this machine than before with the same decks. The faults took 522 s, set by the short-boost fault, which reruns the 30 samples at ff_hot on the two jobs that signoff gives a fault while the other five faults run beside it. An earlier clean-clone run at commit 16dff8b, which differs in the ea_out rail measurement and in row titles, took 1411 s. The last clean-clone run, at commit 0d91a9d, which changed only documents and comments since 1529e74, passed in 1255 s (spec 794 s, faults 415 s) with every figure of the table unchanged and the same open items. On a machine with 2 cores the whole run would take about 75 minutes, by the summed run times.
+CI took 1499 s on a clean clone with an empty HOME at commit 7e753c4 (the run named under Results), within its 30 minutes. The spec phase took 1156 s and summed 9,083 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 278 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. The trim and the drawn divider cost time: the trim bench's 30 samples, the sweep and the end codes of pgcomp are new, and every bench now simulates the divider extracted, with its 68 switch and inverter transistors. Two clean-clone runs before this one, on the way to it, took 2020 s and 2144 s (doc/design_notes.md gives what changed). The run time of one commit varied by about a quarter between runs on this machine (the spec phase summed 8,891 s in one run and 11,169 s in the next with nearly the same decks), so the 5 minutes left under 30 are not a wide margin. On a machine with 2 cores the whole run would take about 85 minutes, by the summed run times.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
-| loop_weak | 90 | 1336 |
-| climit | 33 | 805 |
-| accuracy | 36 | 663 |
-| powerup | 3 | 529 |
-| model | 3 | 499 |
-| loop_cap | 3 | 457 |
-| overload | 3 | 392 |
-| wake | 3 | 377 |
-| pgcomp | 33 | 311 |
-| vindip | 3 | 302 |
+| loop_weak | 180 | 1889 |
+| climit | 33 | 1013 |
+| trim | 30 | 980 |
+| model | 3 | 677 |
+| powerup | 3 | 639 |
+| accuracy | 36 | 631 |
+| loop_cap | 3 | 566 |
+| wake | 3 | 505 |
+| overload | 3 | 453 |
+| vindip | 3 | 415 |
+| pgcomp | 39 | 284 |
+| shutdown | 3 | 256 |
 | step | 3 | 250 |
-| shutdown | 3 | 210 |
-| loop | 3 | 163 |
+| loop | 3 | 189 |
+| trimsweep | 3 | 108 |
+| loadline | 3 | 74 |
 | psrr | 3 | 70 |
-| flow | 1 | 70 |
-| loadline | 3 | 66 |
-| iq | 1 | 15 |
+| flow | 1 | 60 |
+| iq | 1 | 21 |
 | bias_startup | 3 | 4 |
 | sequencer | 1 | 0 |
-| all | 231 | 6519 |
+| all | 360 | 9083 |
 
 The datasheet is doc/datasheet.md.
