@@ -236,24 +236,25 @@ The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at
 
 The loop run (`model/loop.sp`) injects the voltage and the current in two AC runs in turn on one copy of the loop, because under mismatch two copies would sit at two operating points, and combines them with `measure/loop.py`. Every operating point comes from a 1 ms `optran` with the supplies ramped over 20 us. ngspice takes the end of that transient as the operating point, so a shorter one leaves the output capacitor charging at 1 uA and raises the light-load figure (doc/design_notes.md). The Verilog-A defaults (1 kHz and 138 kHz) are never used by the bench. Note that the model's line through `ugf_light` at zero load reaches `ugf_light` plus 0.1% of the span at 1 uA, about 8% above the figure measured there at tt. The unity-gain frequencies bear on load steps and on the end of the wake-up, and the wake-up figures moved by less than 0.01 us when they were first taken from the loop run.
 
-| Figure, extracted core, clean-clone CI at commit 1529e74 | tt | ss_cold | ff_hot |
+| Figure, extracted core, clean-clone CI at commit 7e753c4 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| unity-gain frequency at 1 uA, kHz | 1.166 | 1.152 | 0.959 |
-| phase margin at 1 uA, deg | 85.6 | 86.6 | 86.5 |
-| unity-gain frequency at 1 mA, kHz | 96.1 | 96.3 | 80.5 |
-| phase margin at 1 mA, deg | 72.0 | 79.1 | 70.1 |
-| EN to PGOOD, model and transistors, us | 84.5, 83.5 | 116.5, 114.0 | 72.5, 71.5 |
-| wake_error_pct | 1.23 | 2.18 | 1.42 |
+| unity-gain frequency at 1 uA, kHz | 1.166 | 1.151 | 0.959 |
+| phase margin at 1 uA, deg | 85.6 | 86.7 | 86.5 |
+| unity-gain frequency at 1 mA, kHz | 95.2 | 96.0 | 79.9 |
+| phase margin at 1 mA, deg | 71.9 | 79.0 | 69.9 |
+| EN to PGOOD, model and transistors, us | 84.5, 83.5 | 117.0, 114.0 | 73.0, 71.5 |
+| wake_error_pct | 1.21 | 2.62 | 2.08 |
 | current limit at 0.1 V, mA | 13.61 | 8.64 | 17.90 |
 | loop delay after en_loop, us | 5.79 | 9.60 | 3.85 |
 | ground current at 1 uA, uA | 2.74 | 2.07 | 3.73 |
-| pg_raw rise and fall, V | 1.1373, 1.0795 | 1.1376, 1.0800 | 1.1369, 1.0790 |
+| pg_raw rise and fall, V | 1.1377, 1.0798 | 1.1383, 1.0805 | 1.1370, 1.0791 |
+| trim step, mV, and worst distance from the line, mV | 4.829, 0.017 | 4.804, 0.128 | 4.851, 0.011 |
 
 The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transistor_us` and `wake_error_pct`, and exits non-zero when a run fails or a figure cannot be taken. The row `model_agreement` holds the error to 15% at tt. The project's rows `model_current_limit` (8 mA to 20 mA at every corner) and `model_ground_current` (at most 6 uA at tt) watch the model's own parameters. The trim sweep (`model/trimsweep.sp`, the 16 codes at 1 mA) gives `ratio_step` as the slope of a least-squares line of VOUT against the code over vref, and the bench prints that step (`trim_step_mv`) and the worst distance of a code from the line (`trim_line_error_mv`).
 
 The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long in the schematic. On the undrawn divider it raised the ground current that the model takes from its regulation run to 6.91 uA at tt and failed `model_ground_current`. The benches now simulate the divider's extracted layout, which the patch leaves as drawn, so the fault is no longer caught and stands in `signoff/pending` as a listed miss. It is aimed at `ground_current` now, the iq bench's single run at tt, which measures the same current in a tenth of the model bench's time. The same slip drawn in `layout/divider.tcl` as well, with every piece of the string a tenth as long, leaves a resistor row about 10 um tall under the 58 um CFF, and Magic's extraction of it had not ended after 11 minutes in a hand run, when it was stopped.
 
-The bench took 499 s for its three corners together in the clean-clone CI at commit 1529e74, with eight runs at once.
+The bench took 677 s for its three corners together in the clean-clone CI at commit 7e753c4, with eight runs at once.
 
 The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, that earlier fault failed `model_current_limit`, as it had to.
 
@@ -271,17 +272,17 @@ The model's limit run and the climit bench agree once the climit bench reads its
 
 The enables are judged on the PMOS side, because lshv's only VIN-domain output is en_*_p, which stands at VIN when enabled and a few diode drops below it when not. The switches that it drives (ibias M6 and M11, erramp XMPE, passdev XMSP) need 0.71 V of gate drive for 100 nA in 1 um by 0.5 um at ss, -20 C, so the row asks for 0.9 V. The enables are judged from 1.8 V of VIN, the lowest supply of the specification, because lshv's hold devices have no headroom on the first volt of a VIN ramp. They are also judged only from 50 us after VDDC is lost. The hold node is pulled up by a few nA, and at ss_cold the enables stay high for 36 us to 38 us after VDDC falls (hand runs), while the regulator goes on as if VDDC were there.
 
-The figures below come from the clean-clone CI run at commit 1529e74, on the extracted erramp and sdbuf_fb with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
+The figures below come from the clean-clone CI run at commit 7e753c4, on the extracted erramp, sdbuf_fb and divider with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| en_p_gap_v, V | 1.92, 1.19 | 0.99, 1.07 | 1.97, 0.91 |
+| en_p_gap_v, V | 1.92, 1.18 | 0.99, 1.07 | 1.97, 0.92 |
 | vout_off_v, mV | 0.002, 1.94 | 0.001, 1.94 | 0.002, 1.94 |
-| ivin_off_ua | 0.013, 0.012 | 0.005, 0.005 | 0.042, 0.040 |
-| t_en_to_pgood_us | 83.5, 88.0 | 114.1, 123.6 | 71.5, 77.5 |
-| vout_v, V | 1.1937, 1.1937 | 1.1915, 1.1915 | 1.1935, 1.1935 |
+| ivin_off_ua | 0.013, 0.011 | 0.005, 0.005 | 0.042, 0.040 |
+| t_en_to_pgood_us | 83.5, 88.1 | 114.0, 123.6 | 71.6, 77.6 |
+| vout_v, V | 1.1941, 1.1941 | 1.1915, 1.1915 | 1.1938, 1.1938 |
 
-The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans. At ff_hot it holds by 12 mV, so it was run once by hand over 10 mismatch samples there: the least was 0.9076 V, in the same phase of the run (runs/powerup_mismatch.md). tt and ss_cold were not run over mismatch.
+The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans. At ff_hot it holds by 15 mV, so it was run once by hand over 10 mismatch samples there, on the circuit before the trim: the least was 0.9076 V, in the same phase of the run (runs/powerup_mismatch.md). tt and ss_cold were not run over mismatch.
 
 The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on one core (`signoff sim signoff/carrierrail.toml powerup --corner tt` at commit 2bc6843), above the 90 s budget for a whole-circuit transient. Its 100 ns step ceiling, which keeps every phase of the clock sampled, sets 11,200 of its 13,496 time points, and the clock adds about one point a period.
 
