@@ -124,7 +124,7 @@ The run times of each bench in the last CI run are under CI time. The step and c
 
 ## Build and test
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, with xschem, ngspice 45, Icarus Verilog, OpenVAF and Python 3 with pip, and `signoff`, the project's sign-off tool. `signoff` judges what the project builds, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `PDK_ROOT`, with xschem, ngspice 45, Icarus Verilog, OpenVAF, Magic, a Python with the klayout module (`$PYTHON_EXE`, or `python3`), OpenROAD with the stock flow under `$FLOW_HOME`, Python 3 with pip, and `signoff`, the project's sign-off tool. The divider's GDS needs the klayout module at build time, because a short script adds the rhigh implant layers that Magic leaves out. `signoff` judges what the project builds, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Run the load-step bench at the typical corner (this builds the netlists, the layouts and the sequencer model first). Every row on it is met, so it ends with exit status 0:
 
