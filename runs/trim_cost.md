@@ -17,6 +17,10 @@ The divider alone, forced to 1.2 V at tt with no shunt, gives fb 14 uV under the
 
 The shunt matters here. signoff's runs carry `rshunt=1e11`, which puts 100 Gohm from every node to ground, and the trim array adds about 30 nodes near 0.6 V to the divider (15 more string nodes and the tree's 14). With the shunt the comparison with 2 um switches read +0.47 mV at tt and +0.40 mV at ff_hot, and taking the switches out of the new divider (fb tied to t8) still left +0.31 mV of it, so that part is the shunt on the string's extra nodes, not the circuit. The rows keep the shunt, so their VOUT reads about 0.8 mV high against the circuit without it (1.200105 V against 1.199291 V at tt, 1 uA, 1.8 V, 2 um switches).
 
+## Ground current
+
+The iq bench read 2.7744 uA at tt before the trim (clean-clone CI at commit 1529e74) and 2.7742 uA with it (clean-clone CI at commit 7e753c4), so the array adds nothing measurable against the 0.05 uA allowed. The string keeps its 36 units' worth of resistance, and the switches and inverters draw only from VDDC.
+
 ## Phase margin
 
 The loop bench at code 1000, "before" from hand runs at commit 47d0b6e (divider as schematic) and "with the trim" from the clean-clone CI at commit 7e753c4 (divider extracted, PMOS 1 um, CFF on fb past the switches):
