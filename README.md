@@ -300,7 +300,7 @@ Some met rows hold by a small margin, which you should know before you change th
 
 ## CI time
 
-CI took 1499 s on a clean clone with an empty HOME at commit 7e753c4 (the run named under Results), within its 30 minutes. The spec phase took 1156 s and summed 9,083 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 278 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. The trim and the drawn divider cost time: the trim bench's 30 samples, the sweep and the end codes of pgcomp are new, and every bench now simulates the divider extracted, with its 68 switch and inverter transistors. Two clean-clone runs before this one, on the way to it, took 2020 s and 2144 s (doc/design_notes.md gives what changed). The last clean-clone run, at commit 380e1d2, which changed only documents since 7e753c4, passed in 1302 s (spec 954 s, faults 292 s) with every figure of the table unchanged and the same open items. The run time of one commit varied by about a quarter between runs on this machine (the spec phase summed 8,891 s in one run and 11,169 s in the next with nearly the same decks), so the 5 minutes left under 30 are not a wide margin. On a machine with 2 cores the whole run would take about 85 minutes, by the summed run times.
+CI took 1499 s on a clean clone with an empty HOME at commit 7e753c4 (the run named under Results), within its 30 minutes. The spec phase took 1156 s and summed 9,083 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 278 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. The trim and the drawn divider cost time: the trim bench's 30 samples, the sweep and the end codes of pgcomp are new, and every bench now simulates the divider extracted, with its 68 switch and inverter transistors. Two clean-clone runs before this one, on the way to it, took 2020 s and 2144 s (doc/design_notes.md gives what changed). The last clean-clone run, at commit 380e1d2, which changed only documents since 7e753c4, passed in 1302 s (spec 954 s, faults 292 s) with every figure of the table unchanged and the same open items. The last clean-clone run before release, at commit 6c81dae, which added the record of the trim at the extreme corners and changed only the trim rows' reason, passed in 1622 s (spec 1212 s, faults 348 s) with every figure of the table unchanged and the same open items, so CI took 22 to 27 minutes in the three runs of this circuit. The run time of one commit varied by about a quarter between runs on this machine (the spec phase summed 8,891 s in one run and 11,169 s in the next with nearly the same decks), so the 5 minutes left under 30 are not a wide margin. On a machine with 2 cores the whole run would take about 85 minutes, by the summed run times.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
