@@ -1,4 +1,4 @@
-"""Gate-source stress of the HV devices."""
+"""Gate-source stress of the HV and LV devices."""
 
 import re
 import sys
@@ -11,12 +11,13 @@ from . import waves
 from .waves import MeasureError
 
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUNDS = {"0", "gnd"}
 
 
 @dataclass(frozen=True)
 class Device:
-    """One HV MOS instance with its flat node names."""
+    """One MOS instance with its flat node names."""
 
     name: str
     model: str
@@ -133,15 +134,17 @@ def read_netlist(path):
     return subcircuits, top, globals_
 
 
-def devices(path):
-    """Every HV MOS instance of a deck, with hierarchical names as ngspice gives them."""
+def devices(path, models=HV_MODELS):
+    """Every MOS instance of the given models in a deck, with hierarchical names as ngspice gives them."""
     subcircuits, top, globals_ = read_netlist(path)
     found = []
 
     def expand(instances, prefix, mapping, stack):
         for name, nodes, cell in instances:
             flat = [mapping.get(node, node if node in globals_ else prefix + node) for node in nodes]
-            if cell in HV_MODELS:
+            if cell in HV_MODELS + LV_MODELS:
+                if cell not in models:
+                    continue
                 if len(flat) != 4:
                     raise MeasureError(f"{prefix}{name}: {cell} needs 4 nodes, has {len(flat)}")
                 found.append(Device(prefix + name, cell, *flat))
@@ -155,7 +158,7 @@ def devices(path):
 
     expand(top, "", {}, frozenset())
     if not found:
-        raise MeasureError(f"{path}: no {' or '.join(HV_MODELS)} instance under the top level")
+        raise MeasureError(f"{path}: no {' or '.join(models)} instance under the top level")
     return found
 
 
@@ -184,7 +187,7 @@ def gate_stress(found, table, physical=False):
     missing = [node for node in needed_nodes(found) if f"v({node})" not in table and node not in table]
     if missing:
         shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
-        raise MeasureError(f"the table lacks {len(missing)} node(s) that HV devices use: {shown}")
+        raise MeasureError(f"the table lacks {len(missing)} node(s) that the devices use: {shown}")
     results = []
     for device in found:
         gate = _voltage(table, device.gate, len(time))
@@ -192,7 +195,7 @@ def gate_stress(found, table, physical=False):
         if not all(np.all(np.isfinite(value)) for value in (gate, drain, source)):
             raise MeasureError(f"{device.name}: non-finite voltage on one of {device.gate}, {device.drain}, {device.source}")
         if physical:
-            lower = device.model == "sg13_hv_nmos"
+            lower = device.model.endswith("nmos")
             chosen = np.minimum(drain, source) if lower else np.maximum(drain, source)
             across = np.abs(gate - chosen)
             index = int(np.argmax(across))
@@ -211,7 +214,7 @@ def gate_stress(found, table, physical=False):
 
 def _side(device, chosen, other):
     """Whether the chosen terminal is the physical source (lower for NMOS, higher for PMOS) or the drain."""
-    is_source = chosen <= other if device.model == "sg13_hv_nmos" else chosen >= other
+    is_source = chosen <= other if device.model.endswith("nmos") else chosen >= other
     return "source" if is_source else "drain"
 
 
@@ -222,22 +225,28 @@ def describe(stress):
             f"gate {device.gate}, {stress.source} on its {stress.side} side")
 
 
-def figures(folder, table_name="stress.data", limit=3.3):
-    """max_vgs_v and max_vgs_source_v of a signoff run folder, with the worst devices and every device over the limit on stderr.
+def figures(folder, table_name="stress.data", limit=3.3, lv_limit=1.5):
+    """max_vgs_v, max_vgs_source_v and max_vgs_lv_v of a signoff run folder, with the worst devices and every
+    device over its limit on stderr.
 
-    max_vgs_v takes either channel terminal as the source, max_vgs_source_v the physical source."""
+    max_vgs_v takes either channel terminal of an HV device as the source, max_vgs_source_v the physical source,
+    and max_vgs_lv_v takes either channel terminal of an LV device."""
     folder = Path(folder)
     found = devices(folder / "run.sp")
+    low_voltage = devices(folder / "run.sp", LV_MODELS)
     table = waves.read_table(folder / table_name)
     results = gate_stress(found, table)
     physical = gate_stress(found, table, physical=True)
+    thin = gate_stress(low_voltage, table)
     print(f"gate stress worst device: {describe(results[0])}", file=sys.stderr)
     print(f"gate stress worst to the physical source: {describe(physical[0])}", file=sys.stderr)
-    for stress in results[1:]:
-        if stress.volts <= limit:
-            break
-        print(f"gate stress also over {limit:g} V: {describe(stress)}", file=sys.stderr)
-    return [("max_vgs_v", results[0].volts), ("max_vgs_source_v", physical[0].volts)]
+    print(f"gate stress worst LV device: {describe(thin[0])}", file=sys.stderr)
+    for group, bound in ((results, limit), (thin, lv_limit)):
+        for stress in group[1:]:
+            if stress.volts <= bound:
+                break
+            print(f"gate stress also over {bound:g} V: {describe(stress)}", file=sys.stderr)
+    return [("max_vgs_v", results[0].volts), ("max_vgs_source_v", physical[0].volts), ("max_vgs_lv_v", thin[0].volts)]
 
 
 SAVE_MARKS = ("* Gate stress nodes, written by python3 -m measure.stress", "* End of gate stress nodes")
@@ -246,7 +255,7 @@ WRITE_MARKS = ("* Gate stress table, written by python3 -m measure.stress", "* E
 
 def deck_lines(deck, table_name="stress.data", per_line=6):
     """The .save and wrdata lines that a bench needs for the stress measurement."""
-    names = [f"v({node})" for node in needed_nodes(devices(deck))]
+    names = [f"v({node})" for node in needed_nodes(devices(deck, HV_MODELS + LV_MODELS))]
     rows = [" ".join(names[i:i + per_line]) for i in range(0, len(names), per_line)]
     save = [".save " + rows[0]] + ["+ " + row for row in rows[1:]]
     write = [f"wrdata {table_name} " + rows[0]] + ["+ " + row for row in rows[1:]]
@@ -286,7 +295,7 @@ def main(argv=None):
         except MeasureError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        nodes = len(needed_nodes(devices(deck)))
+        nodes = len(needed_nodes(devices(deck, HV_MODELS + LV_MODELS)))
         print(f"{deck}: {nodes} nodes, {'rewritten' if changed else 'already current'}")
     return 0
 

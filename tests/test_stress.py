@@ -63,6 +63,21 @@ def test_devices_carry_hierarchical_nodes(tmp_path):
     assert stress.needed_nodes(found.values()) == ["in", "out", "vin", "xdut.mid"]
 
 
+def test_lv_devices_apart_from_hv(tmp_path):
+    print("reading only the LV devices of the same deck")
+    found = stress.devices(write_deck(tmp_path), stress.LV_MODELS)
+    assert found == [stress.Device("xdut.xi.xm3", "sg13_lv_nmos", "in", "xdut.mid", "xdut.xi.q", "0")]
+    both = stress.devices(tmp_path / "run.sp", stress.HV_MODELS + stress.LV_MODELS)
+    assert stress.needed_nodes(both) == ["in", "out", "vin", "xdut.mid", "xdut.xi.q"]
+
+
+def test_deck_without_lv_devices_fails(tmp_path):
+    deck = write_deck(tmp_path, cells=CELLS.replace("XM3 a b q 0 sg13_lv_nmos w=1u l=0.13u\n", ""))
+    assert len(stress.devices(deck)) == 3
+    with pytest.raises(MeasureError, match="no sg13_lv_nmos or sg13_lv_pmos"):
+        stress.devices(deck, stress.LV_MODELS)
+
+
 @pytest.mark.parametrize("cells, message", [
     (CELLS.replace("XM1 b a vdd vdd", "XM1 b a vdd"), "needs 4 nodes"),
     (CELLS.replace(".ends inner\n", ""), "no .ends"),
@@ -141,15 +156,27 @@ def test_worst_over_time_in_either_order(tmp_path, early, late):
     assert (result.time < 1e-6) == (early > late)
 
 
+@pytest.mark.parametrize("model, high", [("sg13_hv_nmos", 3.3001), ("sg13_lv_nmos", 1.5001)])
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_worst_device_in_either_order(tmp_path, order):
+def test_worst_device_in_either_order(tmp_path, order, model, high):
     time = np.linspace(0, 1e-6, 11)
-    table = stress_table(tmp_path / "s.data", time, g1=2.0, g2=3.3001, s=0.0)
-    devices = [stress.Device("low", "sg13_hv_nmos", "s", "g1", "s", "s"),
-               stress.Device("high", "sg13_hv_nmos", "s", "g2", "s", "s")]
+    table = stress_table(tmp_path / "s.data", time, g1=high - 0.3, g2=high, s=0.0)
+    devices = [stress.Device("low", model, "s", "g1", "s", "s"),
+               stress.Device("high", model, "s", "g2", "s", "s")]
     results = stress.gate_stress([devices[i] for i in order], table)
     assert results[0].device.name == "high"
-    assert results[0].volts == pytest.approx(3.3001, abs=1e-6)
+    assert results[0].volts == pytest.approx(high, abs=1e-6)
+
+
+def test_lv_pmos_sides(tmp_path):
+    print("an LV PMOS with its gate 1.3 V below its drain and 0.2 V below its source")
+    time = np.linspace(0, 1e-6, 11)
+    table = stress_table(tmp_path / "s.data", time, d=1.3, g=0.0, s=0.2)
+    device = stress.Device("xp", "sg13_lv_pmos", "d", "g", "s", "s")
+    result, = stress.gate_stress([device], table)
+    assert (result.volts, result.source, result.side) == (pytest.approx(1.3, abs=1e-6), "d", "source")
+    result, = stress.gate_stress([device], table, physical=True)
+    assert result.volts == pytest.approx(1.3, abs=1e-6)
 
 
 def test_missing_node_fails_with_its_name(tmp_path):
@@ -171,21 +198,36 @@ def test_non_finite_voltage_fails(tmp_path):
 def test_post_prints_the_figure_and_names_the_device(tmp_path, capsys):
     write_deck(tmp_path)
     time = np.linspace(0, 1e-6, 11)
-    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 0.2, "out": 1.0, "xdut.mid": 2.0})
+    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 0.2, "out": 1.0, "xdut.mid": 2.0, "xdut.xi.q": 0.7})
     assert post.main(["shutdown", str(tmp_path)]) == 0
     output = capsys.readouterr()
-    assert output.out == "max_vgs_v = 2.8\nmax_vgs_source_v = 2.8\n"
+    assert output.out == "max_vgs_v = 2.8\nmax_vgs_source_v = 2.8\nmax_vgs_lv_v = 1.8\n"
     assert "worst device: xdut.xi.xm1 " in output.err
+    assert "worst LV device: xdut.xi.xm3 (sg13_lv_nmos) holds 1.8000 V" in output.err
+    assert "also over 1.5 V" not in output.err
+
+
+def test_post_lists_every_lv_device_over_its_limit(tmp_path, capsys):
+    print("two LV devices over 1.5 V, the worse one second in the deck")
+    cells = CELLS.replace("XC1 q 0", "XM4 a q b 0 sg13_lv_pmos w=1u l=0.13u\nXC1 q 0")
+    write_deck(tmp_path, cells=cells)
+    time = np.linspace(0, 1e-6, 11)
+    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 0.0, "out": 1.0, "xdut.mid": 1.6, "xdut.xi.q": 2.4})
+    assert post.main(["shutdown", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    assert output.out.endswith("max_vgs_lv_v = 2.4\n")
+    assert "worst LV device: xdut.xi.xm4 " in output.err
+    assert "also over 1.5 V: xdut.xi.xm3 " in output.err
 
 
 def test_post_gives_the_physical_source_apart(tmp_path, capsys):
     print("an off PMOS with VIN from gate to drain, and 1.5 V on every gate to its physical source")
     write_deck(tmp_path)
     time = np.linspace(0, 1e-6, 11)
-    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 1.5, "out": 0.0, "xdut.mid": 3.0})
+    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 1.5, "out": 0.0, "xdut.mid": 3.0, "xdut.xi.q": 1.5})
     assert post.main(["shutdown", str(tmp_path)]) == 0
     output = capsys.readouterr()
-    assert output.out.endswith("max_vgs_v = 3\nmax_vgs_source_v = 1.5\n")
+    assert output.out.endswith("max_vgs_v = 3\nmax_vgs_source_v = 1.5\nmax_vgs_lv_v = 1.5\n")
     assert "worst device: xdut.xmo " in output.err
 
 
@@ -197,13 +239,17 @@ def test_post_fails_on_a_garbled_or_short_table(tmp_path, capsys):
     stress_table(tmp_path / "stress.data", np.linspace(0, 1e-6, 11), vin=3.0, out=1.0)
     assert post.main(["shutdown", str(tmp_path)]) == 1
     assert "lacks 2 node(s)" in capsys.readouterr().err
+    stress_table(tmp_path / "stress.data", np.linspace(0, 1e-6, 11), vin=3.0, out=1.0, **{"in": 0.0, "xdut.mid": 1.0})
+    assert post.main(["shutdown", str(tmp_path)]) == 1
+    assert "lacks 1 node(s) that the devices use: xdut.xi.q" in capsys.readouterr().err
 
 
 def test_names_match_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed, so the naming case cannot run"
-    print("simulating a deck whose HV devices are resistor stand-ins")
-    stand_ins = CELLS + "".join(f".subckt sg13_hv_{kind} d g s b w=1u l=1u ng=1 m=1\nr1 d s 1k\n.ends\n" for kind in ("pmos", "nmos"))
-    cells = stand_ins.replace("XM3 a b q 0 sg13_lv_nmos w=1u l=0.13u\n", "rq a 0 1k\n").replace("XC1 q 0 cparasitic C=2f ; wire load\n", "")
+    print("simulating a deck whose MOS devices are resistor stand-ins")
+    stand_ins = CELLS + "".join(f".subckt sg13_{kind} d g s b w=1u l=1u ng=1 m=1\nr1 d s 1k\n.ends\n"
+                                for kind in ("hv_pmos", "hv_nmos", "lv_nmos"))
+    cells = stand_ins.replace("XC1 q 0 cparasitic C=2f ; wire load\n", "")
     top = TOP.replace("v1 vin 0 3\n", "v1 vin 0 pwl(0 0 1u 3)\nv2 in 0 0.5\n").replace(".control\n", ".tran 10n 1u\n.control\n")
     deck = write_deck(tmp_path, top=top, cells=cells)
     save, write = stress.deck_lines(deck)
@@ -211,7 +257,9 @@ def test_names_match_ngspice(tmp_path):
     text = text.replace("XMBOGUS n1 n2 n3 n4 sg13_hv_nmos\n", "")
     deck.write_text(text)
     subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
-    assert dict(stress.figures(tmp_path))["max_vgs_v"] == pytest.approx(2.5, abs=1e-3)
+    figures = dict(stress.figures(tmp_path))
+    assert figures["max_vgs_v"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["max_vgs_lv_v"] == pytest.approx(1.0, abs=1e-3)
 
 
 # Bench decks
