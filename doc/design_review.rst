@@ -312,3 +312,10 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - The rule holds at every load up to 1 mA.
      - The hand run with MS halved includes 1 uA, 10 uA and 1 mA
        (``runs/shunt_half_size.md``)
+   * - H1
+     - As en_bias rises, the start-up injection pulls pbias near 0 V, and
+       pgcomp's LV bias diode takes 2.57 V against the kit's 1.5 V.
+     - serious
+     - M14 narrowed so that VDDC caps the injection; divider trim lines
+       shielded.
+     - ``lv_gate_stress_wake``, ``lv_gate_stress_shutdown``

@@ -14,7 +14,7 @@ set switch_w 1.0
 set switch_fingers 1
 set switch_nw 0.3
 set mos_l 0.13
-set inverter_pw 0.3
+set inverter_pw 1.0
 set inverter_nw 0.15
 
 # Unit groups from left to right on each side of the fine block, which takes the room of seven units
@@ -262,7 +262,7 @@ proc level_x {level} {
     set pmos [+ [lindex $tie_x $level] 1.2]
     set nmos [+ $pmos [* $switch_fingers $contact_pitch] 1.59]
     set line [+ $nmos $contact_pitch 0.8]
-    return [list $pmos $nmos $line [+ $line 0.7]]
+    return [list $pmos $nmos $line [+ $line 1.4]]
 }
 foreach level {1 2 3} {
     set start [+ [lindex [level_x [- $level 1]] 3] 1.35]
@@ -543,7 +543,7 @@ set port_top [- [tap_y 0] 3.0]
 set vddc_y [- $port_top [* 3 $track_pitch] 1.0]
 set pmos_y [- $vddc_y 1.6]
 set nmos_y [- $pmos_y 2.0]
-set input_y [/ [+ $pmos_y $nmos_y] 2.0]
+set input_y [on_grid [/ [+ [- $pmos_y [/ $inverter_pw 2.0]] [+ $nmos_y [/ $inverter_nw 2.0]]] 2.0]]
 set vss_y [- $nmos_y 1.4]
 set strip_left [- [lindex [level_x 0] 2] 1.2]
 for {set level 0} {$level < 4} {incr level} {
@@ -590,6 +590,12 @@ for {set level 0} {$level < 4} {incr level} {
     # Bring the control lines down from the tree on Metal3
     vwire m3 $line_x $input_y [+ [dict get $line_top $net] 0.145] $line_width
     vwire m3 $line_b_x [lindex $pleft 1] [+ [dict get $line_top ${net}_b] 0.145] $line_width
+
+    # Shield the two control lines from each other with VSS
+    # Side by side, a fast trim edge lifted the complement line 0.25 V above VDDC.
+    set shield_x [/ [+ $line_x $line_b_x] 2.0]
+    via12 $shield_x $vss_y
+    vwire m3 $shield_x $vss_y [+ [max [dict get $line_top $net] [dict get $line_top ${net}_b]] 0.145] $line_width
 }
 
 # Bring VSS up to the tree's substrate taps
@@ -602,7 +608,7 @@ foreach line $vss_lines {
 # Draw the supply strips with their ties, and drop VSS to the rail
 hwire m1 $strip_left $width $vddc_y 0.6
 port_label VDDC [- $width 0.3] [- $vddc_y 0.3] $width [+ $vddc_y 0.3]
-paint_box nwell [- $strip_left 0.4] [- $pmos_y 0.7] $width [+ $vddc_y 0.7]
+paint_box nwell [- $strip_left 0.4] [- $pmos_y [/ $inverter_pw 2.0] 0.55] $width [+ $vddc_y 0.7]
 paint_box nsc [+ $strip_left 0.2] [- $vddc_y 0.1] [- $width 0.6] [+ $vddc_y 0.1]
 paint_box nsd [+ $strip_left 0.13] [- $vddc_y 0.17] [- $width 0.53] [+ $vddc_y 0.17]
 hwire m1 $strip_left $width $vss_y 0.6

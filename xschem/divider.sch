@@ -716,7 +716,7 @@ right; with VDDC lost every gate is low, every
 PMOS is on and fb still reaches the string} 3300 1180 0 0 0.2 0.2 {}
 T {PMOS n-wells on t0, the highest tap,
 so no switch has body effect} 3300 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1430 0 0 {name=MIP0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1430 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1530 0 0 {name=MIN0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 1400 1180 1380 {}
 C {devices/lab_pin.sym} 1180 1380 0 1 {name=l200 lab=VDDC}
@@ -733,7 +733,7 @@ N 1180 1430 1200 1430 {}
 C {devices/lab_pin.sym} 1200 1430 0 1 {name=l203 lab=VDDC}
 N 1180 1530 1200 1530 {}
 C {devices/lab_pin.sym} 1200 1530 0 1 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1430 0 0 {name=MIP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1430 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1530 0 0 {name=MIN1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 1400 1420 1380 {}
 C {devices/lab_pin.sym} 1420 1380 0 1 {name=l205 lab=VDDC}
@@ -750,7 +750,7 @@ N 1420 1430 1440 1430 {}
 C {devices/lab_pin.sym} 1440 1430 0 1 {name=l208 lab=VDDC}
 N 1420 1530 1440 1530 {}
 C {devices/lab_pin.sym} 1440 1530 0 1 {name=l209 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1430 0 0 {name=MIP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 1430 0 0 {name=MIP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1530 0 0 {name=MIN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1660 1400 1660 1380 {}
 C {devices/lab_pin.sym} 1660 1380 0 1 {name=l210 lab=VDDC}
@@ -767,7 +767,7 @@ N 1660 1430 1680 1430 {}
 C {devices/lab_pin.sym} 1680 1430 0 1 {name=l213 lab=VDDC}
 N 1660 1530 1680 1530 {}
 C {devices/lab_pin.sym} 1680 1530 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1430 0 0 {name=MIP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 1430 0 0 {name=MIP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1530 0 0 {name=MIN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1900 1400 1900 1380 {}
 N 1900 1380 1040 1380 {}
@@ -784,5 +784,6 @@ N 1900 1430 1920 1430 {}
 C {devices/lab_pin.sym} 1920 1430 0 1 {name=l217 lab=VDDC}
 N 1900 1530 1920 1530 {}
 C {devices/lab_pin.sym} 1920 1530 0 1 {name=l218 lab=VSS}
-T {complements on VDDC; minimum
-devices, gate loads only} 1100 1620 0 0 0.2 0.2 {}
+T {complements on VDDC. PMOS 1 um, so a trim edge
+coupled onto the complement line is pulled back
+to VDDC before the switch gates see 1.5 V} 1100 1620 0 0 0.2 0.2 {}

@@ -132,7 +132,7 @@ C {sg13g2_pr/cap_cpara.sym} 420 580 0 0 {name=C3 model=cparasitic C=3f spicepref
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 100 0 0 {name=M11 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 580 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 460 0 0 {name=M13 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 580 0 0 {name=M14 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 580 0 0 {name=M14 l=4u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 100 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1080 200 2 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 100 0 1 {name=M3 l=12u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -172,6 +172,10 @@ T {start injection,
 qualified l} 900 380 0 0 0.2 0.2 {}
 T {no injection while off; its gate is at VDDC level,
 so it sinks to VSS, where nbias cannot starve it} 870 690 0 0 0.2 0.2 {}
+T {narrow and long, so VDDC holds the injection to
+2 uA and the pbias dip cannot lift pgcomp's LV diode
+past 1.1 V; longer, its channel charge lifts inject
+further past VIN as en_n rises} 870 740 0 0 0.2 0.2 {}
 T {pbias to VIN when off,
 gate on the PMOS-side
 enable, qualified l} 890 150 0 0 0.2 0.2 {}

@@ -118,7 +118,7 @@ Run: `bash .ci/run` on a clean clone at commit 7e753c4, 1499 s on 8 cores; `sign
 
 <!-- end of results table -->
 
-Sign-off limits are the specification's. The two rows shown as missed (the gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons and three recorded attempts each. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, load and line regulation together from settled readings, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, gate stress to either channel terminal and to the physical source, the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at 100 uA and 300 uA at each of the three corners with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance.
+Sign-off limits are the specification's. The two rows shown as missed (the gate-stress rows that count the drain as a source) stand in `signoff/pending` with their reasons and three recorded attempts each. Two rows of the specification are stretch goals and gate nothing. The project adds its own rows on VOUT's sigma, load and line regulation together from settled readings, the power-good thresholds and edges, the error amplifier leaving its rail during wake-up, VOUT having settled before the load step, the current limit, power good under faults, HV gate stress to either channel terminal and to the physical source, LV gate stress to either channel terminal (at most the kit's 1.5 V), the power-up order, the model's parameters, and the loop's phase margin: at least 55 degrees on the nominal devices at every corner and load, at least 45 degrees over 30 mismatch samples at 100 uA and 300 uA at each of the three corners with every loop gain positive at DC, and at least 45 degrees with 330 nF and with 2.2 uF of output capacitance.
 
 The run times of each bench in the last CI run are under CI time. The step and climit benches drive the analog top through its level shifters at the sequencer's enable times, with no co-simulated clock, and take 15 s to 45 s a run. The step bench's row on PGOOD during the step takes the gated pg_raw that the sequencer samples, because PGOOD can fall only after the sequencer has sampled it low. The benches that judge the sequencer or its PGOOD timing (wake, shutdown, powerup, overload, vindip, and the model's wake-up) co-simulate it, with CLK from a behavioural 5 ns trapezoid that sets no breakpoints (doc/design_notes.md). With eight runs at once, as CI runs them, every run takes longer than alone.
 
@@ -150,11 +150,11 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | Cell | Supply | Function |
 |---|---|---|
-| ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one |
+| ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one, narrow and long so that VDDC holds the start-up injection to about 2 uA |
 | erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; its tail six times an 85 nA base bias plus the boost, which MB keeps to a tenth of the tail at 100 uA; NMOS mirrors of twelve 10 um fingers (144 um2) against offset; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
 | sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, the shunt MS on ea_out (a diode-connected copy of MD, 0.3 um by 18 um, a tenth of MB) that keeps the boost's inner loop negative in every mismatch draw, and a 20 uA output sink that turns on only below about 0.4 uA of pass current, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
-| divider | VOUT, VDDC | rhigh string of 2.45 Mohm: 34 units of 68 kohm, pg_lo at 20/36 and pg_hi at 19/36, and between pg_hi and 17/36 a fine string of 15 graded pieces with 16 taps, so VOUT steps 4.8 mV per trim code; a tree of 30 transmission gates (LV PMOS 1 um, LV NMOS 0.3 um) selects one tap into fb and carries no DC current; four LV inverters on VDDC give the complements, and with VDDC lost every PMOS is on; 5 pF feed-forward MIM from VOUT to fb past the switches |
+| divider | VOUT, VDDC | rhigh string of 2.45 Mohm: 34 units of 68 kohm, pg_lo at 20/36 and pg_hi at 19/36, and between pg_hi and 17/36 a fine string of 15 graded pieces with 16 taps, so VOUT steps 4.8 mV per trim code; a tree of 30 transmission gates (LV PMOS 1 um, LV NMOS 0.3 um) selects one tap into fb and carries no DC current; four LV inverters on VDDC give the complements, each level's two control lines are kept apart by a VSS line, and with VDDC lost every PMOS is on; 5 pF feed-forward MIM from VOUT to fb past the switches |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its reference through a 200 kohm rppd filter; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
 | lshv | VDDC, VIN | static level shifter that holds its outputs low without VDDC; a latch clamped by cascodes four diode drops below VIN gives the PMOS-side output, and its VDDC-level input inverter gives the complement (en_loop_b for erramp) |
 
@@ -169,13 +169,13 @@ erramp and sdbuf_fb are drawn by `layout/erramp.tcl` and `layout/sdbuf_fb.tcl`, 
 | erramp | 10665 um2 | input pair as four units each, ABBA over BAAB with end dummies, in its own n-well on tail; M3 to M6 as 48 interleaved unit fingers with end dummies; M7, M7C, M8, M8C side by side; a guard ring around each group |
 | sdbuf_fb | 12745 um2 | MR as one pass unit between two dummies; MD and MDS interleaved from one 0.3 um finger, MB a single 1.8 um long finger and MS a single 18 um long finger beside them; MT, MTB, MSK and MLD interleaved from one unit finger in four rows with MLD at the centre and end dummies; MPC among the six MPC2 units |
 
-The divider is drawn by `layout/divider.tcl` in the same way. Its 34 units stand in one row, the upper string's units (R20 to R36) and the lower string's (R1 to R17) interleaved so that both groups have their centroid at the row's middle, with a dummy at each end. The fine string sits in the middle of that row, RY and RX upright like the units and the 15 short pieces turned across, so the 16 taps leave at an even pitch to the switch tree on the right. The tree's four levels stand side by side, each a column of PMOS in its own n-well on t0 and a column of NMOS, with the inverters and the trim ports below them. CFF lies over the resistor row, its lower plate on fb and its upper plate on the VOUT rail. The divider is wired on Metal1 and Metal2, with the tree's control lines and ground on Metal3, fb's return to CFF on Metal4, and CFF's plates on Metal5 and TopMetal1. Magic writes rhigh without the nSD and EXTBlock layers, so `layout/rhigh_implants.py` adds them to the GDS after Magic (without them LVS fails).
+The divider is drawn by `layout/divider.tcl` in the same way. Its 34 units stand in one row, the upper string's units (R20 to R36) and the lower string's (R1 to R17) interleaved so that both groups have their centroid at the row's middle, with a dummy at each end. The fine string sits in the middle of that row, RY and RX upright like the units and the 15 short pieces turned across, so the 16 taps leave at an even pitch to the switch tree on the right. The tree's four levels stand side by side, each a column of PMOS in its own n-well on t0 and a column of NMOS, with the inverters and the trim ports below them. CFF lies over the resistor row, its lower plate on fb and its upper plate on the VOUT rail. The divider is wired on Metal1 and Metal2, with the tree's control lines, a VSS shield between the two lines of each level, and ground on Metal3, fb's return to CFF on Metal4, and CFF's plates on Metal5 and TopMetal1. Magic writes rhigh without the nSD and EXTBlock layers, so `layout/rhigh_implants.py` adds them to the GDS after Magic (without them LVS fails).
 
 | Block | Area |
 |---|---|
 | erramp | 10665 um2 |
 | sdbuf_fb | 12745 um2 |
-| divider | 15077 um2 |
+| divider | 15375 um2 |
 
 signoff/erramp.toml, signoff/sdbuf_fb.toml and signoff/divider.toml sign each block off alone: the kit's KLayout DRC, LVS with Magic and netgen, and one row on the extracted netlist at tt, ss_cold and ff_hot (erramp's systematic offset in a unity-gain loop, sdbuf_fb's driver-current cap, and the divider's ratio fb over VOUT at code 1000, within 0.499 to 0.501). signoff/carrierrail.toml then simulates the three blocks from their extracted layouts (capacitance only) in every bench, while the other four cells are schematics with estimated wire loads. A planted layout fault, one of M1's units drawn on M2's side, must fail erramp's LVS. `make layout-png` draws `doc/erramp_layout.png`, `doc/sdbuf_fb_layout.png` and `doc/divider_layout.png` from the built GDS.
 

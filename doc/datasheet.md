@@ -217,7 +217,7 @@ erramp, sdbuf_fb and the divider with its trim switches are drawn by the Magic s
 |---|---|
 | erramp | 10665 um2 |
 | sdbuf_fb | 12745 um2 |
-| divider | 15077 um2 |
+| divider | 15375 um2 |
 
 ![erramp layout](erramp_layout.png)
 

@@ -104,9 +104,13 @@ In one failing sample, holding MB's gate at its operating voltage with a DC sour
 
 ## Gate stress
 
-The wake and shutdown benches save the voltage of every HV device terminal, and `measure/stress.py` prints `max_vgs_v`, the largest voltage from a gate to either channel terminal over the run, with the device it came from. It also names the worst device measured to its physical source (the lower terminal of an NMOS, the higher of a PMOS), because an off device with VIN on its drain and 0 V on its gate counts in the first figure. That figure therefore stays near 3.6 V at ff_hot until every mirror is cascoded.
+The wake and shutdown benches save the voltage of every MOS terminal, and `measure/stress.py` prints `max_vgs_v`, the largest voltage from an HV gate to either channel terminal over the run, with the device it came from. It also names the worst HV device measured to its physical source (the lower terminal of an NMOS, the higher of a PMOS), because an off device with VIN on its drain and 0 V on its gate counts in the first figure. That figure therefore stays near 3.6 V at ff_hot until every mirror is cascoded. `max_vgs_lv_v` is the largest voltage from an LV gate to either channel terminal, which the kit rates for 1.5 V.
 
 **14 V to 28 V across the ibias pull-up.** M16 and M17, two 100 um PMOS in series with their gates on VSS, left the node between them held only by their own channels. When M11 preset kick at EN fall, the quasi-static charge partition of the saturated M17 drove that node to -14 V at ff_hot and -28 V at ss_cold in the model. The pull-up is now a chain of diode-connected devices, so every node carries a gate and no gate holds more than its share of VIN. The kick capacitor, a PMOS gate that held all of VIN while kick was low, is now a 7 um MIM.
+
+**pgcomp's bias diode took 2.5 V at every bias enable.** When en_bias rose, M13, whose gate kick was still at VIN, drew 19 uA from the pbias diode M3 through the 0.5 um by 0.6 um M14 until M12 had cleared kick. pbias fell to about 0.5 V, M5 sourced microamps instead of its 45 nA, and pgcomp's LV diode XMB, the only path from ibias_pg, rose until it carried them. XMB and its mirrors XMT, XMDET and XMS took 2.46 V at tt and 2.57 V at ff_hot for about 0.2 us at every wake-up (wake and shutdown runs of `signoff sim` at commit d4cce66), where the kit allows 1.5 V. M14 is now 0.15 um by 4 um, so the VDDC on its gate holds the injection to about 2 uA, and ibias_pg peaks at 1.12 V at ff_hot, 0.93 V at tt and 0.72 V at ss_cold before it settles at 0.31 V to 0.42 V (`signoff sim` of wake and shutdown at the three corners after the change). Two other limits were dropped. M14 at 0.5 um by 20 um gave 0.74 V, but as en_bias rose in 0.1 ns the quasi-static charge of its long channel, drawn from a drain that M13 can charge but not discharge, lifted inject to 20.9 V at ff_hot, 19.8 V from M14's gate. A short M14 over a 0.78 Mohm rhigh resistor gave 0.89 V with no such lift in a hand run of ibias and pgcomp, but the resistor added random draws ahead of erramp and sdbuf_fb in every bench. With those draws the loop's margin over mismatch fell to 43.0 degrees at ss_cold and 300 uA (sample 16), where the same 30 seeds give 53.8 degrees without it, so the margin depends on the draw (`signoff sim` of loop_weak at ss_cold with and without the resistor). The 4 um channel still lifts inject as en_bias rises, to 3.94 V at ff_hot against 3.16 V with the short M14, which puts 2.89 V from M14's gate to its drain. A 6 um channel gave 0.96 V on ibias_pg but 4.6 V on inject. The slower injection moved EN to PGOOD at ss_cold with VDDC and EN up before VIN from 123.6 us to 131.6 us (power-up run), and left every other row within its former figure.
+
+**The trim lines lifted their complements above VDDC.** The new row read 1.54 V at ff_hot, 1.48 V at tt and 1.41 V at ss_cold on the divider's level-3 switches 7 ns into the run, when the sequencer's reset code raised trim3 with a 0.2 ns edge. Each trim line ran beside its complement on Metal3, 0.4 um apart, with 3.9 fF between them at level 3 and 11 fF at level 0, and the 0.3 um inverter PMOS could not hold the complement at VDDC through the edge. In a hand run of the extracted divider behind sg13g2_buf_1, every level's complement reached 1.56 V to 1.58 V at ff_hot when its trim bit rose. A VSS line now runs between the two lines of each level, 1.4 um apart, and each inverter PMOS is 1 um wide. That leaves 0.7 fF (level 3) to 5.6 fF (level 0) between the lines, most of it along the switches' own gate wires, and in the same hand run the complements peak at 1.35 V (level 3) to 1.40 V (level 0) at ff_hot and 1.41 V at ff, -20 C. In the wake and shutdown runs the LV figure is now 1.35 V at ff_hot on the level-3 switches, and 1.25 V at tt and ss_cold on pgcomp's output inverter and the sequencer's AND gate, which sit at VOUT and VDDC. The divider grew from 15077 um2 to 15375 um2.
 
 **lshv's hold stack swung to -4 V during the VIN ramp.** The node between M12 and M13, both gated by VDDC, had the same weakness and put 5.3 V across M12 at ff_hot. M12 is now diode-connected and the hold capacitor is a MIM. M13 stays gated by VDDC, because with a third diode in its place lshv took 16 us instead of 2 us to drop its output after VDDC was lost at ff_hot.
 
@@ -180,7 +184,7 @@ The wake and shutdown benches save the voltage of every HV device terminal, and 
 
 **An ideal load current pulled VOUT below 0 V** before the loop started, which left some operating points with no solution. Every load folds back below 50 mV.
 
-**Intermittent "timestep too small" at node vref** in about one mismatch sample in thirty (pgcomp and accuracy benches), at the moment pgcomp's trigger flipped and switched its input tap. Gear order, tolerances and step limits only moved which samples failed. The tap node's wire load went from 3 fF to 20 fF, which is closer to the route from the divider, and every sample at the three corners has run since.
+**Intermittent "timestep too small" at node vref** in about one mismatch sample in thirty (pgcomp and accuracy benches), at the moment pgcomp's trigger flipped and switched its input tap. Gear order, tolerances and step limits only moved which samples failed. The tap node's wire load went from 3 fF to 20 fF, which is closer to the route from the divider, and every sample that CI runs (30 at tt) has run since. The stops were not gone, though: with 60 samples at each corner, 6 of 180 runs stopped at pg_raw's edge on the circuit before the LV gate-stress fix and 6 of 180 after it, the simulator naming a trim line (`signoff sim signoff/carrierrail.toml pgcomp --samples 60` at both circuits). Driving the trim lines through sg13g2_buf_1 moved which samples stopped and was not kept.
 
 **ea_out's rail departure read 78 us early at ss_cold.** With the shunt, ea_out touches its high rail at en_loop, dips to 1.39 V for about 4 us before VOUT starts to rise, and only then returns to its rail for the ramp (wake run at ss_cold, commit 16dff8b). The measurement took the first fall through 90% of the rail after EN, which was that dip, and read -78 us, which would also have hidden an amplifier stuck high at the end of the ramp. It now takes the fall after the last rise to the rail before VOUT reaches 1.14 V, and reads -13.2 us on the same run.
 
