@@ -46,25 +46,25 @@ The table is signoff's own (spec/table.md) from the run named below, copied by `
 
 <!-- results table: written by doc/results.py -->
 
-Run: `bash .ci/run` on a clean clone at commit 7e753c4, 1499 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the items of signoff/pending open (spec 61 of 63 items, 1156 s; faults 5 of 7, 278 s, the other two listed misses), and divider, erramp and sdbuf_fb each in SIGNOFF PASS.
+Run: `bash .ci/run` on a clean clone at commit 56983c7, 1955 s on 8 cores; `signoff run signoff/carrierrail.toml` ended in SIGNOFF OPEN with only the items of signoff/pending open (spec 63 of 65 items, 1587 s; faults 5 of 7, 292 s, the other two listed misses), and divider, erramp and sdbuf_fb each in SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Woken by EN through the sequencer, VOUT at 1 mA (typical) | at least 1.164, at most 1.236 | 1.1942 | V | tt | 1.1942 | 1.1942 | met on the schematic |
 | Woken by EN through the sequencer, VOUT at 1 mA | at least 1.164, at most 1.236 | 1.1931 | V | ss_cold | 1.1931 | 1.1942 | met on the schematic |
 | VOUT, untrimmed, loads 1 uA and 1 mA, VIN 1.8 V and 3.6 V | at least 1.164, at most 1.236 | 1.1916 | V | ff_hot vdd=1.8 | 1.1916 | 1.2013 | met on the schematic |
-| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.186 | V | tt sample 6 | 1.186 | 1.2093 | met on the schematic |
+| VOUT, untrimmed, loads 1 uA and 1 mA, mismatch samples | at least 1.164, at most 1.236 | 1.1853 | V | tt sample 6 | 1.1853 | 1.209 | met on the schematic |
 | Ground current IIN - IOUT at 1 uA load, VIN 3.3 V | at most 6 | 2.7742 | uA | tt | 2.7742 | 2.7742 | met on the schematic |
 | Ground current at 1 uA load, VIN 3.3 V (stretch) | at most 3 | 2.7742 | uA | tt | 2.7742 | 2.7742 | met on the schematic (stretch) |
-| VIN supply current with EN low | at most 0.5 | 0.074095 | uA | ff_hot | 0.0051004 | 0.074095 | met on the schematic |
-| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 64.359 | deg | ff_hot | 64.359 | 86.948 | met on the schematic |
+| VIN supply current with EN low | at most 0.5 | 0.074093 | uA | ff_hot | 0.0051004 | 0.074093 | met on the schematic |
+| Loop phase margin, double injection, loads 1 uA to 1 mA | at least 45 | 64.351 | deg | ff_hot | 64.351 | 86.947 | met on the schematic |
 | Reference current after a VIN ramp from 0 V | at least 25 | 60.183 | nA | ss_cold | 60.183 | 110.5 | met on the schematic |
-| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 10.019 | mV | ff_hot | 7.6738 | 10.019 | met on the schematic |
+| VOUT undershoot, 1 uA to 1 mA step with a 100 ns edge | at most 60 | 10.021 | mV | ff_hot | 7.675 | 10.021 | met on the schematic |
 | Lowest PGOOD during the load step, as a fraction of VDDC | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| EN to PGOOD at 1 mA | at most 200 | 114.04 | us | ss_cold | 71.53 | 114.04 | met on the schematic |
+| EN to PGOOD at 1 mA | at most 200 | 114.03 | us | ss_cold | 71.508 | 114.03 | met on the schematic |
 | Highest VOUT from EN to the end of the wake-up run | at most 1.3 | 1.1943 | V | tt | 1.1931 | 1.1943 | met on the schematic |
-| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 54.235 | dB | ff_hot | 54.235 | 56.573 | met on the schematic (stretch) |
-| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.207 | % | tt | 1.207 | 1.207 | met on the schematic |
+| Supply rejection at 100 kHz and 1 mA, extracted core (stretch) | at least 40 | 54.233 | dB | ff_hot | 54.233 | 56.571 | met on the schematic (stretch) |
+| Model EN-to-PGOOD time against the transistors' | at most 15 | 1.2144 | % | tt | 1.2144 | 1.2144 | met on the schematic |
 | Self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -72,49 +72,51 @@ Run: `bash .ci/run` on a clean clone at commit 7e753c4, 1499 s on 8 cores; `sign
 | Worst setup or hold slack at the fast corner, 5% derate | at least 0 | 0.125 | ns | tt | 0.125 | 0.125 | met |
 | Current limit that the core model takes from its block run, VOUT held at 0.1 V | at least 8, at most 20 | 8.6416 | mA | ss_cold | 8.6416 | 17.904 | met on the schematic |
 | Ground current at 1 uA that the core model takes from its block run, VIN 3.3 V | at most 6 | 2.74 | uA | tt | 2.74 | 2.74 | met on the schematic |
-| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 59.052 | deg | tt | 59.052 | 93.696 | met on the schematic |
-| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91534 | V | ff_hot | 0.91534 | 1.971 | met on the schematic |
-| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019375 | V | ff_hot | 9.9275e-07 | 0.0019375 | met on the schematic |
-| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.0422 | uA | ff_hot | 0.0049077 | 0.0422 | met on the schematic |
-| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 123.59 | us | ss_cold | 71.575 | 123.59 | met on the schematic |
-| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1915 | V | ss_cold | 1.1915 | 1.1941 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 3.2474 | us | ff_hot | 2.7343 | 3.2474 | met on the schematic |
-| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 8.8803e-05 |  | ss_cold | 4.6614e-05 | 8.8803e-05 | met on the schematic |
-| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -2.1392 | us | ss_cold | -7.6481 | -2.1392 | met on the schematic |
+| Loop phase margin with 330 nF and with 2.2 uF of output capacitance, ESR 0.1 ohm, loads 1 uA to 1 mA | at least 45 | 59.047 | deg | tt | 59.047 | 93.689 | met on the schematic |
+| Least gate drive VIN minus en_bias_p or en_loop_p from 50 us after VDDC is lost while VIN is at least 1.8 V, VIN up before VDDC and VDDC lost while running | at least 0.9 | 0.91658 | V | ff_hot | 0.91658 | 1.971 | met on the schematic |
+| Highest VOUT while VDDC is absent, from 100 us after VOUT has fallen through 0.1 V | at most 0.1 | 0.0019401 | V | tt | 9.9275e-07 | 0.0019401 | met on the schematic |
+| VIN supply current while VDDC is absent, over the last 20 us at full VIN | at most 0.5 | 0.042196 | uA | ff_hot | 0.0049218 | 0.042196 | met on the schematic |
+| EN to PGOOD at 1 mA, once after VIN came up before VDDC and once with VDDC and EN up before VIN | at most 200 | 131.58 | us | ss_cold | 71.524 | 131.58 | met on the schematic |
+| VOUT at 1 mA from 20 us to 30 us after PGOOD, both wake-ups of the power-up run | at least 1.164, at most 1.236 | 1.1915 | V | ss_cold | 1.1915 | 1.1942 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, load falling slowly from 200 ohm to 2 ohm; negative when PGOOD falls first | at most 5 | 3.2476 | us | ff_hot | 2.7221 | 3.2476 | met on the schematic |
+| Highest PGOOD after its fall while VOUT is below 1.08 V, load falling to 2 ohm, as a fraction of VDDC | at most 0.1 | 8.88e-05 |  | ss_cold | 4.6613e-05 | 8.88e-05 | met on the schematic |
+| Delay from VOUT falling through 1.08 V to PGOOD going low, VIN falling to 0.6 V at 1 mA; negative when PGOOD falls first | at most 5 | -2.1406 | us | ss_cold | -7.6517 | -2.1406 | met on the schematic |
 | Highest PGOOD after its fall while VOUT is below 1.08 V, VIN at 0.6 V, as a fraction of VDDC | at most 0.1 | 3.4488e-06 |  | ff_hot | 1.361e-09 | 3.4488e-06 | met on the schematic |
-| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -10.198 | us | ff_hot | -15.663 | -10.198 | met on the schematic |
+| Delay from VOUT reaching 1.14 V to ea_out leaving its high rail during wake-up; negative when it leaves first | at most 1 | -10.197 | us | ff_hot | -15.658 | -10.197 | met on the schematic |
 | VOUT drift in the 100 us before the load step | at most 0.1 | 0.041447 | mV | tt | 0.041447 | 0.041447 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp | at least 1.128, at most 1.152 | 1.1368 | V | ff_hot | 1.1368 | 1.1382 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp | at least 1.068, at most 1.092 | 1.0807 | V | ss_cold | 1.0794 | 1.0807 | met on the schematic |
-| VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1327 | V | tt sample 15 | 1.1327 | 1.1397 | met on the schematic |
-| VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0756 | V | tt sample 15 | 1.0756 | 1.0819 | met on the schematic |
+| VOUT at which PGOOD's comparator rises, mismatch samples | at least 1.128, at most 1.152 | 1.1344 | V | tt sample 9 | 1.1344 | 1.1398 | met on the schematic |
+| VOUT at which PGOOD's comparator falls, mismatch samples | at least 1.068, at most 1.092 | 1.0769 | V | tt sample 9 | 1.0769 | 1.0824 | met on the schematic |
 | Edges of pg_raw over a slow VOUT ramp through both thresholds and back | at least 2, at most 2 | 2 |  | tt | 2 | 2 | met on the schematic |
 | Edges of pg_raw over the slow ramp, mismatch samples | at least 2, at most 2 | 2 |  | tt sample 1 | 2 | 2 | met on the schematic |
-| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0047704 | V | tt, sigma of 30 samples | 0.0047704 | 0.0047704 | met on the schematic |
+| Standard deviation of VOUT at 1 mA, the worse of the two loads, over mismatch samples | at most 0.006 | 0.0048138 | V | tt, sigma of 30 samples | 0.0048138 | 0.0048138 | met on the schematic |
 | Load current into a 10 ohm short after a wake-up at 1 mA | at least 8, at most 20 | 8.6482 | mA | ss_cold | 8.6482 | 17.874 | met on the schematic |
 | Load current into a 10 ohm short, mismatch samples | at least 6, at most 24 | 11.759 | mA | tt sample 8 | 11.759 | 15.458 | met on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.6366 | V | ff_hot | 1.8461 | 3.6366 | missed on the schematic |
-| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6365 | V | ff_hot | 1.8459 | 3.6365 | missed on the schematic |
-| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 3.1413 | V | ff_hot | 1.8461 | 3.1413 | met on the schematic |
-| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 3.1402 | V | ff_hot | 1.8459 | 3.1402 | met on the schematic |
-| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 64.359 | deg | ff_hot | 64.359 | 86.948 | met on the schematic |
-| Loop phase margin at 100 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 55.745 | deg | tt iload_ua=100 sample 12 | 55.745 | 80.842 | met on the schematic |
-| Loop phase margin at 300 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 52.851 | deg | tt iload_ua=300 sample 3 | 52.851 | 81.315 | met on the schematic |
-| Loop phase margin at 100 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 56.852 | deg | ss_cold iload_ua=100 sample 3 | 56.852 | 89.29 | met on the schematic |
-| Loop phase margin at 300 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 53.806 | deg | ss_cold iload_ua=300 sample 3 | 53.806 | 87.435 | met on the schematic |
-| Loop phase margin at 100 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 58.453 | deg | ff_hot iload_ua=100 sample 12 | 58.453 | 75.527 | met on the schematic |
-| Loop phase margin at 300 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 56.139 | deg | ff_hot iload_ua=300 sample 12 | 56.139 | 77.243 | met on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, wake-up and re-wake run | at most 3.3 | 3.636 | V | ff_hot | 1.8441 | 3.636 | missed on the schematic |
+| Largest HV gate-source voltage, either channel terminal taken as source, shutdown run | at most 3.3 | 3.6361 | V | ff_hot | 1.844 | 3.6361 | missed on the schematic |
+| Largest HV gate-source voltage to the physical source, wake-up and re-wake run | at most 3.3 | 2.9428 | V | tt | 1.8441 | 2.9428 | met on the schematic |
+| Largest HV gate-source voltage to the physical source, shutdown run | at most 3.3 | 2.9428 | V | tt | 1.844 | 2.9428 | met on the schematic |
+| Largest LV gate voltage to either channel terminal, wake-up and re-wake run | at most 1.5 | 1.3455 | V | ff_hot | 1.2437 | 1.3455 | met on the schematic |
+| Largest LV gate voltage to either channel terminal, shutdown run | at most 1.5 | 1.3455 | V | ff_hot | 1.2475 | 1.3455 | met on the schematic |
+| Loop phase margin on the nominal devices, double injection on one copy, loads 1 uA to 1 mA | at least 55 | 64.351 | deg | ff_hot | 64.351 | 86.947 | met on the schematic |
+| Loop phase margin at 100 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 55.775 | deg | tt iload_ua=100 sample 12 | 55.775 | 80.816 | met on the schematic |
+| Loop phase margin at 300 uA over mismatch samples at tt; a sample whose loop gain is not positive at DC fails | at least 45 | 52.845 | deg | tt iload_ua=300 sample 3 | 52.845 | 81.303 | met on the schematic |
+| Loop phase margin at 100 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 56.859 | deg | ss_cold iload_ua=100 sample 3 | 56.859 | 89.278 | met on the schematic |
+| Loop phase margin at 300 uA over mismatch samples at ss_cold; a sample whose loop gain is not positive at DC fails | at least 45 | 53.804 | deg | ss_cold iload_ua=300 sample 3 | 53.804 | 87.439 | met on the schematic |
+| Loop phase margin at 100 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 58.474 | deg | ff_hot iload_ua=100 sample 12 | 58.474 | 75.502 | met on the schematic |
+| Loop phase margin at 300 uA over mismatch samples at ff_hot; a sample whose loop gain is not positive at DC fails | at least 45 | 56.161 | deg | ff_hot iload_ua=300 sample 12 | 56.161 | 77.219 | met on the schematic |
 | VOUT span over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings | at most 10 | 9.64 | mV | ff_hot | 7.707 | 9.64 | met on the schematic |
 | VOUT drift in the 100 us before each light-load reading of the regulation run | at most 0.05 | 0.034 | mV | ff_hot | 0.007 | 0.034 | met on the schematic |
-| Least VOUT step between neighbouring trim codes, 1 mA | at least 4.4 | 4.6439 | mV | ss_cold | 4.6439 | 4.8455 | met on the schematic |
-| Largest VOUT step between neighbouring trim codes, 1 mA | at most 5.3 | 4.8572 | mV | ff_hot | 4.8174 | 4.8572 | met on the schematic |
-| VOUT at code 1111 above code 1000, 1 mA | at least 30 | 33.655 | mV | ss_cold | 33.655 | 33.974 | met on the schematic |
-| VOUT at code 1000 above code 0000, 1 mA | at least 30 | 38.291 | mV | ss_cold | 38.291 | 38.793 | met on the schematic |
+| Least VOUT step between neighbouring trim codes, 1 mA | at least 4.4 | 4.6424 | mV | ss_cold | 4.6424 | 4.8455 | met on the schematic |
+| Largest VOUT step between neighbouring trim codes, 1 mA | at most 5.3 | 4.8572 | mV | ff_hot | 4.8149 | 4.8572 | met on the schematic |
+| VOUT at code 1111 above code 1000, 1 mA | at least 30 | 33.65 | mV | ss_cold | 33.65 | 33.974 | met on the schematic |
+| VOUT at code 1000 above code 0000, 1 mA | at least 30 | 38.292 | mV | ss_cold | 38.292 | 38.793 | met on the schematic |
 | VOUT rises with every trim code from 0000 to 1111 (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | VOUT at which PGOOD's comparator rises, slow ramp, trim codes 0000 and 1111 | at least 1.128, at most 1.152 | 1.1368 | V | ff_hot code=15 | 1.1368 | 1.1382 | met on the schematic |
 | VOUT at which PGOOD's comparator falls, slow ramp, trim codes 0000 and 1111 | at least 1.068, at most 1.092 | 1.0807 | V | ss_cold code=0 | 1.0794 | 1.0807 | met on the schematic |
-| Lowest VOUT at the trimmed code over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings, mismatch samples | at least 1.191 | 1.1934 | V | tt sample 20 | 1.1934 | 1.1996 | met on the schematic |
-| Highest VOUT at the trimmed code over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings, mismatch samples | at most 1.209 | 1.2069 | V | tt sample 11 | 1.2016 | 1.2069 | met on the schematic |
+| Lowest VOUT at the trimmed code over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings, mismatch samples | at least 1.191 | 1.1928 | V | tt sample 26 | 1.1928 | 1.1992 | met on the schematic |
+| Highest VOUT at the trimmed code over 1 uA and 1 mA at VIN 1.8 V and 3.6 V, settled readings, mismatch samples | at most 1.209 | 1.207 | V | tt sample 11 | 1.2017 | 1.207 | met on the schematic |
 
 <!-- end of results table -->
 
@@ -236,14 +238,14 @@ The bench `model` of `signoff/carrierrail.toml` runs `python3 -m model.bench` at
 
 The loop run (`model/loop.sp`) injects the voltage and the current in two AC runs in turn on one copy of the loop, because under mismatch two copies would sit at two operating points, and combines them with `measure/loop.py`. Every operating point comes from a 1 ms `optran` with the supplies ramped over 20 us. ngspice takes the end of that transient as the operating point, so a shorter one leaves the output capacitor charging at 1 uA and raises the light-load figure (doc/design_notes.md). The Verilog-A defaults (1 kHz and 138 kHz) are never used by the bench. Note that the model's line through `ugf_light` at zero load reaches `ugf_light` plus 0.1% of the span at 1 uA, about 8% above the figure measured there at tt. The unity-gain frequencies bear on load steps and on the end of the wake-up, and the wake-up figures moved by less than 0.01 us when they were first taken from the loop run.
 
-| Figure, extracted core, clean-clone CI at commit 7e753c4 | tt | ss_cold | ff_hot |
+| Figure, extracted core, clean-clone CI at commit 56983c7 | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | unity-gain frequency at 1 uA, kHz | 1.166 | 1.151 | 0.959 |
 | phase margin at 1 uA, deg | 85.6 | 86.7 | 86.5 |
 | unity-gain frequency at 1 mA, kHz | 95.2 | 96.0 | 79.9 |
 | phase margin at 1 mA, deg | 71.9 | 79.0 | 69.9 |
 | EN to PGOOD, model and transistors, us | 84.5, 83.5 | 117.0, 114.0 | 73.0, 71.5 |
-| wake_error_pct | 1.21 | 2.62 | 2.08 |
+| wake_error_pct | 1.21 | 2.60 | 2.12 |
 | current limit at 0.1 V, mA | 13.61 | 8.64 | 17.90 |
 | loop delay after en_loop, us | 5.79 | 9.60 | 3.85 |
 | ground current at 1 uA, uA | 2.74 | 2.07 | 3.73 |
@@ -254,7 +256,7 @@ The bench prints every extracted parameter, `t_wake_model_us`, `t_wake_transisto
 
 The planted fault `tests/faults/divider_short_units.patch` draws every divider unit a tenth as long in the schematic. On the undrawn divider it raised the ground current that the model takes from its regulation run to 6.91 uA at tt and failed `model_ground_current`. The benches now simulate the divider's extracted layout, which the patch leaves as drawn, so the fault is no longer caught and stands in `signoff/pending` as a listed miss. It is aimed at `ground_current` now, the iq bench's single run at tt, which measures the same current in a tenth of the model bench's time. The same slip drawn in `layout/divider.tcl` as well, with every piece of the string a tenth as long, leaves a resistor row about 10 um tall under the 58 um CFF, and Magic's extraction of it had not ended after 11 minutes in a hand run, when it was stopped.
 
-The bench took 677 s for its three corners together in the clean-clone CI at commit 7e753c4, with eight runs at once.
+The bench took 1066 s for its three corners together in the clean-clone CI at commit 56983c7, with eight runs at once.
 
 The model's limit run and the climit bench agree once the climit bench reads its short after the output capacitor has emptied (7.91 mA and 7.92 mA at ss_cold before MT grew to 110 units, 8.65 mA and 8.65 mA after); doc/design_notes.md gives the cause. In a `signoff run` of the circuit committed as a005cd1, that earlier fault failed `model_current_limit`, as it had to.
 
@@ -272,17 +274,17 @@ The model's limit run and the climit bench agree once the climit bench reads its
 
 The enables are judged on the PMOS side, because lshv's only VIN-domain output is en_*_p, which stands at VIN when enabled and a few diode drops below it when not. The switches that it drives (ibias M6 and M11, erramp XMPE, passdev XMSP) need 0.71 V of gate drive for 100 nA in 1 um by 0.5 um at ss, -20 C, so the row asks for 0.9 V. The enables are judged from 1.8 V of VIN, the lowest supply of the specification, because lshv's hold devices have no headroom on the first volt of a VIN ramp. They are also judged only from 50 us after VDDC is lost. The hold node is pulled up by a few nA, and at ss_cold the enables stay high for 36 us to 38 us after VDDC falls (hand runs), while the regulator goes on as if VDDC were there.
 
-The figures below come from the clean-clone CI run at commit 7e753c4, on the extracted erramp, sdbuf_fb and divider with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
+The figures below come from the clean-clone CI run at commit 56983c7, on the extracted erramp, sdbuf_fb and divider with the other cells as schematics. Each figure is given for VIN before VDDC, then for VDDC lost while running (for the wake rows, VDDC and EN up before VIN).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| en_p_gap_v, V | 1.92, 1.18 | 0.99, 1.07 | 1.97, 0.92 |
+| en_p_gap_v, V | 1.92, 1.19 | 0.99, 1.07 | 1.97, 0.92 |
 | vout_off_v, mV | 0.002, 1.94 | 0.001, 1.94 | 0.002, 1.94 |
-| ivin_off_ua | 0.013, 0.011 | 0.005, 0.005 | 0.042, 0.040 |
-| t_en_to_pgood_us | 83.5, 88.1 | 114.0, 123.6 | 71.6, 77.6 |
+| ivin_off_ua | 0.013, 0.012 | 0.005, 0.005 | 0.042, 0.040 |
+| t_en_to_pgood_us | 83.6, 88.6 | 114.1, 131.6 | 71.5, 78.1 |
 | vout_v, V | 1.1941, 1.1941 | 1.1915, 1.1915 | 1.1938, 1.1938 |
 
-The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans. At ff_hot it holds by 15 mV, so it was run once by hand over 10 mismatch samples there, on the circuit before the trim: the least was 0.9076 V, in the same phase of the run (runs/powerup_mismatch.md). tt and ss_cold were not run over mismatch.
+The least gate drive at tt and ff_hot comes as VIN is removed without VDDC, at 1.8 V to 1.9 V of the falling ramp, because en_bias_p and en_loop_p lag VIN there. At ss_cold it comes at 1.8 V of steady VIN, 1.0 V to 1.1 V in both spans. At ff_hot it holds by 17 mV, so it was run once by hand over 10 mismatch samples there, on the circuit before the trim: the least was 0.9076 V, in the same phase of the run (runs/powerup_mismatch.md). tt and ss_cold were not run over mismatch.
 
 The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on one core (`signoff sim signoff/carrierrail.toml powerup --corner tt` at commit 2bc6843), above the 90 s budget for a whole-circuit transient. Its 100 ns step ceiling, which keeps every phase of the clock sampled, sets 11,200 of its 13,496 time points, and the clock adds about one point a period.
 
@@ -294,37 +296,37 @@ The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on on
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Two planted faults stand there as listed misses: `erramp_m10_one_unit` and `divider_short_units` (under Core model).
+`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so at the three corners no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). At the ss_cold_3v6 crossing, which CI does not run, sdbuf_fb's X0 holds 3.3045 V to its physical source during the wake-up (runs/crossings.md), and that case stands in `signoff/pending` as well. Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Two planted faults stand there as listed misses: `erramp_m10_one_unit` and `divider_short_units` (under Core model).
 
-Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.14 degrees in one sample (44.86 degrees, sample 12 at 100 uA). The trimmed VOUT reaches 1.2069 V against the row's 1.209 V, because each sample's four readings spread up to 10.8 mV and one code can only centre them.
+Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.10 degrees in one sample (44.90 degrees, sample 12 at 100 uA, clean-clone CI at commit 56983c7). The trimmed VOUT reaches 1.2070 V against the row's 1.209 V, because each sample's four readings spread up to 10.8 mV and one code can only centre them.
 
 ## CI time
 
-CI took 1499 s on a clean clone with an empty HOME at commit 7e753c4 (the run named under Results), within its 30 minutes. The spec phase took 1156 s and summed 9,083 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 278 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. The trim and the drawn divider cost time: the trim bench's 30 samples, the sweep and the end codes of pgcomp are new, and every bench now simulates the divider extracted, with its 68 switch and inverter transistors. Two clean-clone runs before this one, on the way to it, took 2020 s and 2144 s (doc/design_notes.md gives what changed). The last clean-clone run, at commit 380e1d2, which changed only documents since 7e753c4, passed in 1302 s (spec 954 s, faults 292 s) with every figure of the table unchanged and the same open items. The last clean-clone run before release, at commit 6c81dae, which added the record of the trim at the extreme corners and changed only the trim rows' reason, passed in 1622 s (spec 1212 s, faults 348 s) with every figure of the table unchanged and the same open items, so CI took 22 to 27 minutes in the three runs of this circuit. The run time of one commit varied by about a quarter between runs on this machine (the spec phase summed 8,891 s in one run and 11,169 s in the next with nearly the same decks), so the 5 minutes left under 30 are not a wide margin. On a machine with 2 cores the whole run would take about 85 minutes, by the summed run times.
+CI took 1955 s on a clean clone with an empty HOME at commit 56983c7 (the run named under Results), over its 30 minutes. The spec phase took 1587 s and summed 12,511 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 292 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. Every bench took longer than in the clean-clone CI at commit 7e753c4 (1499 s, spec 1156 s, 9,083 s summed), including benches that the change does not touch. The load-step bench alone at tt, run side by side on both circuits, took 101 s at commit 56983c7 and 107 s on the circuit before the change, against an average of 83 s a run in that earlier CI, so the machine and not the change set the longer time. Earlier clean-clone runs took from 1302 s to 2144 s, and 30 minutes is not held with any margin on this machine. On a machine with 2 cores the whole run would take about 105 minutes, by the summed run times.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
-| loop_weak | 180 | 1889 |
-| climit | 33 | 1013 |
-| trim | 30 | 980 |
-| model | 3 | 677 |
-| powerup | 3 | 639 |
-| accuracy | 36 | 631 |
-| loop_cap | 3 | 566 |
-| wake | 3 | 505 |
-| overload | 3 | 453 |
-| vindip | 3 | 415 |
-| pgcomp | 39 | 284 |
-| shutdown | 3 | 256 |
-| step | 3 | 250 |
-| loop | 3 | 189 |
-| trimsweep | 3 | 108 |
-| loadline | 3 | 74 |
-| psrr | 3 | 70 |
-| flow | 1 | 60 |
-| iq | 1 | 21 |
-| bias_startup | 3 | 4 |
+| loop_weak | 180 | 2384 |
+| climit | 33 | 1583 |
+| trim | 30 | 1091 |
+| model | 3 | 1066 |
+| powerup | 3 | 887 |
+| loop_cap | 3 | 868 |
+| accuracy | 36 | 834 |
+| overload | 3 | 668 |
+| wake | 3 | 667 |
+| vindip | 3 | 581 |
+| step | 3 | 428 |
+| shutdown | 3 | 385 |
+| pgcomp | 39 | 352 |
+| loop | 3 | 277 |
+| psrr | 3 | 118 |
+| trimsweep | 3 | 116 |
+| flow | 1 | 88 |
+| loadline | 3 | 83 |
+| iq | 1 | 30 |
+| bias_startup | 3 | 5 |
 | sequencer | 1 | 0 |
-| all | 360 | 9083 |
+| all | 360 | 12511 |
 
 The datasheet is doc/datasheet.md.

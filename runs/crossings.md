@@ -63,6 +63,20 @@ Figures are the row's figure as signoff printed it. Where a bench gives several 
 
 Every row holds at every crossing except the two gate-stress rows that take either channel terminal as the source, which miss at 3.6 V at the corners of the specification too and stand in signoff/pending (runs/gate_stress.md). In the five crossing columns a bold figure misses its limit, and in the last column a bold figure is worse than the worst of the three corners. The three corners therefore do not bound regulates, vout, the three phase-margin rows, wake_peak or the two gate_source rows: the least phase margin is at ff_slow_passives (fast transistors with slow passives at 3.6 V, 85 C), 1.0 degree below ff_hot on the nominal row and 2.7 degrees below on the output-capacitor row, and the largest gate-source voltage to the physical source is at ss_cold_3v6, 73 mV above ff_hot and 86 mV under its limit. The corners bound bias_starts, wake_time, ea_leaves_rail, pg_rise, pg_fall, current_limit and shutdown_current.
 
+## Wake-up with the LV gate-stress rows, circuit of commit 56983c7
+
+The wake bench alone was run at the five crossings with `signoff sim crossings/carrierrail.toml wake --corner ss_cold_3v6,ff_hot_1v8,ss_hot_1v8,ff_slow_passives,ss_fast_passives --samples 0`, on the circuit in which ibias's M14 caps the start-up injection and the divider's trim lines are shielded, with erramp, sdbuf_fb and the divider extracted (capacitance only) and nominal devices. The circuit before that change (commit d4cce66) was run at ss_cold_3v6 alone. Every run converged. The shutdown bench and the other short benches were not rerun.
+
+| Row | ss_cold_3v6 | ss_hot_1v8 | ff_hot_1v8 | ss_fast_passives | ff_slow_passives | ss_cold_3v6 at d4cce66 |
+|---|---|---|---|---|---|---|
+| lv_gate_stress_wake, V | 1.250 | 1.232 | 1.346 | 1.247 | 1.345 | **2.206** |
+| gate_source_wake, V | **3.3045** | 1.830 | 1.794 | 1.846 | 2.858 | **3.3045** |
+| gate_stress_wake, V | **3.635** | 1.830 | 1.845 | 1.846 | **3.633** | **3.636** |
+| wake_time, us | 94.5 | 97.0 | 81.5 | 96.0 | 81.5 | 94.5 |
+| wake_peak, V | 1.1952 | 1.1901 | 1.1916 | 1.1926 | 1.1941 | 1.1952 |
+
+Before the change pgcomp's bias diode took 2.21 V at ss_cold_3v6, and after it no LV gate holds more than 1.35 V at any crossing, the worst being the divider's level-3 switches at ff_hot_1v8 and ff_slow_passives. At ss_cold_3v6 the largest HV gate voltage to the physical source is 3.3045 V, 4.5 mV over the kit's 3.3 V, on sdbuf_fb's X0 (gate ea_out, source det) as erramp's output rises 49.7 us into the run, and the circuit before the change gives the same figure. It is over the row's limit at this crossing, which CI does not run. The 3.214 V of the table above came from the circuit of commit d580490.
+
 ## Failures met at the crossings, and their fixes
 
 - Hand runs of the first cut stopped the wake bench with "timestep too small" within 20 ns of EN falling (node en_bias) at ss_hot_1v8 and ss_cold_3v6. At c686bc7 both run to the end. This record does not show which of the later changes (the level shifter and bias enable rework, or pgcomp's pull-up and output inverter) removed it.
