@@ -13,3 +13,15 @@ The first run trims at the corner itself: `signoff sim signoff/carrierrail.toml 
 | ff_hot | tt | 1.1926 | 1.2073 | -2.7 to +2.0 |
 
 Every sample stays inside 1.191 V to 1.209 V at both corners, with either code. At ff_hot the window is 0.4 mV to 0.8 mV wider than at tt, because the spread of load and line regulation is larger there. Temperatures between the corners, and a trim at tt verified at a crossing of the ranges, were not run.
+
+## After the LV gate-stress change
+
+The divider's redrawn trim lines changed the order of its extracted devices, and so the mismatch draw of each sample number. `signoff sim signoff/carrierrail.toml trim --corner tt,ss_cold,ff_hot` with its 30 samples was run on the circuit of commit 56983c7 except that ibias's M14 was 6 um long instead of 4 um, which changes no random draw and acts only while ibias starts. Each sample was trimmed at its own corner. The second form above, with the code from tt, was not rerun.
+
+| Corner | Lowest trimmed VOUT, V | Highest trimmed VOUT, V | Middle after the trim, mV |
+|---|---|---|---|
+| tt | 1.1928 | 1.2070 | -2.4 to +2.2 |
+| ss_cold | 1.1927 | 1.2069 | -2.5 to +2.3 |
+| ff_hot | 1.1924 | 1.2080 | -2.3 to +2.6 |
+
+Every sample stays inside 1.191 V to 1.209 V at the three corners. The clean-clone CI at commit 56983c7 gave the same tt figures.
