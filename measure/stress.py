@@ -142,9 +142,7 @@ def devices(path, models=HV_MODELS):
     def expand(instances, prefix, mapping, stack):
         for name, nodes, cell in instances:
             flat = [mapping.get(node, node if node in globals_ else prefix + node) for node in nodes]
-            if cell in HV_MODELS + LV_MODELS:
-                if cell not in models:
-                    continue
+            if cell in models:
                 if len(flat) != 4:
                     raise MeasureError(f"{prefix}{name}: {cell} needs 4 nodes, has {len(flat)}")
                 found.append(Device(prefix + name, cell, *flat))

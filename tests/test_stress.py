@@ -195,12 +195,16 @@ def test_non_finite_voltage_fails(tmp_path):
 
 # Figures from a run folder
 
-def test_post_prints_the_figure_and_names_the_device(tmp_path, capsys):
-    write_deck(tmp_path)
-    time = np.linspace(0, 1e-6, 11)
-    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 0.2, "out": 1.0, "xdut.mid": 2.0, "xdut.xi.q": 0.7})
+def post_output(tmp_path, capsys, nodes, cells=CELLS):
+    """Run the shutdown post on the test deck with constant node voltages; the output it printed."""
+    write_deck(tmp_path, cells=cells)
+    stress_table(tmp_path / "stress.data", np.linspace(0, 1e-6, 11), **nodes)
     assert post.main(["shutdown", str(tmp_path)]) == 0
-    output = capsys.readouterr()
+    return capsys.readouterr()
+
+
+def test_post_prints_the_figure_and_names_the_device(tmp_path, capsys):
+    output = post_output(tmp_path, capsys, {"vin": 3.0, "in": 0.2, "out": 1.0, "xdut.mid": 2.0, "xdut.xi.q": 0.7})
     assert output.out == "max_vgs_v = 2.8\nmax_vgs_source_v = 2.8\nmax_vgs_lv_v = 1.8\n"
     assert "worst device: xdut.xi.xm1 " in output.err
     assert "worst LV device: xdut.xi.xm3 (sg13_lv_nmos) holds 1.8000 V" in output.err
@@ -210,11 +214,8 @@ def test_post_prints_the_figure_and_names_the_device(tmp_path, capsys):
 def test_post_lists_every_lv_device_over_its_limit(tmp_path, capsys):
     print("two LV devices over 1.5 V, the worse one second in the deck")
     cells = CELLS.replace("XC1 q 0", "XM4 a q b 0 sg13_lv_pmos w=1u l=0.13u\nXC1 q 0")
-    write_deck(tmp_path, cells=cells)
-    time = np.linspace(0, 1e-6, 11)
-    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 0.0, "out": 1.0, "xdut.mid": 1.6, "xdut.xi.q": 2.4})
-    assert post.main(["shutdown", str(tmp_path)]) == 0
-    output = capsys.readouterr()
+    nodes = {"vin": 3.0, "in": 0.0, "out": 1.0, "xdut.mid": 1.6, "xdut.xi.q": 2.4}
+    output = post_output(tmp_path, capsys, nodes, cells)
     assert output.out.endswith("max_vgs_lv_v = 2.4\n")
     assert "worst LV device: xdut.xi.xm4 " in output.err
     assert "also over 1.5 V: xdut.xi.xm3 " in output.err
@@ -222,11 +223,7 @@ def test_post_lists_every_lv_device_over_its_limit(tmp_path, capsys):
 
 def test_post_gives_the_physical_source_apart(tmp_path, capsys):
     print("an off PMOS with VIN from gate to drain, and 1.5 V on every gate to its physical source")
-    write_deck(tmp_path)
-    time = np.linspace(0, 1e-6, 11)
-    stress_table(tmp_path / "stress.data", time, vin=3.0, **{"in": 1.5, "out": 0.0, "xdut.mid": 3.0, "xdut.xi.q": 1.5})
-    assert post.main(["shutdown", str(tmp_path)]) == 0
-    output = capsys.readouterr()
+    output = post_output(tmp_path, capsys, {"vin": 3.0, "in": 1.5, "out": 0.0, "xdut.mid": 3.0, "xdut.xi.q": 1.5})
     assert output.out.endswith("max_vgs_v = 3\nmax_vgs_source_v = 1.5\nmax_vgs_lv_v = 1.5\n")
     assert "worst device: xdut.xmo " in output.err
 
