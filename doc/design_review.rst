@@ -6,7 +6,7 @@ who had only the requirements and the plan. They worked concrete cases by hand
 and reported faults that they could show. A second reading of the plan and the
 specification added cases C1 to C3, a review of the first cut D1 to D6, and a
 review of the drawn core E1 to E7 with the plan of the output trim F1 to F4,
-and a review of the loop's inner boost path G1 to G5. The table
+and a review of the loop's inner boost path G1 to G5, then H1 and I1. The table
 keeps each case, its severity, the fix and the test or run that covers it. "Open" means the fix is not
 complete yet. A row that is not met stands in ``signoff/pending``.
 
@@ -272,9 +272,9 @@ complete yet. A row that is not met stands in ``signoff/pending``.
        and feeds erramp's tail, and the mirrors' mismatch sets the sign of
        that inner loop.
      - serious
-     - MS, a diode-connected copy of MD on ea_out at a tenth of MB, makes the
-       inner loop negative by construction. With MS at half its size every
-       sample keeps 45 degrees or more at every corner and load.
+     - MS, a diode-connected copy of MD on ea_out at a tenth of MB, outweighs
+       the mismatch of the 30 samples at each corner. With MS at half its size
+       every sample keeps 45 degrees or more at every corner and load.
      - ``phase_margin_mismatch_tt_100ua`` to ``_ff_hot_300ua`` over 30
        samples each; the hand runs at every load and with MS halved in
        ``runs/loop_mismatch.md`` and ``runs/shunt_half_size.md``; the faults
@@ -319,3 +319,10 @@ complete yet. A row that is not met stands in ``signoff/pending``.
      - M14 narrowed so that VDDC caps the injection; divider trim lines
        shielded.
      - ``lv_gate_stress_wake``, ``lv_gate_stress_shutdown``
+   * - I1
+     - Documents claimed MS kept the boost loop negative in every draw and
+       gates within 3.3 V of their source at any VIN ramp, and gave no
+       wake-up cost of a larger capacitor.
+     - moderate
+     - Restated to the runs.
+     - ``runs/loop_mismatch.md``, ``runs/wake_ramp_and_capacitor.md``

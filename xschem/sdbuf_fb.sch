@@ -183,6 +183,6 @@ T {110 units, 1.2 um long against
 DIBL, limit 8 mA to 20 mA} 1550 625 0 0 0.2 0.2 {}
 T {replica driver} 1460 -110 0 0 0.3 0.3 {}
 T {ea_out shunt} 1760 -110 0 0 0.3 0.3 {}
-T {MB / 10, so the boost
-loop is negative in
-every mismatch draw} 1870 380 0 0 0.2 0.2 {}
+T {MB / 10, loop gain positive
+in the 30 samples a corner,
+not in every draw} 1870 380 0 0 0.2 0.2 {}

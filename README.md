@@ -2,7 +2,7 @@
 
 carrierrail is a 1.2 V, 1 mA low-dropout regulator hard macro on IHP SG13G2 for the always-on domain of a low-power radio SoC. It runs from VIN of 1.8 V to 3.6 V, draws about 2.8 uA of ground current at light load (tt, 3.3 V), shuts down to leakage, and is woken by EN through a clocked sequencer that asserts PGOOD once the output has held good for 32 clock cycles.
 
-Its pass gate is driven by a strong-drive buffer. A replica of one pass-device unit (MR) is diode-connected on the pass gate and carries the driver current, so the gate impedance is set by the replica and the gate pole rises with the load current while it costs nothing at light load. A copy of the driver current is drawn from the error amplifier's bias, so the amplifier's pole follows the load too. That copy closes an inner loop through the amplifier's bias, whose sign mismatch would set, so a diode-connected copy of the driver (MS) shunts the amplifier's output and keeps that loop negative in every mismatch draw.
+Its pass gate is driven by a strong-drive buffer. A replica of one pass-device unit (MR) is diode-connected on the pass gate and carries the driver current, so the gate impedance is set by the replica and the gate pole rises with the load current while it costs nothing at light load. A copy of the driver current is drawn from the error amplifier's bias, so the amplifier's pole follows the load too. That copy closes an inner loop through the amplifier's bias, whose sign mismatch can set, so a diode-connected copy of the driver (MS) shunts the amplifier's output. MS keeps every loop gain positive at DC, with at least 45 degrees at 100 uA and 300 uA, in the 30 fixed-seed samples at each corner. Other draws can fall below 45 degrees, and at ss, -20 C, 3.6 V and 300 uA a draw was seen whose loop gain is negative at DC (runs/loop_mismatch.md).
 
 ```
  VIN ──┬──────────────┬──────────────────┬─────────────────────────┐
@@ -154,7 +154,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 |---|---|---|
 | ibias | VIN | beta multiplier with an rppd resistor and 36 um2 devices, 100 nA at tt; MIM start-up kick on the VIN ramp plus a diode-chain pull-up of a few nA that leaves the zero-current state no DC solution; sources about 45 nA to pgcomp; PMOS switches on the PMOS-side enable, the injection switch on the VDDC-level one, narrow and long so that VDDC holds the start-up injection to about 2 uA |
 | erramp | VIN | symmetrical amplifier with a PMOS input pair, about 50 dB; its tail six times an 85 nA base bias plus the boost, which MB keeps to a tenth of the tail at 100 uA; NMOS mirrors of twelve 10 um fingers (144 um2) against offset; cascoded PMOS mirror on the VIN side; output clamped a PMOS threshold above its cascode bias; disabled by en_loop_p, which ties its bias to VIN, and by the VDDC-level en_loop_b, which holds its output low |
-| sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, the shunt MS on ea_out (a diode-connected copy of MD, 0.3 um by 18 um, a tenth of MB) that keeps the boost's inner loop negative in every mismatch draw, and a 20 uA output sink that turns on only below about 0.4 uA of pass current, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
+| sdbuf_fb | VIN | driver MD, replica MR, current cap MT that sets the wake-up ramp, boost copy MB with its own cap, the shunt MS on ea_out (a diode-connected copy of MD, 0.3 um by 18 um, a tenth of MB) that damps the boost's inner loop, and a 20 uA output sink that turns on only below about 0.4 uA of pass current, which happens only at erramp's low rail; MT, MTB, MSK and the limit diode MLD are one 4 um by 1.2 um unit finger, 600 nA in MLD |
 | passdev | VIN | 200 units of MR (800 um) and the switch that ties pgate to VIN in shutdown, on the PMOS-side enable |
 | divider | VOUT, VDDC | rhigh string of 2.45 Mohm: 34 units of 68 kohm, pg_lo at 20/36 and pg_hi at 19/36, and between pg_hi and 17/36 a fine string of 15 graded pieces with 16 taps, so VOUT steps 4.8 mV per trim code; a tree of 30 transmission gates (LV PMOS 1 um, LV NMOS 0.3 um) selects one tap into fb and carries no DC current; four LV inverters on VDDC give the complements, each level's two control lines are kept apart by a VSS line, and with VDDC lost every PMOS is on; 5 pF feed-forward MIM from VOUT to fb past the switches |
 | pgcomp | VOUT | LV comparator biased by a current from ibias; its reference through a 200 kohm rppd filter; its output selects its own tap; output forced low without bias (a 10 nA pull-up on its bias-loss node) and while VOUT is below about 0.85 V |
@@ -290,13 +290,13 @@ The run is 1120 us long with 380 us of clocked time, and takes 227 s at tt on on
 
 ## Runs outside CI
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. Its record is runs/crossings.md, with each row's worst crossing. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Its record is runs/corner_mismatch.md. The loop bench over 30 samples at all five loads, which CI runs at 100 uA and 300 uA only, is recorded in runs/loop_mismatch.md, and the same run with the shunt MS at half its size in runs/shunt_half_size.md.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges (ss at -20 C and 3.6 V, ss at 85 C and 1.8 V, ff at 85 C and 1.8 V, ss with fast passives, ff with slow passives), from `crossings/carrierrail.toml`. Its record is runs/crossings.md, with each row's worst crossing. `make corner-mismatch` runs the accuracy bench over 30 mismatch samples at ss_cold and ff_hot and the wake bench over 30 samples at ss_cold. Its record is runs/corner_mismatch.md. The loop bench over 30 samples at all five loads, which CI runs at 100 uA and 300 uA only, is recorded in runs/loop_mismatch.md, and the same run with the shunt MS at half its size in runs/shunt_half_size.md. The same bench on other draws of the mismatch models (`--seed`) is in that record too, under Other draws. The wake-up with VIN ramped in 10 us and with 2.2 uF on VOUT, run on scratch copies of the wake bench, is recorded in runs/wake_ramp_and_capacitor.md.
 
 `make curves` runs the wake, step, loop, psrr, overload and climit benches and the regulation bench of `curves/carrierrail.toml` at tt into `build/curves`, and `doc/curves.py` then draws the datasheet curves `doc/curve_*.png` from their tables. The regulation bench holds the core at 1 uA, 10 uA, 100 uA, 300 uA and 1 mA, then sweeps VIN from 1.8 V to 3.6 V at 1 mA and back at 1 uA. Each plot names its run folder, its corner and whether erramp and sdbuf_fb were extracted. The script stops with an error when a table or a printed figure is missing.
 
 ## Not done yet
 
-`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so at the three corners no gate holds more than 3.3 V to its physical source (rows `gate_source_wake` and `gate_source_shutdown`). At the ss_cold_3v6 crossing, which CI does not run, sdbuf_fb's X0 holds 3.3045 V to its physical source during the wake-up (runs/crossings.md), and that case stands in `signoff/pending` as well. Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Two planted faults stand there as listed misses: `erramp_m10_one_unit` and `divider_short_units` (under Core model).
+`signoff/pending` lists what is still open, and CI prints it on every run. The two gate-stress rows that take either channel terminal as the source stand there with their best figures and three or more recorded attempts in `runs/`, and `signoff/carrierrail.toml` marks them `out_of_reach` with those attempts. erramp takes the PMOS-side and VDDC-level enables, so with VIN rising to its level in 20 us, as the benches ramp it, no gate holds more than 3.3 V to its physical source at the three corners (rows `gate_source_wake` and `gate_source_shutdown`), and hand runs with a 10 us ramp stay under it there too. A faster ramp raises lshv's latch cascode M28, whose gate vlo lags the ramp. At the ss_cold_3v6 crossing, which CI does not run, sdbuf_fb's X0 holds 3.3045 V to its physical source during the wake-up with either ramp, and M28 holds 3.21 V with the 20 us ramp and 3.34 V with a 10 us ramp (runs/crossings.md, runs/wake_ramp_and_capacitor.md). That crossing stands in `signoff/pending` as well. Off devices still hold VIN from gate to drain, because no branch is cascoded against it and MP cannot be at its area. Two planted faults stand there as listed misses: `erramp_m10_one_unit` and `divider_short_units` (under Core model).
 
 Some met rows hold by a small margin, which you should know before you change the circuit. `load_line_span` reads 9.6 mV at ff_hot against 10 mV, so a larger shunt MS costs that row. With MS at half its size the least margin over mismatch is 45.8 degrees at tt (runs/shunt_half_size.md), which is the shunt's own sizing rule. `powerup_enables_low` reads 0.9076 V in the worst of 10 mismatch samples at ff_hot, as VIN falls through 1.8 V without VDDC (runs/powerup_mismatch.md). The short-boost fault is caught by 0.10 degrees in one sample (44.90 degrees, sample 12 at 100 uA, clean-clone CI at commit 56983c7). The trimmed VOUT reaches 1.2070 V against the row's 1.209 V, because each sample's four readings spread up to 10.8 mV and one code can only centre them.
 

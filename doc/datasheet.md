@@ -2,7 +2,7 @@
 
 carrierrail is a 1.2 V, 1 mA low-dropout regulator hard macro on IHP SG13G2 for the always-on domain of a low-power radio SoC. It runs from 1.8 V to 3.6 V, draws about 2.8 uA of ground current at light load, shuts down to tens of nanoamps, and is woken by EN through a clocked sequencer that asserts PGOOD once the output has held good for 32 clock cycles.
 
-The pass gate is driven by a strong-drive buffer. A replica of one pass-device unit is diode-connected on the pass gate and carries the driver current, so the gate impedance falls and the gate pole rises with the load current, at no cost in quiescent current. A small copy of the driver current is added to the error amplifier's bias, so the amplifier's own pole rises at heavy load. It is kept to about a tenth of the bias at 100 uA. That copy closes a second loop through the amplifier's bias and mirrors, and a diode-connected copy of the driver on the amplifier's output, a tenth of the boost copy, keeps that loop negative in every mismatch draw. The loop is output-pole dominant on the 470 nF output capacitor.
+The pass gate is driven by a strong-drive buffer. A replica of one pass-device unit is diode-connected on the pass gate and carries the driver current, so the gate impedance falls and the gate pole rises with the load current, at no cost in quiescent current. A small copy of the driver current is added to the error amplifier's bias, so the amplifier's own pole rises at heavy load. It is kept to about a tenth of the bias at 100 uA. That copy closes a second loop through the amplifier's bias and mirrors, and a diode-connected copy of the driver, a tenth of the boost copy, shunts the amplifier's output. It keeps every loop gain positive at DC, with at least 45 degrees at 100 uA and 300 uA, in the 30 fixed-seed samples at each corner. Other draws can fall below 45 degrees, and at ss, -20 C, 3.6 V and 300 uA a draw was seen whose loop gain is negative at DC. The loop is output-pole dominant on the 470 nF output capacitor.
 
 Every figure in this datasheet comes from a simulation with the kit's models. Nothing here was measured on silicon.
 
@@ -209,7 +209,7 @@ The regulation points come from held loads and slow VIN ramps in one transient, 
 
 ## Application circuit
 
-Connect 470 nF with about 0.1 ohm ESR from VOUT to VSS, close to the macro. Any capacitor from 330 nF to 2.2 uF with 0.1 ohm ESR keeps at least 45 degrees of phase margin (Operating conditions). Drive VREF with 0.6 V through no more than about 10 kohm; the input is MOS gates and a 12 um by 12 um MIM capacitor inside pgcomp. EN, RST_N and CLK come from the VDDC domain. PGOOD is a registered VDDC-level output for the SoC's power manager.
+Connect 470 nF with about 0.1 ohm ESR from VOUT to VSS, close to the macro. Any capacitor from 330 nF to 2.2 uF with 0.1 ohm ESR keeps at least 45 degrees of phase margin (Operating conditions). EN to PGOOD grows with the output capacitor, because the current limit charges it. The wake-up figures are taken with 470 nF. With 2.2 uF EN to PGOOD was 243 us at tt, 377 us at ss_cold and 191 us at ff_hot, over 200 us at tt and ss_cold (hand runs at commit 7ab6d02, runs/wake_ramp_and_capacitor.md). Drive VREF with 0.6 V through no more than about 10 kohm; the input is MOS gates and a 12 um by 12 um MIM capacitor inside pgcomp. EN, RST_N and CLK come from the VDDC domain. PGOOD is a registered VDDC-level output for the SoC's power manager.
 
 ## Layout
 
@@ -231,11 +231,11 @@ The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow
 
 ## Not met, and not run
 
-- At the three corners no HV gate holds more than 3.3 V to its physical source, the kit's rule (2.94 V at most, at tt). At the ss_cold_3v6 crossing sdbuf_fb's X0 reaches 3.3045 V as erramp's output rises during the wake-up (runs/crossings.md). No LV gate holds more than 1.35 V, against the kit's 1.5 V, at the corners and at the crossings. Counted from gate to drain, off devices with VIN between gate and drain reach 3.64 V at 3.6 V of VIN, and the project's rows that count the drain stay unmet (runs/gate_stress.md).
-- The loop over mismatch is met at the three corners: over 30 samples every loop gain is positive at DC and the least margin is 52.8 degrees at tt, 300 uA (clean-clone CI at commit 56983c7). It was run at all five loads by hand (runs/loop_mismatch.md), and with the shunt at half its size, which the shunt's sizing rule asks to hold 45 degrees, it kept 45.8 degrees (runs/shunt_half_size.md); both hand runs were made on the circuit before the trim. The crossings were not run over mismatch.
+- With VIN rising to its level in 20 us, as the benches ramp it, no HV gate holds more than 3.3 V to its physical source at the three corners, the kit's rule (2.94 V at most, at tt). Hand runs with a 10 us ramp stay under it at the three corners too (2.96 V at most, at tt). A faster ramp raises the voltage on lshv's latch cascode M28, whose gate lags the ramp. At ss, -20 C, 3.6 V (the ss_cold_3v6 crossing) M28 holds 3.21 V with the 20 us ramp and 3.34 V with a 10 us ramp, and sdbuf_fb's X0 reaches 3.3045 V with either ramp as erramp's output rises during the wake-up (runs/crossings.md, runs/wake_ramp_and_capacitor.md). Ramps faster than 10 us and slower than 20 us were not run. No LV gate holds more than 1.35 V, against the kit's 1.5 V, at the corners and at the crossings. Counted from gate to drain, off devices with VIN between gate and drain reach 3.64 V at 3.6 V of VIN, and the project's rows that count the drain stay unmet (runs/gate_stress.md).
+- The loop over mismatch is met at the three corners: over 30 samples every loop gain is positive at DC and the least margin is 52.8 degrees at tt, 300 uA (clean-clone CI at commit 56983c7). Other draws can fall below 45 degrees, and at ss, -20 C, 3.6 V and 300 uA a draw was seen whose loop gain is negative at DC. Of 210 other draws there, 12 kept less than 45 degrees and one had a negative loop gain at DC, while CI's 30 samples kept 46.3 degrees or more. 120 other draws at tt and ss_cold kept 46.3 degrees or more (hand runs at commit 7ab6d02, runs/loop_mismatch.md). It was run at all five loads by hand (runs/loop_mismatch.md), and with the shunt at half its size, which the shunt's sizing rule asks to hold 45 degrees, it kept 45.8 degrees (runs/shunt_half_size.md); both hand runs were made on the circuit before the trim. The other crossings, ff_hot, 100 uA at tt and at ss_cold_3v6, and the other three loads were not run on other draws.
 - Load and line regulation together span 9.6 mV at ff_hot against the 10 mV that the accuracy budget gives them, so VOUT over mismatch stays inside 1.164 V to 1.236 V with 17 mV or more to spare in the runs made (tt in CI, ss_cold and ff_hot in runs/corner_mismatch.md).
 - No noise analysis, no ESD, no layout of the top level or of the four undrawn cells, and no post-layout resistance (the extraction is capacitance only) were run.
 - CI runs the trim over mismatch at tt, as a production test would set it. Hand runs at ss_cold and ff_hot, trimmed there or with the code chosen at tt, kept every sample between 1.1926 V and 1.2074 V (runs/trim_corners.md). Temperatures between the corners were not run. The aim of ±0.5% (1.194 V to 1.206 V) after the trim was not reached: 10 of the 30 samples in the clean-clone CI at commit 56983c7 have a reading outside it, because a sample's four readings alone spread up to 10.8 mV.
 - Every VOUT figure comes from runs whose simulator options put 100 Gohm from every node to ground (`rshunt=1e11`), which draws a few picoamps from each divider node and reads VOUT about 0.8 mV higher than the circuit without it (runs/trim_cost.md).
 - The curves were drawn at tt only, not at the other corners or over mismatch.
-- Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm (330 nF and 2.2 uF only in the loop bench), and VREF sources other than 0.6 V through 10 kohm were not run.
+- Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm (330 nF and 2.2 uF in the loop bench, and 2.2 uF in hand runs of the wake-up), VIN ramps other than 20 us (10 us in hand runs of the wake-up), and VREF sources other than 0.6 V through 10 kohm were not run.

@@ -64,7 +64,7 @@ In one failing sample, holding MB's gate at its operating voltage with a DC sour
 
 **The six-unit tail pulled erramp's PMOS mirror gate to VSS as the loop woke.** With MPT at six units, the wake run put 3.58 V from gate to physical source on M7 and M8 at the 3.6 V crossings and 3.28 V at tt, against 3.14 V before (`make crossings` and `signoff sim signoff/carrierrail.toml wake`, at the circuit of commit 747ee79). As en_loop rose with VOUT at 0 V, the whole tail flowed through M5 into pm, but the PMOS cascode M7C could pass only what its gate bias vcp allowed, and vcp came from M10 on a current that was still the bias diode's, a sixth of the tail instead of a half. pm fell to 0.04 V and ea_out jumped to 2.4 V. M10 is now three units, so vcp follows the tail as before, and the wake run gives 3.14 V at ff_hot and 2.95 V at tt (`signoff sim` of wake after the change). MTB, which caps MB's current, went from 33 units to 11 at the same time, so that the tail stays near 40 uA when erramp sits at its high rail in current limit, as it did with two units. That change alone did not move the stress.
 
-**The boost's inner loop took its sign from mismatch.** On the circuit above, the return ratio at 100 uA or 300 uA was negative at DC in 2 of 30 samples at tt, 3 at ss_cold and 1 at ff_hot, and three resizings of MB and MPT did not change that (runs/loop_mismatch.md). The inner loop's gain is about (k·gm(MB)·(ε + s·g(MS)/gm(MB)) − g(MS))·R_out, where k is MPT's ratio to the bias diode, ε the relative mismatch of the two mirror paths' response to the tail current, s the boost's share of the tail, and R_out erramp's output resistance near 50 dB. Without a shunt the first term alone sets the sign, and a 50 dB node turns an ε of 1% to 2% into an inner gain above one with the mismatch's sign. Resizing the boost moves that threshold but keeps the rule. ea_out now carries MS, a diode-connected HV NMOS 0.3 um by 18 um, a tenth of MB, whose conductance follows the load with MD's and outweighs the boost's mismatch-made term, so the inner loop is negative by the sizes and not by the draw. MS also lowers erramp's gain as the load rises, and the unity-gain frequency at 1 mA is 99.9 kHz at tt on the extracted core. erramp's NMOS mirrors went from four to twelve 10 um fingers at the same time, which lowers ε and the sigma of VOUT (4.6 mV at tt, runs/vout_sigma.md). Over 30 samples on the extracted core every return ratio is positive at DC at the three corners and five loads, and the least margin is 53.3 degrees (tt, 300 uA). The rule for its size is that MS at half its size still gives every sample 45 degrees or more at every corner and load, so the shunt outweighs the mismatch twice over. At 36 um the least margin is 45.8 degrees (runs/shunt_half_size.md). ea_out still reaches the limit drive with MS in place: the current into a short after a wake-up reads 13.60 mA, 8.65 mA and 17.90 mA at tt, ss_cold and ff_hot against 13.63 mA, 8.65 mA and 17.91 mA before, and the wake-up ramp at ss_cold runs at the limit until VOUT is within 0.2 V of its level. The price is load regulation, since MS lowers the DC loop gain at light and medium load: VOUT spans 7.7 mV to 9.6 mV over 1 uA and 1 mA at VIN 1.8 V and 3.6 V (row `load_line_span`, at most 10 mV), which is why MS is no larger.
+**The boost's inner loop took its sign from mismatch.** On the circuit above, the return ratio at 100 uA or 300 uA was negative at DC in 2 of 30 samples at tt, 3 at ss_cold and 1 at ff_hot, and three resizings of MB and MPT did not change that (runs/loop_mismatch.md). The inner loop's gain is about (k·gm(MB)·(ε + s·g(MS)/gm(MB)) − g(MS))·R_out, where k is MPT's ratio to the bias diode, ε the relative mismatch of the two mirror paths' response to the tail current, s the boost's share of the tail, and R_out erramp's output resistance near 50 dB. Without a shunt the first term alone sets the sign, and a 50 dB node turns an ε of 1% to 2% into an inner gain above one with the mismatch's sign. Resizing the boost moves that threshold but keeps the rule. ea_out now carries MS, a diode-connected HV NMOS 0.3 um by 18 um, a tenth of MB, whose conductance follows the load with MD's and outweighs the boost's mismatch-made term in the draws that CI runs. MS also lowers erramp's gain as the load rises, and the unity-gain frequency at 1 mA is 99.9 kHz at tt on the extracted core. erramp's NMOS mirrors went from four to twelve 10 um fingers at the same time, which lowers ε and the sigma of VOUT (4.6 mV at tt, runs/vout_sigma.md). Over 30 samples on the extracted core every return ratio is positive at DC at the three corners and five loads, and the least margin is 53.3 degrees (tt, 300 uA). Other draws can fall below 45 degrees, and at ss, -20 C, 3.6 V and 300 uA a draw was seen whose loop gain is negative at DC (runs/loop_mismatch.md, Other draws). The rule for its size is that MS at half its size still gives every sample 45 degrees or more at every corner and load, so the shunt outweighs the mismatch of those samples twice over. At 36 um the least margin is 45.8 degrees (runs/shunt_half_size.md). ea_out still reaches the limit drive with MS in place: the current into a short after a wake-up reads 13.60 mA, 8.65 mA and 17.90 mA at tt, ss_cold and ff_hot against 13.63 mA, 8.65 mA and 17.91 mA before, and the wake-up ramp at ss_cold runs at the limit until VOUT is within 0.2 V of its level. The price is load regulation, since MS lowers the DC loop gain at light and medium load: VOUT spans 7.7 mV to 9.6 mV over 1 uA and 1 mA at VIN 1.8 V and 3.6 V (row `load_line_span`, at most 10 mV), which is why MS is no larger.
 
 **Sixteen-finger mirrors cost margin.** Twelve fingers were chosen over sixteen because sixteen loaded d1, d2 and ea_out enough to lower the nominal margin at ff_hot by about 4 degrees, and the least margin with MS at half its size fell to 38.8 degrees at tt. Eight fingers gave 44.8 degrees there with a larger shunt (runs/shunt_half_size.md).
 

@@ -75,7 +75,7 @@ The wake bench alone was run at the five crossings with `signoff sim crossings/c
 | wake_time, us | 94.5 | 97.0 | 81.5 | 96.0 | 81.5 | 94.5 |
 | wake_peak, V | 1.1952 | 1.1901 | 1.1916 | 1.1926 | 1.1941 | 1.1952 |
 
-Before the change pgcomp's bias diode took 2.21 V at ss_cold_3v6, and after it no LV gate holds more than 1.35 V at any crossing, the worst being the divider's level-3 switches at ff_hot_1v8 and ff_slow_passives. At ss_cold_3v6 the largest HV gate voltage to the physical source is 3.3045 V, 4.5 mV over the kit's 3.3 V, on sdbuf_fb's X0 (gate ea_out, source det) as erramp's output rises 49.7 us into the run, and the circuit before the change gives the same figure. It is over the row's limit at this crossing, which CI does not run. The 3.214 V of the table above came from the circuit of commit d580490.
+Before the change pgcomp's bias diode took 2.21 V at ss_cold_3v6, and after it no LV gate holds more than 1.35 V at any crossing, the worst being the divider's level-3 switches at ff_hot_1v8 and ff_slow_passives. At ss_cold_3v6 the largest HV gate voltage to the physical source is 3.3045 V, 4.5 mV over the kit's 3.3 V, on sdbuf_fb's X0 (gate ea_out, source det) as erramp's output rises 49.7 us into the run, and the circuit before the change gives the same figure. It is over the row's limit at this crossing, which CI does not run. These runs ramp VIN in 20 us, as the benches do; runs/wake_ramp_and_capacitor.md gives this crossing with a 10 us ramp. The 3.214 V of the table above came from the circuit of commit d580490.
 
 ## Failures met at the crossings, and their fixes
 

@@ -16,6 +16,20 @@ The margin is least at 300 uA at every corner, then at 100 uA, then at 1 mA, so 
 
 A first form of this circuit, with the overshoot sink's detector as before (MDS twice MD, MPU 32 um long), gave 29.0 degrees at 1 uA in sample 25 at tt and 49.3 degrees at ff_hot in the same draw. In that sample the sink's detector sat at 0.58 V at 1 uA, so the sink drew current and its slow detector node entered the loop. The detector now trips below 0.4 uA of pass current (doc/design_notes.md), and the 1 uA margins above are within 1.6 degrees of nominal.
 
+## Other draws, commit 7ab6d02
+
+The rows run 30 fixed-seed samples at each corner. Hand runs of `loop_weak` on other draws of the same mismatch models, at commit 7ab6d02, the circuit that CI signs off, show what those samples leave out. Each run is `signoff sim CONFIG loop_weak --corner C --samples 30 --at iload_ua=I --seed S`, with CONFIG `crossings/carrierrail.toml` for the ss_cold_3v6 crossing (ss, -20 C, 3.6 V, VDDC 1.08 V) and `signoff/carrierrail.toml` for tt and ss_cold. Seed S draws the samples numbered S times 10000 plus 1 to 30, none of them CI's.
+
+| Corner | Load | Draws | Seeds | Under 45 degrees, or negative at DC | Loop gain negative at DC | Least margin of the rest |
+|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 300 uA | CI's 30 | none | 0 | 0 | 46.3 degrees (sample 3) |
+| ss_cold_3v6 | 300 uA | 210 | 2 to 8 | 13 | 1 (sample 60005) | 32.8 degrees (sample 50008) |
+| tt | 300 uA | 60 | 2, 3 | 0 | 0 | 46.3 degrees (sample 20007) |
+| ss_cold | 300 uA | 30 | 2 | 0 | 0 | 48.1 degrees (sample 20007) |
+| ss_cold | 100 uA | 30 | 2 | 0 | 0 | 47.2 degrees (sample 20007) |
+
+At the crossing the margins under 45 degrees are 44.7 to 32.8 degrees, in one to three draws of each seed. Sample 60005's loop gain is about 6.0e5 at 10 mHz with a phase of 179.9 degrees, so the loop is positive feedback at DC there, and `measure/post.py` gives it 0 degrees. Sample 20007 is the least of seed 2 at every condition run. ff_hot, 100 uA at tt and at the crossing, and the loads of the loop bench were not run on other draws, and no transient was run on sample 60005.
+
 The runs before the shunt follow.
 
 ## Circuit of commit 747ee79

@@ -1,6 +1,6 @@
 # The ea_out shunt at half its size
 
-The shunt MS must make the boost's inner loop negative by construction, with margin over mismatch: with MS at half its size, every sample keeps a return ratio positive at DC and 45 degrees or more, at every corner and at every load from 1 uA to 1 mA. The run below checks that on a copy of commit 7c16497 with MS drawn 36 um long in place of 18 um, in the schematic and the layout alike, with `signoff sim signoff/carrierrail.toml loop --corner tt,ss_cold,ff_hot --samples 30` (erramp and sdbuf_fb extracted, capacitance only, the other cells from their schematics, 30 fixed-seed samples).
+The shunt MS is sized by a rule with margin over mismatch: with MS at half its size, every sample keeps a return ratio positive at DC and 45 degrees or more, at every corner and at every load from 1 uA to 1 mA. The rule is judged on the 30 fixed-seed samples, and other draws at full size can fall below 45 degrees (runs/loop_mismatch.md, Other draws). The run below checks that on a copy of commit 7c16497 with MS drawn 36 um long in place of 18 um, in the schematic and the layout alike, with `signoff sim signoff/carrierrail.toml loop --corner tt,ss_cold,ff_hot --samples 30` (erramp and sdbuf_fb extracted, capacitance only, the other cells from their schematics, 30 fixed-seed samples).
 
 | Corner | 1 uA | 10 uA | 100 uA | 300 uA | 1 mA | Loop gain negative at DC |
 |---|---|---|---|---|---|---|
