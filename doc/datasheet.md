@@ -235,7 +235,7 @@ The sequencer goes through the stock OpenROAD flow on sg13g2_stdcell at the slow
 - The loop over mismatch is met at the three corners: over 30 samples every loop gain is positive at DC and the least margin is 52.8 degrees at tt, 300 uA (clean-clone CI at commit 56983c7). Other draws can fall below 45 degrees, and at ss, -20 C, 3.6 V and 300 uA a draw was seen whose loop gain is negative at DC. Of 210 other draws there, 12 kept less than 45 degrees and one had a negative loop gain at DC, while CI's 30 samples kept 46.3 degrees or more. 120 other draws at tt and ss_cold kept 46.3 degrees or more (hand runs at commit 7ab6d02, runs/loop_mismatch.md). It was run at all five loads by hand (runs/loop_mismatch.md), and with the shunt at half its size, which the shunt's sizing rule asks to hold 45 degrees, it kept 45.8 degrees (runs/shunt_half_size.md); both hand runs were made on the circuit before the trim. The other crossings, ff_hot, 100 uA at tt and at ss_cold_3v6, and the other three loads were not run on other draws.
 - Load and line regulation together span 9.6 mV at ff_hot against the 10 mV that the accuracy budget gives them, so VOUT over mismatch stays inside 1.164 V to 1.236 V with 17 mV or more to spare in the runs made (tt in CI, ss_cold and ff_hot in runs/corner_mismatch.md).
 - No noise analysis, no ESD, no layout of the top level or of the four undrawn cells, and no post-layout resistance (the extraction is capacitance only) were run.
-- CI runs the trim over mismatch at tt, as a production test would set it. Hand runs at ss_cold and ff_hot, trimmed there or with the code chosen at tt, kept every sample between 1.1926 V and 1.2074 V (runs/trim_corners.md). Temperatures between the corners were not run. The aim of ±0.5% (1.194 V to 1.206 V) after the trim was not reached: 10 of the 30 samples in the clean-clone CI at commit 56983c7 have a reading outside it, because a sample's four readings alone spread up to 10.8 mV.
+- CI runs the trim over mismatch at tt, as a production test would set it. Hand runs at ss_cold and ff_hot, trimmed there or with the code chosen at tt, kept every sample between 1.1922 V and 1.2080 V on the circuit that CI signs off (runs/trim_corners.md). Temperatures between the corners were not run. The aim of ±0.5% (1.194 V to 1.206 V) after the trim was not reached: 10 of the 30 samples in the clean-clone CI at commit 56983c7 have a reading outside it, because a sample's four readings alone spread up to 10.8 mV.
 - Every VOUT figure comes from runs whose simulator options put 100 Gohm from every node to ground (`rshunt=1e11`), which draws a few picoamps from each divider node and reads VOUT about 0.8 mV higher than the circuit without it (runs/trim_cost.md).
 - The curves were drawn at tt only, not at the other corners or over mismatch.
 - Load transients other than 1 uA to 1 mA in 100 ns, output capacitors other than 470 nF with 0.1 ohm (330 nF and 2.2 uF in the loop bench, and 2.2 uF in hand runs of the wake-up), VIN ramps other than 20 us (10 us in hand runs of the wake-up), and VREF sources other than 0.6 V through 10 kohm were not run.

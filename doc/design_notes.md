@@ -184,7 +184,7 @@ The wake and shutdown benches save the voltage of every MOS terminal, and `measu
 
 **An ideal load current pulled VOUT below 0 V** before the loop started, which left some operating points with no solution. Every load folds back below 50 mV.
 
-**Intermittent "timestep too small" at node vref** in about one mismatch sample in thirty (pgcomp and accuracy benches), at the moment pgcomp's trigger flipped and switched its input tap. Gear order, tolerances and step limits only moved which samples failed. The tap node's wire load went from 3 fF to 20 fF, which is closer to the route from the divider, and every sample that CI runs (30 at tt) has run since. The stops were not gone, though: with 60 samples at each corner, 6 of 180 runs stopped at pg_raw's edge on the circuit before the LV gate-stress fix and 6 of 180 after it, the simulator naming a trim line (`signoff sim signoff/carrierrail.toml pgcomp --samples 60` at both circuits). Driving the trim lines through sg13g2_buf_1 moved which samples stopped and was not kept.
+**Intermittent "timestep too small" at node vref** in about one mismatch sample in thirty (pgcomp and accuracy benches), at the moment pgcomp's trigger flipped and switched its input tap. Gear order, tolerances and step limits only moved which samples failed. The tap node's wire load went from 3 fF to 20 fF, which is closer to the route from the divider, and every sample that CI runs (30 at tt) has run since. The stops were not gone, though: with 60 samples at each corner, 6 of 180 runs stopped at pg_raw's edge on the circuit before the LV gate-stress fix and 6 of 180 after it, the simulator naming a trim line (`signoff sim signoff/carrierrail.toml pgcomp --samples 60` at both circuits). Driving the trim lines through sg13g2_buf_1 moved which samples stopped and was not kept. The trim bench at ss_cold also stopped with "timestep too small" at node vref in sample 20 of 30, 17 us into the VIN ramp, where nothing moves, and runs through with a 50 ns print step in place of 100 ns (runs/trim_corners.md). CI runs that bench at tt, where every sample runs, so the print step was not changed.
 
 **ea_out's rail departure read 78 us early at ss_cold.** With the shunt, ea_out touches its high rail at en_loop, dips to 1.39 V for about 4 us before VOUT starts to rise, and only then returns to its rail for the ramp (wake run at ss_cold, commit 16dff8b). The measurement took the first fall through 90% of the rail after EN, which was that dip, and read -78 us, which would also have hidden an amplifier stuck high at the end of the ramp. It now takes the fall after the last rise to the rail before VOUT reaches 1.14 V, and reads -13.2 us on the same run.
 

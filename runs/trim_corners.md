@@ -16,12 +16,14 @@ Every sample stays inside 1.191 V to 1.209 V at both corners, with either code. 
 
 ## After the LV gate-stress change
 
-The divider's redrawn trim lines changed the order of its extracted devices, and so the mismatch draw of each sample number. `signoff sim signoff/carrierrail.toml trim --corner tt,ss_cold,ff_hot` with its 30 samples was run on the circuit of commit 56983c7 except that ibias's M14 was 6 um long instead of 4 um, which changes no random draw and acts only while ibias starts. Each sample was trimmed at its own corner. The second form above, with the code from tt, was not rerun.
+The divider's redrawn trim lines changed the order of its extracted devices, and so the mismatch draw of each sample number. At commit faf7fce, the circuit that CI signs off, `signoff sim signoff/carrierrail.toml trim --corner ss_cold,ff_hot --samples 30` trimmed each sample at its own corner. `python3 -m trim.bench --code N` then verified each sample at the code that the clean-clone CI at commit b2fab18 chose at tt, in a copy of its run folder with the same header and netlist.
 
-| Corner | Lowest trimmed VOUT, V | Highest trimmed VOUT, V | Middle after the trim, mV |
-|---|---|---|---|
-| tt | 1.1928 | 1.2070 | -2.4 to +2.2 |
-| ss_cold | 1.1927 | 1.2069 | -2.5 to +2.3 |
-| ff_hot | 1.1924 | 1.2080 | -2.3 to +2.6 |
+| Corner | Code from | Lowest trimmed VOUT, V | Highest trimmed VOUT, V | Middle after the trim, mV |
+|---|---|---|---|---|
+| tt (CI at b2fab18) | tt | 1.1928 | 1.2070 | -2.4 to +2.2 |
+| ss_cold | ss_cold | 1.1927 | 1.2069 | -2.5 to +2.3 |
+| ss_cold | tt | 1.1927 | 1.2069 | -2.3 to +2.5 |
+| ff_hot | ff_hot | 1.1924 | 1.2080 | -2.3 to +2.6 |
+| ff_hot | tt | 1.1922 | 1.2074 | -2.7 to +1.8 |
 
-Every sample stays inside 1.191 V to 1.209 V at the three corners. The clean-clone CI at commit 56983c7 gave the same tt figures.
+Every sample stays inside 1.191 V to 1.209 V at the three corners, with either code. At ss_cold, sample 20 stopped in both forms with "timestep too small" at node vref, 17.0 us into the VIN ramp and before en_bias, and nothing in the circuit moves there (vref stays within 0.6000054 V to 0.6000061 V from 16.5 us to 17.5 us in a run of the same deck with a 10 ns print step). Its figures in the table come from the same bench with the print step of `trim/points.sp` at 50 ns in place of 100 ns, in a scratch copy of the project. That bench chose code 1000, the tt code, and read 1.1936 V to 1.2019 V. Sample 1 at ss_cold reads the same with either print step, to 0.1 uV.
