@@ -302,7 +302,7 @@ Some met rows hold by a small margin, which you should know before you change th
 
 ## CI time
 
-CI took 1955 s on a clean clone with an empty HOME at commit 56983c7 (the run named under Results), over its 30 minutes. The spec phase took 1587 s and summed 12,511 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 292 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. Every bench took longer than in the clean-clone CI at commit 7e753c4 (1499 s, spec 1156 s, 9,083 s summed), including benches that the change does not touch. The load-step bench alone at tt, run side by side on both circuits, took 101 s at commit 56983c7 and 107 s on the circuit before the change, against an average of 83 s a run in that earlier CI, so the machine and not the change set the longer time. Later clean-clone runs, at commit 4246ff9 (documents, the pending list and the stress tests changed since 56983c7) and at commit b2fab18 (documents and the pending list alone), passed in 1778 s (spec 1312 s summing 10,246 s, faults 393 s) and in 1299 s (spec 1001 s summing 7,854 s, faults 238 s), each with every figure of the results table unchanged and the same open items. Clean-clone runs have taken from 1299 s to 2144 s, and 30 minutes is not held with any margin on this machine. On a machine with 2 cores the spec phase would take 65 to 105 minutes by the summed run times of these runs, and the faults add to that.
+CI took 1955 s on a clean clone with an empty HOME at commit 56983c7 (the run named under Results), over its 30 minutes. The spec phase took 1587 s and summed 12,511 s of run time, by the file times of its run folders (`python3 doc/bench_times.py build/signoff/carrierrail/spec`), and the faults took 292 s, set by the short-boost fault, which reruns 30 samples at ff_hot and 100 uA one at a time. Every bench took longer than in the clean-clone CI at commit 7e753c4 (1499 s, spec 1156 s, 9,083 s summed), including benches that the change does not touch. The load-step bench alone at tt, run side by side on both circuits, took 101 s at commit 56983c7 and 107 s on the circuit before the change, against an average of 83 s a run in that earlier CI, so the machine and not the change set the longer time. Later clean-clone runs, at commit 4246ff9 (documents, the pending list and the stress tests changed since 56983c7), at commit b2fab18 and at commit 90a30ff (documents and the pending list alone), passed in 1778 s (spec 1312 s summing 10,246 s, faults 393 s), 1299 s (spec 1001 s summing 7,854 s, faults 238 s) and 1789 s (spec 1357 s summing 10,670 s, faults 365 s), each with every figure of the results table unchanged and the same open items. The last two ran the same circuit and benches, so the machine alone moved their times by 38%. Clean-clone runs have taken from 1299 s to 2144 s, and 30 minutes is not held with any margin on this machine. On a machine with 2 cores the spec phase would take 65 to 105 minutes by the summed run times of these runs, and the faults add to that.
 
 | Bench | Runs | Summed run time, s |
 |---|---|---|
